@@ -1,0 +1,87 @@
+Islark supply shift: zero-input code from 1.62 V to 1.98 V against the span
+* ----------------------------------------------------------------------------
+* supply.sp -- ring frequency difference at four levels, no datapath
+* ----------------------------------------------------------------------------
+
+.include ../cells/islark.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+
+.param tclk   = 390.625n
+.param ten    = 50n
+.csparam ten_cs   = {ten}
+.csparam tclk_cs  = {tclk}
+.csparam vdd_cs   = {vdd}
+
+* ----------------------------------------------------------------------------
+* Force
+* ----------------------------------------------------------------------------
+
+Vinp   vinp_s 0      0.3
+Vinn   vinn_s 0      0.3
+Venu   en_u   0      pwl(0 0 {ten} 0 {ten+1n} 1)
+
+.include islark_drive.inc
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+
+* Each level counts 30 ring periods of tap 0 after one clock of settling,
+* and turns the frequency difference into transitions per clock, which is
+* the code that the datapath would give.
+.control
+set num_threads=1
+compose level_vdda values 1.62 1.98 0 0
+compose level_vdiff values 0 0 0.25 (-0.25)
+let level = 0
+while level < 4
+  let supply = level_vdda[level]
+  if supply = 0
+    let supply = vdd_cs
+  end
+  let vd = level_vdiff[level]
+  alter vdda dc = $&supply
+  alter vhost dc = $&supply
+  alter vinp dc = 0.3 + vd/2
+  alter vinn dc = 0.3 - vd/2
+  save xdut.tapa0 xdut.tapb0
+  tran 1n 2.4u
+  let half = supply/2
+  let t_start = ten_cs + tclk_cs
+  meas tran a_first when v(xdut.tapa0)=$&half fall=1 td=$&t_start
+  meas tran a_last when v(xdut.tapa0)=$&half fall=31 td=$&t_start
+  meas tran b_first when v(xdut.tapb0)=$&half fall=1 td=$&t_start
+  meas tran b_last when v(xdut.tapb0)=$&half fall=31 td=$&t_start
+  let f_a = 30/(a_last - a_first)
+  let f_b = 30/(b_last - b_first)
+  let code = 14*(f_b - f_a)*tclk_cs
+  let f_a_mhz = f_a*1e-6
+  let f_b_mhz = f_b*1e-6
+  echo "level vdda $&supply vdiff $&vd f_a_mhz $&f_a_mhz f_b_mhz $&f_b_mhz code $&code"
+  if level = 0
+    set code_low = "$&code"
+  end
+  if level = 1
+    set code_high = "$&code"
+  end
+  if level = 2
+    set code_plus = "$&code"
+  end
+  if level = 3
+    set code_minus = "$&code"
+  end
+  let level = level + 1
+end
+let span_codes = $code_plus - $code_minus
+let shift_codes = $code_high - $code_low
+let shift_pct = 100*abs(shift_codes)/span_codes
+echo "span_codes = $&span_codes"
+echo "shift_codes = $&shift_codes"
+echo "shift_pct = $&shift_pct"
+.endc
+
+.end

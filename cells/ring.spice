@@ -1,0 +1,45 @@
+* ----------------------------------------------------------------------------
+* ring.spice -- 7-stage current-starved ring with NAND enable
+* ----------------------------------------------------------------------------
+
+* starved inverter, one ring stage
+.subckt ring_stage vdda vssa vctl_n vctl_p in out
+
+* starving pair, diode W/L at a fifth of their length
+* Short and narrow, so little drain charge is shared into the tap ahead of the starved current.
+XMps   top    vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=3.6  l=0.8  ad=1.04  as=1.04  pd=7.78   ps=7.78
+XMns   bot    vctl_n vssa   vssa   sky130_fd_pr__nfet_01v8_lvt w=4    l=0.8  ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* switches, strong against the starving pair, gates set the tap load
+XMp    out    in     top    vdda   sky130_fd_pr__pfet_01v8     w=3    l=0.35 ad=0.87  as=0.87  pd=6.58   ps=6.58
+XMn    out    in     bot    vssa   sky130_fd_pr__nfet_01v8     w=1.5  l=0.35 ad=0.435 as=0.435 pd=3.58   ps=3.58
+
+.ends ring_stage
+
+* starved NAND, stage 0
+.subckt ring_nand vdda vssa vctl_n vctl_p in en out
+
+XMps   top    vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=3.6  l=0.8  ad=1.04  as=1.04  pd=7.78   ps=7.78
+XMns   bot    vctl_n vssa   vssa   sky130_fd_pr__nfet_01v8_lvt w=4    l=0.8  ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* ring input devices match the inverter switches
+XMp    out    in     top    vdda   sky130_fd_pr__pfet_01v8     w=3    l=0.35 ad=0.87  as=0.87  pd=6.58   ps=6.58
+XMn    out    in     mid    vssa   sky130_fd_pr__nfet_01v8     w=1.5  l=0.35 ad=0.435 as=0.435 pd=3.58   ps=3.58
+
+* enable devices, minimum gates and twice the NMOS width for the series stack
+XMpe   out    en     top    vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
+XMne   mid    en     bot    vssa   sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58   ps=6.58
+
+.ends ring_nand
+
+.subckt ring vdda vssa vctl_n vctl_p en tap0 tap1 tap2 tap3 tap4 tap5 tap6
+
+X0     vdda   vssa   vctl_n vctl_p tap6   en     tap0   ring_nand
+X1     vdda   vssa   vctl_n vctl_p tap0   tap1   ring_stage
+X2     vdda   vssa   vctl_n vctl_p tap1   tap2   ring_stage
+X3     vdda   vssa   vctl_n vctl_p tap2   tap3   ring_stage
+X4     vdda   vssa   vctl_n vctl_p tap3   tap4   ring_stage
+X5     vdda   vssa   vctl_n vctl_p tap4   tap5   ring_stage
+X6     vdda   vssa   vctl_n vctl_p tap5   tap6   ring_stage
+
+.ends ring
