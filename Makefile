@@ -2,17 +2,19 @@
 # Makefile -- Islark build, benches and tests
 # ----------------------------------------------------------------------------
 
-VENV    := build/venv
-PYTHON  := $(VENV)/bin/python
-CONFIG  := signoff/islark.toml
-CORNER  ?= tt
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := gm_noise span ramp supply startup idd saff
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
+CONFIG   := signoff/islark.toml
+RECORDED := runs/recorded.toml
+CORNER   ?= tt
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES  := gm_noise span ramp supply startup idd
+RUNS     := saff overdrive lock
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .DEFAULT_GOAL := span
-.PHONY: setup span test pytest signoff lock $(BENCHES) clean
+.PHONY: setup test pytest signoff record-span clean $(BENCHES) $(RUNS)
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -27,15 +29,25 @@ setup: $(PYTHON) cosim
 include mk/cosim.mk
 
 # ----------------------------------------------------------------------------
-# Main job and benches
+# Benches
 # ----------------------------------------------------------------------------
 
-# the whole circuit converting at tt, printing its codes and span
-span: setup
-	signoff sim $(CONFIG) span --corner $(CORNER)
-
-$(filter-out span,$(BENCHES)): setup
+# span is the main job: the whole circuit converting, printing codes and span
+$(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# recorded runs, outside sign-off
+$(RUNS): setup
+	signoff sim $(RECORDED) $@ --corner $(CORNER)
+
+# The span equation test compares with this figure, so it is renewed from a
+# fresh span run at tt whenever the circuit changes.
+record-span: setup
+	signoff sim $(CONFIG) span --corner tt
+	{ echo "# span bench at tt, written by make record-span"; \
+	  grep -h "^codes = " build/signoff/islark.sim.span/spec/span/tt/run.log; } \
+	  > tests/cases/span_bench_tt.txt
+	grep -q '^codes = ' tests/cases/span_bench_tt.txt
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -52,9 +64,6 @@ signoff: setup
 	done
 
 test: pytest signoff
-
-lock:
-	signoff lock
 
 clean:
 	rm -rf build

@@ -32,13 +32,12 @@ Venu   en_u   0      pwl(0 0 {ten} 0 {ten+1n} 1)
 
 .control
 set num_threads=1
-let worst = 0
-compose vdiff_list values 0 0.25
-let run = 0
-while run < 2
-  let vd = vdiff_list[run]
-  alter vinp dc = 0.3 + vd/2
-  alter vinn dc = 0.3 - vd/2
+set worst = 0
+foreach vdiff 0 0.25
+  let vp = 0.3 + $vdiff/2
+  let vn = 0.3 - $vdiff/2
+  alter vinp dc = $&vp
+  alter vinn dc = $&vn
   save xdut.tapa0 xdut.tapb0 en
   tran 1n 1.4u
   meas tran t_en when v(en)=half_cs rise=1
@@ -67,15 +66,14 @@ while run < 2
         let t_osc = 1
       end
     end
-    echo "ring $tap vdiff $&vd settled_ns $&settled t_osc_ns" $&t_osc
-    if t_osc > worst
-      let worst = t_osc
+    echo "ring $tap vdiff $vdiff settled_s $&settled t_osc_s $&t_osc"
+    if t_osc > $worst
+      set worst = "$&t_osc"
     end
   end
   destroy all
-  let run = run + 1
 end
-let t_osc_ns = worst*1e9
+let t_osc_ns = $worst*1e9
 echo "t_osc_ns = $&t_osc_ns"
 .endc
 

@@ -30,54 +30,54 @@ Venu   en_u   0      pwl(0 0 {ten} 0 {ten+1n} 1)
 * Control
 * ----------------------------------------------------------------------------
 
-* Each level counts 30 ring periods of tap 0 after one clock of settling,
+* Each level counts 20 ring periods of tap 0 after half a clock of settling,
 * and turns the frequency difference into transitions per clock, which is
 * the code that the datapath would give.
 .control
 set num_threads=1
-compose level_vdda values 1.62 1.98 0 0
-compose level_vdiff values 0 0 0.25 (-0.25)
-let level = 0
-while level < 4
-  let supply = level_vdda[level]
-  if supply = 0
-    let supply = vdd_cs
+* Default tolerances pull two nearly equal rings onto one frequency in the
+* solver, so the difference is taken at a tenth of the default reltol.
+option reltol=1e-4
+foreach level low high plus minus
+  let supply = vdd_cs
+  let vd = 0
+  if $level eq low
+    let supply = 1.62
   end
-  let vd = level_vdiff[level]
+  if $level eq high
+    let supply = 1.98
+  end
+  if $level eq plus
+    let vd = 0.25
+  end
+  if $level eq minus
+    let vd = -0.25
+  end
+  let vp = 0.3 + vd/2
+  let vn = 0.3 - vd/2
   alter vdda dc = $&supply
   alter vhost dc = $&supply
-  alter vinp dc = 0.3 + vd/2
-  alter vinn dc = 0.3 - vd/2
+  alter vinp dc = $&vp
+  alter vinn dc = $&vn
   save xdut.tapa0 xdut.tapb0
-  tran 1n 2.4u
+  tran 1n 1.6u
   let half = supply/2
-  let t_start = ten_cs + tclk_cs
+  let t_start = ten_cs + 0.5*tclk_cs
   meas tran a_first when v(xdut.tapa0)=$&half fall=1 td=$&t_start
-  meas tran a_last when v(xdut.tapa0)=$&half fall=31 td=$&t_start
+  meas tran a_last when v(xdut.tapa0)=$&half fall=21 td=$&t_start
   meas tran b_first when v(xdut.tapb0)=$&half fall=1 td=$&t_start
-  meas tran b_last when v(xdut.tapb0)=$&half fall=31 td=$&t_start
-  let f_a = 30/(a_last - a_first)
-  let f_b = 30/(b_last - b_first)
+  meas tran b_last when v(xdut.tapb0)=$&half fall=21 td=$&t_start
+  let f_a = 20/(a_last - a_first)
+  let f_b = 20/(b_last - b_first)
   let code = 14*(f_b - f_a)*tclk_cs
   let f_a_mhz = f_a*1e-6
   let f_b_mhz = f_b*1e-6
-  echo "level vdda $&supply vdiff $&vd f_a_mhz $&f_a_mhz f_b_mhz $&f_b_mhz code $&code"
-  if level = 0
-    set code_low = "$&code"
-  end
-  if level = 1
-    set code_high = "$&code"
-  end
-  if level = 2
-    set code_plus = "$&code"
-  end
-  if level = 3
-    set code_minus = "$&code"
-  end
-  let level = level + 1
+  echo "level $level vdda $&supply vdiff $&vd f_a_mhz $&f_a_mhz f_b_mhz $&f_b_mhz code $&code"
+  set code_$level = "$&code"
+  destroy all
 end
-let span_codes = $code_plus - $code_minus
-let shift_codes = $code_high - $code_low
+let span_codes = $code_plus - ($code_minus)
+let shift_codes = $code_high - ($code_low)
 let shift_pct = 100*abs(shift_codes)/span_codes
 echo "span_codes = $&span_codes"
 echo "shift_codes = $&shift_codes"

@@ -8,12 +8,12 @@
 * In series above R_deg, so pd high leaves M1 no path to vdda.
 XMsw   vdd_sw pd     vdda   vdda   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* degeneration, 48 kOhm for V_R near 0.78 V at 16 uA
+* degeneration, 48 kOhm, V_R near 0.58 V at 12 uA and tt
 XRdeg  vdd_sw src    vdda   sky130_fd_pr__res_high_po   w=0.69 l=102
 
-* input device, lvt for Vsg near 0.71 V, 40 um2 for flicker
+* input device, lvt, narrow enough to keep 0.4 V of Vsd at ff_hot and low vin
 * Own n-well tied to the source, so the 0.18 to 0.6 V input range sees no body effect.
-XM1    vctl_n vin    src    src    sky130_fd_pr__pfet_01v8_lvt w=20   l=2    ad=5.8   as=5.8   pd=40.58  ps=40.58
+XM1    vctl_n vin    src    src    sky130_fd_pr__pfet_01v8_lvt w=10   l=4    ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 * centre leg, two bias units for 2 uA
 XMc1   cen1   vbp    vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58  as=0.58  pd=4.58   ps=4.58
@@ -21,16 +21,21 @@ XMc2   cen2   vbp    vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=
 XMcc1  vctl_n vbpc   cen1   vdda   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMcc2  vctl_n vbpc   cen2   vdda   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
 
-* NMOS diode, lvt keeps vctl_n near 0.6 V under M1 source at low vin
-XMn0   vctl_n vctl_n vssa   vssa   sky130_fd_pr__nfet_01v8_lvt w=20   l=4    ad=5.8   as=5.8   pd=40.58  ps=40.58
+* NMOS diode, lvt keeps vctl_n near 0.7 V under M1 source at low vin
+* Its flicker noise reaches the input amplified by gm_n (R_deg + 1/gm1), near
+* six, so the mirror gets 1300 um2 and source degeneration.
+XMn0   vctl_n vctl_n sn0    vssa   sky130_fd_pr__nfet_01v8_lvt w=80   l=16   ad=23.2  as=23.2  pd=160.58 ps=160.58
+XRs0   sn0    vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=10
 
 * pd clamp
 XMpdn  vctl_n pd     vssa   vssa   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* copy leg, 9/20 of the diode for 8 uA
-XMn1   vctl_p vctl_n vssa   vssa   sky130_fd_pr__nfet_01v8_lvt w=9    l=4    ad=2.61  as=2.61  pd=18.58  ps=18.58
+* copy leg, half the diode with two degeneration units for 9 uA
+XMn1   vctl_p vctl_n sn1    vssa   sky130_fd_pr__nfet_01v8_lvt w=40   l=16   ad=11.6  as=11.6  pd=80.58  ps=80.58
+XRs1a  sn1    sn1b   vssa   sky130_fd_pr__res_high_po   w=0.69 l=10
+XRs1b  sn1b   vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=10
 
 * PMOS diode, ring PMOS starving devices are 9/4 of it
-XMp0   vctl_p vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMp0   vctl_p vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=16   l=8    ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 .ends gm

@@ -5,10 +5,11 @@
 * starved inverter, one ring stage
 .subckt ring_stage vdda vssa vctl_n vctl_p in out
 
-* starving pair, diode W/L at a fifth of their length
+* starving pair, 0.95 of the diode W/L, degeneration scaled to match
 * Short and narrow, so little drain charge is shared into the tap ahead of the starved current.
-XMps   top    vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=3.6  l=0.8  ad=1.04  as=1.04  pd=7.78   ps=7.78
-XMns   bot    vctl_n vssa   vssa   sky130_fd_pr__nfet_01v8_lvt w=4    l=0.8  ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMps   top    vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=3.4  l=0.8  ad=0.99  as=0.99  pd=7.38   ps=7.38
+XMns   bot    vctl_n sn     vssa   sky130_fd_pr__nfet_01v8_lvt w=3.8  l=0.8  ad=1.1   as=1.1   pd=8.18   ps=8.18
+XRsn   sn     vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=10.5
 
 * switches, strong against the starving pair, gates set the tap load
 XMp    out    in     top    vdda   sky130_fd_pr__pfet_01v8     w=3    l=0.35 ad=0.87  as=0.87  pd=6.58   ps=6.58
@@ -19,8 +20,9 @@ XMn    out    in     bot    vssa   sky130_fd_pr__nfet_01v8     w=1.5  l=0.35 ad=
 * starved NAND, stage 0
 .subckt ring_nand vdda vssa vctl_n vctl_p in en out
 
-XMps   top    vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=3.6  l=0.8  ad=1.04  as=1.04  pd=7.78   ps=7.78
-XMns   bot    vctl_n vssa   vssa   sky130_fd_pr__nfet_01v8_lvt w=4    l=0.8  ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMps   top    vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=3.4  l=0.8  ad=0.99  as=0.99  pd=7.38   ps=7.38
+XMns   bot    vctl_n sn     vssa   sky130_fd_pr__nfet_01v8_lvt w=3.8  l=0.8  ad=1.1   as=1.1   pd=8.18   ps=8.18
+XRsn   sn     vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=10.5
 
 * ring input devices match the inverter switches
 XMp    out    in     top    vdda   sky130_fd_pr__pfet_01v8     w=3    l=0.35 ad=0.87  as=0.87  pd=6.58   ps=6.58

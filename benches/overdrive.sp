@@ -1,6 +1,6 @@
-Islark code span: whole circuit at +250 mV and -250 mV DC
+Islark overdrive: one input at 0.6 V, then released
 * ----------------------------------------------------------------------------
-* span.sp -- 40 clocks at each level through the datapath
+* overdrive.sp -- code range under overload and recovery after release
 * ----------------------------------------------------------------------------
 
 .include ../cells/islark.spice
@@ -10,20 +10,20 @@ Islark code span: whole circuit at +250 mV and -250 mV DC
 * Parameters
 * ----------------------------------------------------------------------------
 
-* Clock k rises at (k + 0.5) tclk. Codes 4 to 43 are taken at +250 mV and
-* 48 to 87 at -250 mV; the input steps just after edge 44.
+* vinp sits at 0.6 V until just after edge 14, then returns to the common
+* mode. Codes 4 to 13 are taken in overload and 15 to 26 after release.
 .param tclk   = 390.625n
 .param trst   = 100n
 .param ten    = 250n
-.param tstep  = {44.6*tclk}
+.param trel   = {14.6*tclk}
 .csparam tclk_cs = {tclk}
 
 * ----------------------------------------------------------------------------
 * Force
 * ----------------------------------------------------------------------------
 
-Vinp   vinp_s 0      pwl(0 0.425 {tstep} 0.425 {tstep+1n} 0.175)
-Vinn   vinn_s 0      pwl(0 0.175 {tstep} 0.175 {tstep+1n} 0.425)
+Vinp   vinp_s 0      pwl(0 0.6 {trel} 0.6 {trel+1n} 0.3)
+Vinn   vinn_s 0      0.3
 Venu   en_u   0      pwl(0 0 {ten} 0 {ten+1n} 1)
 
 .include islark_drive.inc
@@ -33,27 +33,36 @@ Venu   en_u   0      pwl(0 0 {ten} 0 {ten+1n} 1)
 * Control
 * ----------------------------------------------------------------------------
 
+* Recovery counts the clocks after release until every later code lies
+* within 3 of the mean of the last six.
 .control
 set num_threads=1
 save code valid vdiff
-tran 1n 34.4u
-echo "# islark code record" > codes.txt
-echo "# clock time_s vdiff_v valid code" >> codes.txt
+tran 1n 10.7u
+let codes = vector(27)
 let clock = 4
-while clock < 88
-  if clock = 44
-    let clock = 48
-  end
+while clock < 27
   let t = (clock + 0.9)*tclk_cs
   meas tran c find v(code) at=$&t
-  meas tran ok find v(valid) at=$&t
-  meas tran vd find v(vdiff) at=$&t
-  let c = floor(c + 0.5)
-  let ok = floor(ok + 0.5)
-  echo "$&clock $&t $&vd $&ok $&c" >> codes.txt
-  echo "clock $&clock vdiff_v $&vd code $&c"
+  let codes[clock] = floor(c + 0.5)
+  echo "clock $&clock code" $&codes[clock]
   let clock = clock + 1
 end
+let overload = codes[4,13]
+let settled = mean(codes[21,26])
+let peak_codes = maximum(overload)
+let low_codes = minimum(overload)
+let recover_clocks = 0
+let clock = 15
+while clock < 27
+  if abs(codes[clock] - settled) > 3
+    let recover_clocks = clock - 14
+  end
+  let clock = clock + 1
+end
+echo "peak_codes = $&peak_codes"
+echo "low_codes = $&low_codes"
+echo "recover_clocks = $&recover_clocks"
 .endc
 
 .end

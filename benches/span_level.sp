@@ -1,0 +1,53 @@
+Islark span level: whole circuit at one DC input
+* ----------------------------------------------------------------------------
+* span_level.sp -- 40 clocks of code at one input, one level of span
+* ----------------------------------------------------------------------------
+
+* islark.levels runs this deck once for each level, side by side, and adds
+* the sign-off header, the cell netlist, the analog top, the shared drive and
+* datapath files, and the level's own vdiff.
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+
+* Clock k rises at (k + 0.5) tclk; codes 4 to 43 are taken.
+.param tclk   = 390.625n
+.param trst   = 100n
+.param ten    = 250n
+.param vdiff  = 0.25
+.csparam tclk_cs = {tclk}
+
+* ----------------------------------------------------------------------------
+* Force
+* ----------------------------------------------------------------------------
+
+Vinp   vinp_s 0      {0.3+vdiff/2}
+Vinn   vinn_s 0      {0.3-vdiff/2}
+Venu   en_u   0      pwl(0 0 {ten} 0 {ten+1n} 1)
+
+* ----------------------------------------------------------------------------
+* Control
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+save code valid vdiff
+tran 1n 17.3u
+echo "# islark code record" > codes.txt
+echo "# clock time_s vdiff_v valid code" >> codes.txt
+let clock = 4
+while clock < 44
+  let t = (clock + 0.9)*tclk_cs
+  meas tran c find v(code) at=$&t
+  meas tran ok find v(valid) at=$&t
+  meas tran vd find v(vdiff) at=$&t
+  let c = floor(c + 0.5)
+  let ok = floor(ok + 0.5)
+  echo "$&clock $&t $&vd $&ok $&c" >> codes.txt
+  echo "clock $&clock vdiff_v $&vd code $&c"
+  let clock = clock + 1
+end
+.endc
+
+.end

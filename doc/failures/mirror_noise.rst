@@ -1,0 +1,23 @@
+Mirror flicker noise over the limit
+===================================
+
+The first transconductor measured 165 uVrms input-referred at tt, against
+30 uVrms. Nearly all of it was flicker noise of the NMOS diode and of the
+copy leg that feeds the PMOS diode.
+
+Cause
+-----
+
+A mirror device's noise voltage reaches the input multiplied by
+gm_n (R_deg + 1/gm1), which is about six here, while M1's own noise reaches
+it one to one. A diode of 80 um2 was therefore far too small.
+
+Fix
+---
+
+The NMOS diode is 80/16 and the copy leg 40/16, both with res_high_po source
+degeneration, and the PMOS diode is 16/8. The ring's NMOS starving devices
+carry matching degeneration so that the mirror ratio holds. The figure
+dropped to 19 uVrms at tt and 28 uVrms at ff_hot. The bench now weights the
+NMOS and PMOS control voltages by the ring's starving-device transconductance,
+as the ring itself does, instead of taking their plain difference.

@@ -1,0 +1,24 @@
+Rings pulled together by the solver
+===================================
+
+The first run of the lock bench showed rings A and B on exactly the same
+frequency for inputs up to 16 mV, with or without coupling between their
+taps, and with separate bias cells as well. Two rings simulated one at a
+time at 8 mV differed by 0.9 %, as the gain predicts.
+
+Cause
+-----
+
+At ngspice's default reltol of 1e-3, both rings share one time step whose
+error control lets their periods settle onto the same value. The effect is
+numerical: at reltol 1e-4 and 1e-5 the shared run gives the same periods as
+the separate runs, within 0.02 %. A run that holds an XSPICE element, as every
+whole-circuit bench does through its datapath, steps differently and gave the
+separate-run periods at the default reltol.
+
+Fix
+---
+
+The analog-only benches that measure a small frequency difference (supply and
+lock) run at reltol 1e-4. The whole-circuit benches keep the default, because
+their datapath holds them to the finer steps.

@@ -1,0 +1,148 @@
+# ----------------------------------------------------------------------------
+# levels.py -- whole-circuit bench levels as parallel ngspice jobs
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from islark.codes import HEADER, RecordError, measure_ramp, measure_span, read_record
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "cells" / "islark.spice"
+INCLUDE = re.compile(r"^\s*\.include\s", re.IGNORECASE)
+ERROR = re.compile(r"^(Error|.*\berror\b)", re.IGNORECASE | re.MULTILINE)
+
+
+class LevelError(RuntimeError):
+    """A level that did not simulate."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise LevelError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def kit_cells():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
+        "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise LevelError(f"{path} is missing")
+    return path
+
+
+def parse_level(text):
+    name, colon, settings = text.partition(":")
+    if not colon or not name or not settings:
+        raise LevelError(f"level {text!r} is not NAME:PARAM=VALUE[,PARAM=VALUE]")
+    pairs = []
+    for item in settings.split(","):
+        key, equals, value = item.partition("=")
+        if not equals or not key.strip() or not value.strip():
+            raise LevelError(f"level {text!r} has a bad setting {item!r}")
+        pairs.append((key.strip(), value.strip()))
+    return name, pairs
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+# signoff's own header and cell netlist replace the deck's includes, and the
+# analog top is pasted in without its includes, so every listed cell is the
+# one that signoff hands over.
+def write_deck(template, folder, pairs):
+    lines = template.read_text().splitlines()
+    title, body = lines[0], [line for line in lines[1:] if not INCLUDE.match(line)]
+    top = [line for line in TOP.read_text().splitlines() if not INCLUDE.match(line)]
+    drive = [f".include {ROOT / 'benches' / name}" for name in ("islark_drive.inc", "islark_datapath.inc")]
+    deck = [title,
+            f".include {environment('SIGNOFF_HEADER')}",
+            f".include {environment('SIGNOFF_NETLIST')}",
+            f".include {kit_cells()}",
+            *top,
+            *drive,
+            *body]
+    end = max(index for index, line in enumerate(deck) if line.strip().lower() == ".end")
+    deck[end:end] = [f".param {key} = {value}" for key, value in pairs]
+    text = "\n".join(deck).replace("$ROOT", str(ROOT)) + "\n"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "level.sp").write_text(text)
+
+
+def run_level(folder):
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.run(["ngspice", "-b", "level.sp"], cwd=folder, stdout=log,
+                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    output = (folder / "run.log").read_text()
+    if process.returncode != 0:
+        raise LevelError(f"{folder.name}: ngspice exited with {process.returncode}")
+    found = ERROR.search(output)
+    if found:
+        raise LevelError(f"{folder.name}: ngspice said {found.group(0).strip()!r}")
+    if not (folder / "codes.txt").is_file():
+        raise LevelError(f"{folder.name}: no code record was written")
+    return output
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+# Levels are joined in the order given, each one's clocks and times moved on
+# past the last, so the joined record reads as one run.
+def join_records(folders, target):
+    rows, clock_offset, time_offset = [], 0, 0.0
+    for folder in folders:
+        record = read_record(folder / "codes.txt")
+        for clock, time, vdiff, code in zip(record.clock, record.time, record.vdiff, record.code):
+            rows.append((int(clock) + clock_offset, time + time_offset, vdiff, int(code)))
+        clock_offset = rows[-1][0] + 1
+        time_offset = rows[-1][1]
+    lines = list(HEADER) + [f"{clock} {time:.9e} {vdiff:.6g} 1 {code}" for clock, time, vdiff, code in rows]
+    target.write_text("\n".join(lines) + "\n")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m islark.levels",
+                                     description="Run bench levels side by side and measure the joined codes.")
+    parser.add_argument("mode", choices=("span", "ramp"))
+    parser.add_argument("template", type=Path)
+    parser.add_argument("levels", nargs="+", metavar="NAME:PARAM=VALUE[,PARAM=VALUE]")
+    parser.add_argument("--clocks", type=int, required=True, help="clocks each level must hold (span) or all levels (ramp)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        out = Path(environment("SIGNOFF_DIR"))
+        levels = [parse_level(text) for text in arguments.levels]
+        folders = [out / name for name, _ in levels]
+        for folder, (_, pairs) in zip(folders, levels):
+            write_deck(arguments.template, folder, pairs)
+        with ThreadPoolExecutor(len(folders)) as pool:
+            outputs = list(pool.map(run_level, folders))
+        rows = join_records(folders, out / "codes.txt")
+        record = read_record(out / "codes.txt")
+        if arguments.mode == "span":
+            result = measure_span(record, arguments.clocks)
+        else:
+            result = measure_ramp(record, arguments.clocks)
+    except (LevelError, RecordError, OSError) as error:
+        print(f"islark.levels: error: {error}", file=sys.stderr)
+        return 1
+
+    for output in outputs:
+        sys.stdout.write("".join(line + "\n" for line in output.splitlines() if line.startswith("clock ")))
+    for name, value in vars(result).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
