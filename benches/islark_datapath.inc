@@ -2,6 +2,11 @@
 * islark_datapath.inc -- conversion datapath in d_cosim, code probe
 * ----------------------------------------------------------------------------
 
+* XSPICE elements make ngspice cut trtol from 7 to 1, which takes 1.6 times
+* the run time of trtol 2. A pair of rings 8 mV apart gave 6 % less frequency
+* difference at 2 than at 1, and 21 % less at 3, so 2 is set.
+.option xtrtol=2
+
 * reset, held low across the first rising clk edge
 Vrst   rst_n  0      pwl(0 0 {trst} 0 {trst+1n} {vddd})
 

@@ -38,19 +38,19 @@ set num_threads=1
 * Default tolerances pull two nearly equal rings onto one frequency in the
 * solver, so the difference is taken at a tenth of the default reltol.
 option reltol=1e-4
-foreach level low high plus minus
+foreach level 0 1 2 3
   let supply = vdd_cs
   let vd = 0
-  if $level eq low
+  if $level = 0
     let supply = 1.62
   end
-  if $level eq high
+  if $level = 1
     let supply = 1.98
   end
-  if $level eq plus
+  if $level = 2
     let vd = 0.25
   end
-  if $level eq minus
+  if $level = 3
     let vd = -0.25
   end
   let vp = 0.3 + vd/2
@@ -73,7 +73,18 @@ foreach level low high plus minus
   let f_a_mhz = f_a*1e-6
   let f_b_mhz = f_b*1e-6
   echo "level $level vdda $&supply vdiff $&vd f_a_mhz $&f_a_mhz f_b_mhz $&f_b_mhz code $&code"
-  set code_$level = "$&code"
+  if $level = 0
+    set code_low = "$&code"
+  end
+  if $level = 1
+    set code_high = "$&code"
+  end
+  if $level = 2
+    set code_plus = "$&code"
+  end
+  if $level = 3
+    set code_minus = "$&code"
+  end
   destroy all
 end
 let span_codes = $code_plus - ($code_minus)

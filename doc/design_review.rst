@@ -104,9 +104,12 @@ then simulated.
    * - The two rings can lock to each other near equal frequency through
        coupling between their taps, a dead zone that no row sees
      - high
-     - Held on the schematic: with 0.1 fF between neighbouring taps of A and B
-       the rings lock over about +/-4 mV. The layout must shield A's taps from
-       B's and give each ring its own supply branch.
-     - lock recorded run at tt (0 to 8 mV, with and without coupling); the run
-       on the extracted vco_core waits for the layout and is on the pending
+     - Held on the schematic. With 0.1 fF between neighbouring taps of A and
+       B the rings lock up to 2 mV (0.04 code for 0.46 expected) and are
+       pulled up to 6 mV. With 0.01 fF the 1 mV difference is 18 % low and
+       nothing locks. The layout must hold the coupling between the two rings'
+       taps under 0.01 fF, with shields between A's and B's taps and a supply
+       branch for each ring.
+     - lock recorded run at tt, 0 to 8 mV, with 0, 0.01 and 0.1 fF; the run on
+       the extracted vco_core waits for the layout and is on the pending
        list

@@ -15,7 +15,7 @@ from islark.codes import HEADER, RecordError, measure_ramp, measure_span, read_r
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "islark.spice"
 INCLUDE = re.compile(r"^\s*\.include\s", re.IGNORECASE)
-ERROR = re.compile(r"^(Error|.*\berror\b)", re.IGNORECASE | re.MULTILINE)
+ERROR = re.compile(r"^.*(\berror\b|cannot open|failed to load).*$", re.IGNORECASE | re.MULTILINE)
 
 
 class LevelError(RuntimeError):
@@ -56,12 +56,14 @@ def parse_level(text):
 
 # signoff's own header and cell netlist replace the deck's includes, and the
 # analog top is pasted in without its includes, so every listed cell is the
-# one that signoff hands over.
+# one that signoff hands over. The shared drive and datapath files are pasted
+# in too, so that $ROOT in them is filled in like the deck's own.
 def write_deck(template, folder, pairs):
     lines = template.read_text().splitlines()
     title, body = lines[0], [line for line in lines[1:] if not INCLUDE.match(line)]
     top = [line for line in TOP.read_text().splitlines() if not INCLUDE.match(line)]
-    drive = [f".include {ROOT / 'benches' / name}" for name in ("islark_drive.inc", "islark_datapath.inc")]
+    drive = [line for name in ("islark_drive.inc", "islark_datapath.inc")
+             for line in (ROOT / "benches" / name).read_text().splitlines()]
     deck = [title,
             f".include {environment('SIGNOFF_HEADER')}",
             f".include {environment('SIGNOFF_NETLIST')}",

@@ -9,16 +9,17 @@ time at 8 mV differed by 0.9 %, as the gain predicts.
 Cause
 -----
 
-At ngspice's default reltol of 1e-3, both rings share one time step whose
-error control lets their periods settle onto the same value. The effect is
-numerical: at reltol 1e-4 and 1e-5 the shared run gives the same periods as
-the separate runs, within 0.02 %. A run that holds an XSPICE element, as every
-whole-circuit bench does through its datapath, steps differently and gave the
-separate-run periods at the default reltol.
+At ngspice's default tolerances (reltol 1e-3, trtol 7) both rings share one
+time step whose error control lets their periods settle onto the same value.
+The effect is numerical: at reltol 1e-4 and 1e-5 the shared run gives the
+same periods as the separate runs, within 0.02 %. A run that holds an XSPICE
+element, as every whole-circuit bench does through its datapath, has its
+trtol cut to 1 by ngspice and gave the separate-run periods too.
 
 Fix
 ---
 
-The analog-only benches that measure a small frequency difference (supply and
-lock) run at reltol 1e-4. The whole-circuit benches keep the default, because
-their datapath holds them to the finer steps.
+The analog-only benches that measure a small frequency difference run at a
+tighter reltol: 1e-4 for supply and 1e-5 for lock. The whole-circuit benches
+set trtol 2 for their XSPICE elements, a compromise between run time and the
+error on small differences that the datapath file states.
