@@ -44,8 +44,8 @@ $(RUNS): setup
 # fresh span run at tt whenever the circuit changes.
 record-span: setup
 	signoff sim $(CONFIG) span --corner tt
-	{ echo "# span bench at tt, written by make record-span"; \
-	  grep -h "^codes = " build/signoff/islark.sim.span/spec/span/tt/run.log; } \
+	{ echo "# span bench at tt, codes from its command.log; make record-span renews it"; \
+	  grep -h "^codes = " build/signoff/islark.sim.span/spec/span/tt/command.log; } \
 	  > tests/cases/span_bench_tt.txt
 	grep -q '^codes = ' tests/cases/span_bench_tt.txt
 

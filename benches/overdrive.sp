@@ -39,23 +39,30 @@ Venu   en_u   0      pwl(0 0 {ten} 0 {ten+1n} 1)
 set num_threads=1
 save code valid vdiff
 tran 1n 10.7u
-let codes = vector(27)
+let peak_codes = -1000
+let low_codes = 1000
+let settled = 0
 let clock = 4
 while clock < 27
   let t = (clock + 0.9)*tclk_cs
   meas tran c find v(code) at=$&t
-  let codes[clock] = floor(c + 0.5)
-  echo "clock $&clock code" $&codes[clock]
+  let c = floor(c + 0.5)
+  echo "clock $&clock code $&c"
+  if clock < 14
+    let peak_codes = max(peak_codes, c)
+    let low_codes = min(low_codes, c)
+  end
+  if clock > 20
+    let settled = settled + c/6
+  end
   let clock = clock + 1
 end
-let overload = codes[4,13]
-let settled = mean(codes[21,26])
-let peak_codes = maximum(overload)
-let low_codes = minimum(overload)
 let recover_clocks = 0
 let clock = 15
 while clock < 27
-  if abs(codes[clock] - settled) > 3
+  let t = (clock + 0.9)*tclk_cs
+  meas tran c find v(code) at=$&t
+  if abs(floor(c + 0.5) - settled) > 3
     let recover_clocks = clock - 14
   end
   let clock = clock + 1

@@ -52,6 +52,7 @@ while clock < 36
   echo "clock $&clock vdiff_v $&vd code $&c"
   let clock = clock + 1
 end
+rusage all
 .endc
 
 .end

@@ -48,6 +48,7 @@ while clock < 44
   echo "clock $&clock vdiff_v $&vd code $&c"
   let clock = clock + 1
 end
+rusage all
 .endc
 
 .end

@@ -17,9 +17,10 @@ comparator is reset. Fourteen SAFFs sample the two rings of the converter.
 The cell contains 24 transistors from the kit and no other device.
 
 The comparator is a StrongARM latch with a PMOS input pair. The taps cross
-near the switching point of an inverter, between 0.6 V and 1.1 V, and a
-kit inverter's switching point stays at least 0.69 V below the supply over
-the tt, ss, ff, sf and fs models, 0 to 70 °C and 1.62 to 1.98 V. The
+near the switching point of an inverter, between 0.6 V and 1.1 V. A sweep
+of a kit inverter, run once outside the repository, kept its switching point
+at least 0.69 V below the supply over the tt, ss, ff, sf and fs models,
+0 to 70 °C and 1.62 to 1.98 V. The
 low-threshold PMOS (pfet_01v8_lvt) therefore keeps more gate drive at the
 worst end of the range than an NMOS pair, and it carries several times the
 current of the low-threshold NMOS at equal gate drive at ss_cold.
@@ -56,14 +57,14 @@ q, qb       output     decision and its complement, held through the low clock p
 3 Characteristics
 =================
 
-The figures below were measured with the testbench saff at each corner of
-the converter (tt at 1.8 V and 27 °C, ss_cold at 1.62 V and 0 °C, ff_hot at
+The figures below were measured with the testbench saff, run as
+``make saff CORNER=tt`` and likewise at each corner of the converter (tt at 1.8 V and 27 °C, ss_cold at 1.62 V and 0 °C, ff_hot at
 1.98 V and 70 °C). The clock reaches the SAFF through a clkbuf_4 loaded as
 for fourteen SAFFs, with edges of 0.11 ns to 0.16 ns at tt. Each output
 drives the D pin of a dfxtp_1.
 
 ==============================  =======  =======  =======  =======
-Figure                          tt       ss_cold  ff_hot   Limit
+Figure                          tt       ss_cold  ff_hot   Target
 ==============================  =======  =======  =======  =======
 clk-to-q, large input (ns)      0.394    0.656    0.273    < 2
 clk-to-q, 1 mV input (ns)       1.056    2.583    0.518    < 5

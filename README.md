@@ -32,7 +32,48 @@ with vinp - vinn.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives every row of the specification. Each figure comes
+from the schematic netlist (no layout exists yet) through the bench named,
+in the sign-off run `signoff run signoff/islark.toml` that `make test`
+makes; tt is 1.8 V and 27 °C, ss_cold 1.62 V and 0 °C, ff_hot 1.98 V and
+70 °C. Mismatch enters only the supply bench, on two fixed-seed samples per
+corner.
+
+| Row | Limit | tt | Worst over corners | Bench | Status |
+|---|---|---|---|---|---|
+| gm_noise_plus, input-referred noise of gm A with its mirror, 0.5 Hz to 10 kHz | at most 30 uVrms | 19.9 uVrms | 21.8 uVrms, ff_hot | gm_noise (.noise) | met on the schematic |
+| gm_noise_minus, the same for gm B | at most 30 uVrms | 19.9 uVrms | 21.8 uVrms, ff_hot | gm_noise (.noise) | met on the schematic |
+| code_span, +250 mV against -250 mV DC, 40 clocks each | at least 80 codes | 128.9 codes | 109.1 codes, ss_cold | span | met on the schematic |
+| function_corners, largest departure from the level mean | at most 3 codes | 1.55 codes | 1.58 codes, ss_cold | span | met on the schematic |
+| function_tt, largest departure from a straight line over a full-scale ramp | at most 3 codes | 1.97 codes | tt only | ramp | met on the schematic |
+| supply_shift, zero-input shift from 1.62 to 1.98 V | at most 3 % of span | 0.80 % (sample 2) | 1.02 %, ss_cold sample 2 | supply | met on the schematic |
+| startup, both rings oscillating after en, zero input and +250 mV | at most 100 ns | 31.0 ns | 69.3 ns, ss_cold | startup | met on the schematic |
+| supply_current, analog supply converting | at most 150 uA | 78.8 uA | tt only | idd | met on the schematic |
+| sndr, model | at least 56 dB | | | model | pending: the model is the third step's |
+| model_agreement | at most 1 % of span | | | agree | pending: the model is the third step's |
+| sndr_stretch, hd2_stretch | 62 dB, -70 dBc | | | model | stretch, not measured yet |
+| logic_bench, logic_compared, logic_reset | 0, 4096, 0 | | | rtl, reset | pending: third step |
+| flow slack and violations | 0 ns, 0 | | | flow | pending: third step |
+
+Other figures of the same run, and of the recorded runs, are given in the
+next table. They gate nothing.
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| Span, codes | 128.9 | 109.1 | 133.5 | span bench |
+| Offset before any trim, mV | 0.05 | -0.06 | 0.00 | span bench |
+| Supply current with pd high and the clock running, nA | 864 | | | idd bench |
+| SAFF clk-to-q, large input, ns | 0.39 | 0.66 | 0.27 | `make saff CORNER=...` |
+| SAFF clk-to-q, taps 1 mV apart, ns | 1.06 | 2.58 | 0.52 | `make saff CORNER=...` |
+| Codes with vinp at 0.6 V and vinn at 0.3 V | 75 to 78 | | | `make overdrive` |
+| Clocks to recover after that overdrive is released | 2 | | | `make overdrive` |
+| Span from the error budget's span equation | 120.0 | | | `tests/test_span_budget.py` |
+
+The lock run (`make lock`) steps the input from 0 to 8 mV around equal ring
+frequencies. Without coupling the code difference is 0.23 code per mV. With
+0.1 fF between neighbouring taps of the two rings, the rings lock up to 2 mV,
+and with 0.01 fF the 1 mV difference is 18 % low. The layout must therefore
+keep that coupling under 0.01 fF.
 
 ## 3 Use
 
