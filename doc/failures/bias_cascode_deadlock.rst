@@ -17,5 +17,5 @@ Fix
 
 The NMOS bias branch is fed from vbp alone, without a cascode. The reference
 sink then pulls vbp down, the branch conducts, vbpc follows, and the
-reference cascode turns on. The operating point at tt gives vbp 1.05 V and
-vbpc 0.77 V.
+reference cascode turns on. The operating point at tt (span bench, level
+deck log) gives vbp 1.05 V and vbpc 0.77 V.

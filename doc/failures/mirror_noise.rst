@@ -1,8 +1,8 @@
 Mirror flicker noise over the limit
 ===================================
 
-The first transconductor measured 165 uVrms input-referred at tt, against
-30 uVrms. Nearly all of it was flicker noise of the NMOS diode and of the
+The first transconductor measured 165 uVrms input-referred at tt in the
+gm_noise bench of that design, against 30 uVrms. Nearly all of it was flicker noise of the NMOS diode and of the
 copy leg that feeds the PMOS diode.
 
 Cause
@@ -17,7 +17,8 @@ Fix
 
 The NMOS diode is 80/16 and the copy leg 40/16, both with res_high_po source
 degeneration, and the PMOS diode is 16/8. The ring's NMOS starving devices
-carry matching degeneration so that the mirror ratio holds. The figure
-dropped to 19 uVrms at tt and 28 uVrms at ff_hot. The bench now weights the
+carry matching degeneration so that the mirror ratio holds. In the sign-off
+run's gm_noise bench the figure is now 19.9 uVrms at tt and 21.8 uVrms at
+ff_hot. The bench now weights the
 NMOS and PMOS control voltages by the ring's starving-device transconductance,
 as the ring itself does, instead of taking their plain difference.

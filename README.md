@@ -11,7 +11,9 @@ shaped to first order, and even-order distortion and the common shift of both
 rings with supply and temperature cancel in the subtraction.
 
 This release holds the whole circuit at transistor level on schematics, with
-the datapath co-simulated in ngspice through d_cosim and Verilator. The
+the datapath co-simulated in ngspice through d_cosim and Verilator. The wire
+loads between blocks are estimates, placed as plain capacitors in the analog
+top until the layout replaces them. The
 layout, the real-number model, the sinc3 decimator and the logic flow are
 later steps; every figure below is from a schematic.
 
@@ -100,7 +102,31 @@ runs outside sign-off (saff, overdrive and lock) run the same way.
 
 ## 4 Simulation cost
 
-SIM_COST
+Whole-circuit runs set the run time. Each span level and each part of the
+ramp is its own single-thread ngspice job, started from its operating point,
+and the jobs of all benches run side by side. The CPU cost per simulated
+clock was measured with `/usr/bin/time` on the span level deck at +250 mV,
+run for 3 µs and for 6 µs, and taken from the difference, while the
+sign-off run below loaded the machine.
+
+| Corner | CPU seconds per simulated clock | Transitions per clock and ring |
+|---|---|---|
+| tt | 22.9 | 223 |
+| ff_hot | 30.1 | 315 |
+
+The simulation-time budget (Islark architecture, section 5.5) assumed 12 s at
+tt and 17 s at ff_hot, and the cost is nearly twice that. Much of it comes
+from the datapath's XSPICE elements: while they are present, ngspice cuts the
+transient tolerance trtol from 7 to 1. The whole-circuit benches set xtrtol
+to 2, which gave 6 % less frequency difference than trtol 1 on a pair of
+rings 8 mV apart, and saved a third of the run time.
+
+A whole `.ci/run` on a clean clone, with an empty HOME and 8 cores, took
+44 min 49 s of wall time and 275 CPU minutes: 37 s of pytest and 44 min of
+sign-off, whose longest jobs are the two span levels at ff_hot (40 and
+43 min under that load). This is within CI's 120 minutes and over its
+30-minute aim. A machine with 2 cores would need about 140 minutes for the same CPU
+time, beyond CI's limit.
 
 ## 5 Files
 
