@@ -109,7 +109,6 @@ def join_records(folders, target):
         time_offset = rows[-1][1]
     lines = list(HEADER) + [f"{clock} {time:.9e} {vdiff:.6g} 1 {code}" for clock, time, vdiff, code in rows]
     target.write_text("\n".join(lines) + "\n")
-    return rows
 
 
 def main(argv=None):
@@ -129,7 +128,7 @@ def main(argv=None):
             write_deck(arguments.template, folder, pairs)
         with ThreadPoolExecutor(len(folders)) as pool:
             outputs = list(pool.map(run_level, folders))
-        rows = join_records(folders, out / "codes.txt")
+        join_records(folders, out / "codes.txt")
         record = read_record(out / "codes.txt")
         if arguments.mode == "span":
             result = measure_span(record, arguments.clocks)
