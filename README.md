@@ -121,7 +121,7 @@ transient tolerance trtol from 7 to 1. The whole-circuit benches set xtrtol
 to 2, which gave 6 % less frequency difference than trtol 1 on a pair of
 rings 8 mV apart, and saved a third of the run time.
 
-A whole `.ci/run` on a clean clone, with an empty HOME and 8 cores, took
+A whole `.ci/run` on a clean clone of commit 1b4230b, with an empty HOME and 8 cores, took
 44 min 49 s of wall time and 275 CPU minutes: 37 s of pytest and 44 min of
 sign-off, whose longest jobs are the two span levels at ff_hot (40 and
 43 min under that load). This is within CI's 120 minutes and over its
