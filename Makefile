@@ -32,8 +32,12 @@ include mk/cosim.mk
 # Benches
 # ----------------------------------------------------------------------------
 
-# span is the main job: the whole circuit converting, printing codes and span
-$(BENCHES): setup
+# span is the main job: the whole circuit converting, its codes, then its span
+span: setup
+	signoff sim $(CONFIG) span --corner $(CORNER)
+	grep -h '^clock ' build/signoff/islark.sim.span/spec/span/$(CORNER)/command.log
+
+$(filter-out span,$(BENCHES)): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # recorded runs, outside sign-off
