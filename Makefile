@@ -8,13 +8,13 @@ CONFIG   := signoff/islark.toml
 RECORDED := runs/recorded.toml
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := gm_noise span ramp supply startup idd
+BENCHES  := gm_noise dc ramp supply startup idd
 RUNS     := saff overdrive lock
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.DEFAULT_GOAL := span
-.PHONY: setup test pytest signoff record-span clean $(BENCHES) $(RUNS)
+.DEFAULT_GOAL := dc
+.PHONY: setup test pytest signoff record-dc clean $(BENCHES) $(RUNS)
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -27,17 +27,19 @@ $(PYTHON):
 setup: $(PYTHON) cosim
 
 include mk/cosim.mk
+include mk/layout.mk
+include mk/runs.mk
 
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
-# span is the main job: the whole circuit converting, its codes, then its span
-span: setup
-	signoff sim $(CONFIG) span --corner $(CORNER)
-	grep -h '^clock ' build/signoff/islark.sim.span/spec/span/$(CORNER)/command.log
+# dc is the main job: the whole circuit converting, its codes, then its span
+dc: setup
+	signoff sim $(CONFIG) dc --corner $(CORNER)
+	grep -h '^clock ' build/signoff/islark.sim.dc/spec/dc/$(CORNER)/command.log
 
-$(filter-out span,$(BENCHES)): setup
+$(filter-out dc,$(BENCHES)): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # recorded runs, outside sign-off
@@ -45,13 +47,13 @@ $(RUNS): setup
 	signoff sim $(RECORDED) $@ --corner $(CORNER)
 
 # The span equation test compares with this figure, so it is renewed from a
-# fresh span run at tt whenever the circuit changes.
-record-span: setup
-	signoff sim $(CONFIG) span --corner tt
-	{ echo "# span bench at tt, codes from its command.log; make record-span renews it"; \
-	  grep -h "^codes = " build/signoff/islark.sim.span/spec/span/tt/command.log; } \
-	  > tests/cases/span_bench_tt.txt
-	grep -q '^codes = ' tests/cases/span_bench_tt.txt
+# fresh dc run at tt whenever the circuit changes.
+record-dc: setup
+	signoff sim $(CONFIG) dc --corner tt
+	{ echo "# dc bench at tt, span from its command.log; make record-dc renews it"; \
+	  grep -h "^span_codes = " build/signoff/islark.sim.dc/spec/dc/tt/command.log; } \
+	  > tests/cases/dc_bench_tt.txt
+	grep -q '^span_codes = ' tests/cases/dc_bench_tt.txt
 
 # ----------------------------------------------------------------------------
 # Tests

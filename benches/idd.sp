@@ -4,7 +4,6 @@ Islark supply current: converting, and in power-down
 * ----------------------------------------------------------------------------
 
 .include ../cells/islark.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ----------------------------------------------------------------------------
 * Parameters

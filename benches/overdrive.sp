@@ -4,7 +4,6 @@ Islark overdrive: one input at 0.6 V, then released
 * ----------------------------------------------------------------------------
 
 .include ../cells/islark.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ----------------------------------------------------------------------------
 * Parameters

@@ -4,7 +4,6 @@ SAFF testbench: clk-to-q, hold, supply current and kickback
 * ----------------------------------------------------------------------------
 
 .include ../cells/saff.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ----------------------------------------------------------------------------
 * Parameters

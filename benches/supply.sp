@@ -4,7 +4,6 @@ Islark supply shift: zero-input code from 1.62 V to 1.98 V against the span
 * ----------------------------------------------------------------------------
 
 .include ../cells/islark.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ----------------------------------------------------------------------------
 * Parameters

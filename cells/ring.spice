@@ -2,14 +2,21 @@
 * ring.spice -- 7-stage current-starved ring with NAND enable
 * ----------------------------------------------------------------------------
 
-* starved inverter, one ring stage
-.subckt ring_stage vdda vssa vctl_n vctl_p in out
+* starving pair of one stage, also the gm_noise probe's load
+.subckt ring_starve vdda vssa vctl_n vctl_p top bot
 
-* starving pair, 0.95 of the diode W/L, degeneration scaled to match
+* 0.95 of the diode W/L, degeneration scaled to match
 * Short and narrow, so little drain charge is shared into the tap ahead of the starved current.
 XMps   top    vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=3.4  l=0.8  ad=0.99  as=0.99  pd=7.38   ps=7.38
 XMns   bot    vctl_n sn     vssa   sky130_fd_pr__nfet_01v8_lvt w=3.8  l=0.8  ad=1.1   as=1.1   pd=8.18   ps=8.18
 XRsn   sn     vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=10.5
+
+.ends ring_starve
+
+* starved inverter, one ring stage
+.subckt ring_stage vdda vssa vctl_n vctl_p in out
+
+Xs     vdda   vssa   vctl_n vctl_p top    bot    ring_starve
 
 * switches, strong against the starving pair, gates set the tap load
 XMp    out    in     top    vdda   sky130_fd_pr__pfet_01v8     w=3    l=0.35 ad=0.87  as=0.87  pd=6.58   ps=6.58
@@ -20,9 +27,7 @@ XMn    out    in     bot    vssa   sky130_fd_pr__nfet_01v8     w=1.5  l=0.35 ad=
 * starved NAND, stage 0
 .subckt ring_nand vdda vssa vctl_n vctl_p in en out
 
-XMps   top    vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=3.4  l=0.8  ad=0.99  as=0.99  pd=7.38   ps=7.38
-XMns   bot    vctl_n sn     vssa   sky130_fd_pr__nfet_01v8_lvt w=3.8  l=0.8  ad=1.1   as=1.1   pd=8.18   ps=8.18
-XRsn   sn     vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=10.5
+Xs     vdda   vssa   vctl_n vctl_p top    bot    ring_starve
 
 * ring input devices match the inverter switches
 XMp    out    in     top    vdda   sky130_fd_pr__pfet_01v8     w=3    l=0.35 ad=0.87  as=0.87  pd=6.58   ps=6.58

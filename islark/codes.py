@@ -32,7 +32,7 @@ class Record:
 
 @dataclass(frozen=True)
 class Span:
-    codes: float
+    span_codes: float
     max_dev_codes: float
     offset_codes: float
     offset_mv: float
@@ -165,7 +165,7 @@ def measure_span(record, clocks=40, tolerance=1e-3):
     offset = (mean_plus + mean_minus) / 2
     max_dev = max(np.abs(level - level.mean()).max() for level in levels)
 
-    return Span(codes=float(span),
+    return Span(span_codes=float(span),
                 max_dev_codes=float(max_dev),
                 offset_codes=float(offset),
                 offset_mv=float(offset * SWING_MV / span),

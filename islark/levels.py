@@ -29,14 +29,6 @@ def environment(name):
     return value
 
 
-def kit_cells():
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
-        "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise LevelError(f"{path} is missing")
-    return path
-
-
 def parse_level(text):
     name, colon, settings = text.partition(":")
     if not colon or not name or not settings:
@@ -54,9 +46,9 @@ def parse_level(text):
 # Decks
 # ----------------------------------------------------------------------------
 
-# signoff's own header and cell netlist replace the deck's includes, and the
-# analog top is pasted in without its includes, so every listed cell is the
-# one that signoff hands over. The shared drive and datapath files are pasted
+# signoff's own header (models and kit cells) and cell netlist replace the
+# deck's includes, and the analog top is pasted in without its includes, so
+# every listed cell is the one that signoff hands over. The shared drive and datapath files are pasted
 # in too, so that $ROOT in them is filled in like the deck's own.
 def write_deck(template, folder, pairs):
     lines = template.read_text().splitlines()
@@ -67,7 +59,6 @@ def write_deck(template, folder, pairs):
     deck = [title,
             f".include {environment('SIGNOFF_HEADER')}",
             f".include {environment('SIGNOFF_NETLIST')}",
-            f".include {kit_cells()}",
             *top,
             *drive,
             *body]
@@ -114,10 +105,10 @@ def join_records(folders, target):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m islark.levels",
                                      description="Run bench levels side by side and measure the joined codes.")
-    parser.add_argument("mode", choices=("span", "ramp"))
+    parser.add_argument("mode", choices=("dc", "ramp"))
     parser.add_argument("template", type=Path)
     parser.add_argument("levels", nargs="+", metavar="NAME:PARAM=VALUE[,PARAM=VALUE]")
-    parser.add_argument("--clocks", type=int, required=True, help="clocks each level must hold (span) or all levels (ramp)")
+    parser.add_argument("--clocks", type=int, required=True, help="clocks each level must hold (dc) or all levels (ramp)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -130,7 +121,7 @@ def main(argv=None):
             outputs = list(pool.map(run_level, folders))
         join_records(folders, out / "codes.txt")
         record = read_record(out / "codes.txt")
-        if arguments.mode == "span":
+        if arguments.mode == "dc":
             result = measure_span(record, arguments.clocks)
         else:
             result = measure_ramp(record, arguments.clocks)

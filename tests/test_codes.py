@@ -54,7 +54,7 @@ def test_known_span():
 
     assert result.mean_plus_codes == pytest.approx(45.5, abs=1e-12)
     assert result.mean_minus_codes == pytest.approx(-44.5, abs=1e-12)
-    assert result.codes == pytest.approx(90.0, abs=1e-12)
+    assert result.span_codes == pytest.approx(90.0, abs=1e-12)
     assert result.max_dev_codes == pytest.approx(0.5, abs=1e-12)
     assert result.offset_codes == pytest.approx(0.5, abs=1e-12)
     assert result.offset_mv == pytest.approx(0.5 * 500 / 90, abs=1e-9)
@@ -63,7 +63,7 @@ def test_known_span():
 def test_swapped_side_gives_negative_span():
     result = span("span_swapped.txt")
 
-    assert result.codes == pytest.approx(-90.0, abs=1e-12)
+    assert result.span_codes == pytest.approx(-90.0, abs=1e-12)
     assert result.mean_plus_codes == pytest.approx(-44.5, abs=1e-12)
     assert result.offset_mv == pytest.approx(-0.5 * 500 / 90, abs=1e-9)
 
@@ -73,7 +73,7 @@ def test_worst_departure_on_plus_level():
     result = span("span_worst_plus.txt")
 
     assert result.max_dev_codes == pytest.approx(3.9, abs=1e-9)
-    assert result.codes == pytest.approx(90.1, abs=1e-9)
+    assert result.span_codes == pytest.approx(90.1, abs=1e-9)
 
 
 def test_worst_departure_on_minus_level():
@@ -81,7 +81,7 @@ def test_worst_departure_on_minus_level():
     result = span("span_worst_minus.txt")
 
     assert result.max_dev_codes == pytest.approx(2.925, abs=1e-9)
-    assert result.codes == pytest.approx(90.075, abs=1e-9)
+    assert result.span_codes == pytest.approx(90.075, abs=1e-9)
 
 
 def test_truncated_record_fails():
@@ -196,9 +196,9 @@ def test_span_command_prints_figures():
 
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
-    assert list(printed) == ["codes", "max_dev_codes", "offset_codes", "offset_mv",
+    assert list(printed) == ["span_codes", "max_dev_codes", "offset_codes", "offset_mv",
                              "mean_plus_codes", "mean_minus_codes"]
-    assert printed["codes"] == 90
+    assert printed["span_codes"] == 90
     assert printed["offset_mv"] == pytest.approx(2.77778, abs=1e-5)
 
 

@@ -37,7 +37,7 @@ def test_joined_span_has_known_answer(levels):
     root, plus, minus = levels
     join_records([plus, minus], root / "codes.txt")
     span = measure_span(read_record(root / "codes.txt"), clocks=3)
-    assert span.codes == pytest.approx(65 - (-64))
+    assert span.span_codes == pytest.approx(65 - (-64))
     assert span.max_dev_codes == pytest.approx(1.0)
 
 
@@ -45,7 +45,7 @@ def test_joined_order_keeps_the_sign(levels):
     root, plus, minus = levels
     join_records([minus, plus], root / "codes.txt")
     span = measure_span(read_record(root / "codes.txt"), clocks=3)
-    assert span.codes == pytest.approx(129.0)
+    assert span.span_codes == pytest.approx(129.0)
 
 
 def test_missing_level_record_fails(levels):

@@ -15,7 +15,7 @@ from islark.budget import DesignPoint, parse_operating_point, span_codes
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "design_point.sp"
-RECORDED = ROOT / "tests" / "cases" / "span_bench_tt.txt"
+RECORDED = ROOT / "tests" / "cases" / "dc_bench_tt.txt"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 # The equation takes the ring frequency as proportional to its current and
@@ -25,9 +25,9 @@ TOLERANCE = 0.15
 
 def recorded_span():
     figures = dict(FIGURE.findall(RECORDED.read_text()))
-    if "codes" not in figures:
-        raise AssertionError(f"{RECORDED} has no 'codes = ...' line")
-    return float(figures["codes"])
+    if "span_codes" not in figures:
+        raise AssertionError(f"{RECORDED} has no 'span_codes = ...' line")
+    return float(figures["span_codes"])
 
 
 @pytest.fixture(scope="module")

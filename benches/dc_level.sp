@@ -1,6 +1,6 @@
-Islark span level: whole circuit at one DC input
+Islark dc level: whole circuit at one DC input
 * ----------------------------------------------------------------------------
-* span_level.sp -- 40 clocks of code at one input, one level of span
+* dc_level.sp -- 40 clocks of code at one DC input, one level of dc
 * ----------------------------------------------------------------------------
 
 * islark.levels runs this deck once for each level, side by side, and adds
