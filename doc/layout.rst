@@ -1,0 +1,158 @@
+..
+   ----------------------------------------------------------------------------
+   layout.rst -- drawn core, floorplan and figures
+   ----------------------------------------------------------------------------
+
+==================================
+vco_core layout
+==================================
+
+1 Design
+========
+
+The drawn core holds both transconductors with their mirrors and both
+7-stage rings of the schematic vco_core, in one block of 89.45 um by
+175.39 um. The script layout/vco_core.py draws it with klayout.db: every
+MOSFET and high-resistance poly resistor is drawn on the kit's layers by the
+script itself, and every connection is a wire placed by the script. Side A
+(vinp) lies at negative x and side B (vinn) at positive x, about a centre
+line at x = 0.
+
+.. image:: vco_core_layout.png
+   :width: 60 %
+
+The transconductors fill the lower part of the block inside one guard
+ring. From the bottom up they contain the 4 by 3 array of NMOS mirror
+units with the source degeneration beside it, the input pair in its three
+n-wells, and the vdda n-well with the power-down switches, the
+degeneration R_deg, the centre legs and the PMOS diodes. The two rings sit
+above, each in its own guard ring, with ring B drawn once and ring A placed
+as its mirror image about the centre line. The control voltages of each side
+run up to its own ring on m3 trunks along the block's outer edge.
+
+2 Floorplan and matching
+========================
+
+Every wide device is split into fingers, which LVS merges back. The input
+pair, R_deg and the mirror devices of A and B are placed about a common
+centroid, and the switches and source degeneration of each side are mirror
+images about the centre line. The arrangement is given in the next table, A
+and B naming the side of each finger or unit.
+
+=================  =========================  ===============================  ===============================================
+Device             Schematic, per side        Drawn, per side                  Arrangement
+=================  =========================  ===============================  ===============================================
+M1                 pfet_01v8_lvt 10/4         4 fingers of 2.5/4               A B B A, three n-wells (A, B, A), one dummy at each end
+R_deg              res_high_po 0.69 x 102     6 segments of 17 um in series    ABBAABBAABBA in the vdda n-well
+Mn0                nfet_01v8_lvt 80/16        4 units of 20/16                 array rows 1 and 3, B A A B and A B B A
+Mn1                nfet_01v8_lvt 40/16        2 units of 20/16                 array row 2, A B B A
+Mp0                pfet_01v8_lvt 16/8         4 fingers of 4/8                 one diffusion, A A B B B B A A
+Mc1, Mc2           pfet_01v8_lvt 2/4 each     2 fingers of 1/4 each            one diffusion, Mc1A Mc1B Mc2B Mc2A
+Mcc1, Mcc2         pfet_01v8_lvt 2/1 each     2 fingers of 1/1 each            one island under each Mc drain, A B B A
+Msw                pfet_01v8 4/0.15           2 fingers of 2/0.15              under the first segment of its R_deg chain
+Rs0                res_high_po 0.69 x 10      1 segment                        beside the array, mirrored
+Rs1a, Rs1b         res_high_po 0.69 x 10      one segment of 20 um             beside the array, mirrored
+Mpdn               nfet_01v8 1/0.15           1 finger                         beside the guard ring, mirrored
+Ring               7 stages                   one column per stage             order 0 6 1 5 2 4 3, A the mirror image of B
+=================  =========================  ===============================  ===============================================
+
+Each M1 n-well is tied to its own side's source through an n-tap, and the
+tap is joined to the source columns in m1 as well, because LVS treats a
+source fed only through a well as open. The dummies have gate, source, drain
+and body on the source of their well, so LVS drops them. The series pair
+Rs1a and Rs1b is drawn as a single 20 um segment, which LVS matches against
+their series merge, so their middle node sn1b does not exist in the layout.
+R_deg sits in the vdda n-well, which is its body in the schematic.
+
+In a ring, each stage is one column with the starving PMOS and the switch
+PMOS above the tap wires and the switch NMOS, the starving NMOS and its
+degeneration below them. The folded stage order keeps every tap wire within
+two stage pitches (3.2 um each), and the wires that span one pitch are
+stretched to the length of the others, so every tap wire has the same
+length. Each tap meets its output riser and the input riser of the next
+stage in m1, and every riser crosses all seven tap wires.
+
+3 Guard rings, shields and supply branches
+==========================================
+
+A substrate tap ring surrounds the transconductors, and another surrounds
+each ring. Inside the transconductor ring, substrate tap columns run
+between the mirror units, and each ring has a substrate tap row above its
+degeneration resistors. Every substrate tap is vssa, the only substrate
+net of the block.
+
+The rings are 19.4 um apart at their inner edges. A grounded stack of tap,
+m1, m2 and m3 runs on the centre line between them, from the transconductor
+guard ring to the top of the rings. Inside each ring, a grounded m2 line
+runs between every two tap wires and is tied to the ring's guard at its outer
+end, so every tap wire has vssa on both sides, and a grounded m1 riser runs
+between every two stages across the tap wires.
+
+The supply ports are single m4 pads, vdda at the top and vssa at the
+bottom. From each pad one m4 branch runs to ring A, one to ring B and one to
+the transconductors, and the branches meet only at the pad. The ring
+branches land on m4 rails laid over each ring's vdda tap rail and over its
+bottom guard.
+
+4 Ports
+=======
+
+Every port is a pin with its label on metal in the top cell, as the table
+gives.
+
+=================  ======  ===============================================
+Port               Layer   Place
+=================  ======  ===============================================
+vdda               m4      pad above the rings, on the centre line
+vssa               m4      pad below the transconductors, on the centre line
+vinp, vinn         m2      ends of the input buses, left and right edge
+vbp, vbpc, pd      m2      ends of their buses, left edge
+en                 m2      bus joining both NANDs, above the rings
+tapa0 to tapb6     m2      on each tap wire, at its output riser
+=================  ======  ===============================================
+
+5 Figures of the last run
+=========================
+
+The area and the wiring capacitance come from
+``signoff run signoff/vco_core.toml --only drc,lvs,pex``, which passed DRC
+in the kit's KLayout deck and in Magic's full rules, and matched 102 devices
+and 22 ports in LVS. The coupling figures come from ``make coupling``, which
+extracts the core with ``signoff extract signoff/vco_core.toml vco_core``
+and reads build/extracted/vco_core.spice with ``python3 -m islark.coupling``.
+
+==================================  ==========  =========================================
+Figure                              Value       Note
+==================================  ==========  =========================================
+vco_core.area_um2                   15689       bounding box, 89.45 um by 175.39 um
+vco_core.wiring_fF                  1017        all wiring capacitance, capacitance only
+coupling_ab_max_ff                  0           no capacitor joins an A tap to a B tap
+==================================  ==========  =========================================
+
+The ring-lock limit is 0.005 fF for every A-to-B tap pair. The extracted
+wiring capacitance of each tap, the sum of every capacitor on it, is given
+below. Rings A and B give the same figures.
+
+=====  ==========  =====  ==========
+Tap    fF          Tap    fF
+=====  ==========  =====  ==========
+0      7.12        4      6.61
+1      6.65        5      6.62
+2      6.62        6      6.59
+3      6.56
+=====  ==========  =====  ==========
+
+Tap 0 carries about 0.5 fF more than the others, because the NAND's enable
+PMOS and its m2 link sit on it. Of each tap's figure, 0.48 to 0.62 fF is
+coupling to the tap ahead of it, most of it between the input and output
+risers of one stage.
+
+6 Rebuilding
+============
+
+The layout and its picture are rebuilt by make. ``make layout`` runs
+layout/vco_core.py with ``$PYTHON_EXE`` into build/layout/vco_core.gds and
+fails if ``PYTHON_EXE`` is unset or the GDS is not written. ``make
+layout-png`` redraws doc/vco_core_layout.png from that GDS with
+layout/vco_core_png.py. ``make coupling`` rebuilds the layout, extracts it
+and prints the coupling figures above.

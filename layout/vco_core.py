@@ -1,0 +1,774 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# vco_core.py -- drawn core, both transconductors and both rings
+# -----------------------------------------------------------------------------
+
+import sys
+
+import klayout.db as db
+
+# -----------------------------------------------------------------------------
+# Layers
+# -----------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell":   (64, 20),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "poly":    (66, 20),
+    "polyres": (66, 13),
+    "licon":   (66, 44),
+    "li":      (67, 20),
+    "mcon":    (67, 44),
+    "m1":      (68, 20),
+    "via":     (68, 44),
+    "m2":      (69, 20),
+    "via2":    (69, 44),
+    "m3":      (70, 20),
+    "via3":    (70, 44),
+    "m4":      (71, 20),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
+    "lvtn":    (125, 44),
+    "npc":     (95, 20),
+    "rpm":     (86, 20),
+}
+
+LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+PINS = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
+
+# -----------------------------------------------------------------------------
+# Rules, um
+# -----------------------------------------------------------------------------
+
+CUT = 0.17            # licon and mcon
+CUT_PITCH = 0.34      # licon along a column
+MCON_PITCH = 0.36
+COLUMN = 0.29         # contacted source or drain column
+HEAD_GAP = 0.235      # diffusion edge to gate contact
+END_CAP = 0.13        # poly past diffusion
+IMPLANT = 0.125       # nsdm, psdm past diffusion or tap
+LVT = 0.18            # lvtn past gate
+M1_W = 0.23
+VIA1_PAD = 0.32
+VIA2_PAD = 0.38
+UPPER_PAD = 0.5
+M2_W = 0.32
+M3_W = 0.38
+RES_W = 0.69
+RES_HEAD = 2.0        # contact slot of the 0.69 um high-resistance poly
+
+
+def snap(value):
+    return int(round(value / 0.005)) * 5
+
+
+# -----------------------------------------------------------------------------
+# Drawing
+# -----------------------------------------------------------------------------
+
+class Sheet:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+        self.label_index = {key: self.layout.layer(*spec) for key, spec in LABELS.items()}
+        self.pin_index = {key: self.layout.layer(*spec) for key, spec in PINS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        left, right = sorted((snap(x1), snap(x2)))
+        bottom, top = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.Box(left, bottom, right, top))
+
+    def centred(self, layer, x, y, width, height=None):
+        height = width if height is None else height
+        x, y = snap(x) / 1000, snap(y) / 1000
+        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    # wires run from point to point, Manhattan, with square ends
+    def wire(self, layer, points, width):
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if xa != xb and ya != yb:
+                raise ValueError("wire segment not Manhattan: %s" % ((xa, ya, xb, yb),))
+            self.box(layer, min(xa, xb) - half, min(ya, yb) - half,
+                     max(xa, xb) + half, max(ya, yb) + half)
+
+    def port(self, name, layer, x, y, width=0.3, height=0.3):
+        self.centred(layer, x, y, width, height)
+        self.cell.shapes(self.pin_index[layer]).insert(
+            db.Box(snap(x - width / 2), snap(y - height / 2), snap(x + width / 2), snap(y + height / 2)))
+        self.cell.shapes(self.label_index[layer]).insert(db.Text(name, db.Trans(snap(x), snap(y))))
+
+    # ---- cuts and stacks
+
+    def via1(self, x, y):
+        self.centred("via", x, y, 0.15)
+        self.centred("m1", x, y, VIA1_PAD)
+        self.centred("m2", x, y, VIA1_PAD)
+
+    # metal 3 and 4 pads meet the 0.24 um2 minimum area on their own
+    def via2(self, x, y):
+        self.centred("via2", x, y, 0.20)
+        self.centred("m2", x, y, VIA2_PAD)
+        self.centred("m3", x, y, UPPER_PAD)
+
+    def via3(self, x, y):
+        self.centred("via3", x, y, 0.20)
+        self.centred("m3", x, y, UPPER_PAD)
+        self.centred("m4", x, y, UPPER_PAD)
+
+    def stack(self, x, y, low, high):
+        order = ["m1", "m2", "m3", "m4"]
+        steps = {"m1": self.via1, "m2": self.via2, "m3": self.via3}
+        for layer in order[order.index(low):order.index(high)]:
+            steps[layer](x, y)
+
+    # ---- contacts along a column of diffusion or tap
+
+    def column_contacts(self, x, y1, y2, metal=True, end=0.06):
+        """licon, li, mcon and m1 on a vertical contact column from y1 to y2."""
+        span = y2 - y1 - 2 * end
+        count = max(1, int((span - CUT) / CUT_PITCH + 1e-6) + 1)
+        first = (y1 + y2) / 2 - (count - 1) * CUT_PITCH / 2
+        for index in range(count):
+            self.centred("licon", x, first + index * CUT_PITCH, CUT)
+        low, high = first - CUT / 2 - 0.08, first + (count - 1) * CUT_PITCH + CUT / 2 + 0.08
+        self.box("li", x - CUT / 2, low, x + CUT / 2, high)
+        if not metal:
+            return
+        # mcons stay 0.03 inside the diffusion, so a gate pad fits 0.175 off the m1
+        inside = max(min(y2 - 0.03, high) - max(y1 + 0.03, low), CUT)
+        mcons = max(1, int((inside - CUT) / MCON_PITCH + 1e-6) + 1)
+        start = (y1 + y2) / 2 - (mcons - 1) * MCON_PITCH / 2
+        for index in range(mcons):
+            self.centred("mcon", x, start + index * MCON_PITCH, CUT)
+        self.box("m1", x - M1_W / 2, start - CUT / 2 - 0.06, x + M1_W / 2,
+                 start + (mcons - 1) * MCON_PITCH + CUT / 2 + 0.06)
+
+    def row_contacts(self, x1, x2, y, metal=True, end=0.12):
+        """licon, li, mcon and m1 along a horizontal strip of tap."""
+        span = x2 - x1 - 2 * end
+        count = max(1, int((span - CUT) / CUT_PITCH + 1e-6) + 1)
+        first = (x1 + x2) / 2 - (count - 1) * CUT_PITCH / 2
+        for index in range(count):
+            self.centred("licon", first + index * CUT_PITCH, y, CUT)
+        low, high = first - CUT / 2 - 0.08, first + (count - 1) * CUT_PITCH + CUT / 2 + 0.08
+        self.box("li", low, y - CUT / 2, high, y + CUT / 2)
+        if not metal:
+            return
+        mcons = max(1, int((high - low - CUT) / MCON_PITCH + 1e-6) + 1)
+        start = (low + high) / 2 - (mcons - 1) * MCON_PITCH / 2
+        for index in range(mcons):
+            self.centred("mcon", start + index * MCON_PITCH, y, CUT)
+        self.box("m1", start - CUT / 2 - 0.06, y - M1_W / 2,
+                 start + (mcons - 1) * MCON_PITCH + CUT / 2 + 0.06, y + M1_W / 2)
+
+    # ---- devices
+
+    def fet(self, kind, x, y, w, l, gates, heads="t", bar=False):
+        """A row of gates on one diffusion, columns and gates left to right.
+
+        Returns the x of every source or drain column and, per gate, the
+        centre of its contact head."""
+        count = len(gates)
+        pitch = COLUMN + l
+        width = (count + 1) * COLUMN + count * l
+        if len(heads) == 1:
+            heads = heads * count
+        self.box("diff", x, y, x + width, y + w)
+        implant = "psdm" if kind.startswith("p") else "nsdm"
+        self.box(implant, x - IMPLANT, y - IMPLANT, x + width + IMPLANT, y + w + IMPLANT)
+        if kind.endswith("lvt"):
+            self.box("lvtn", x + COLUMN - LVT, y - LVT, x + width - COLUMN + LVT, y + w + LVT)
+        columns = [x + COLUMN / 2 + index * pitch for index in range(count + 1)]
+        for column in columns:
+            self.column_contacts(column, y, y + w)
+        head_width = max(l, 0.33)
+        centres = []
+        for index, side in enumerate(heads):
+            left = x + COLUMN + index * pitch
+            centre = left + l / 2
+            if side == "t":
+                self.box("poly", left, y - END_CAP, left + l, y + w + HEAD_GAP)
+                head_y = y + w + HEAD_GAP + CUT / 2
+            else:
+                self.box("poly", left, y + w + END_CAP, left + l, y - HEAD_GAP)
+                head_y = y - HEAD_GAP - CUT / 2
+            self.centred("poly", centre, head_y, head_width, CUT + 0.16)
+            centres.append((centre, head_y))
+        # one head bar for gates of one net, or a head per gate
+        groups = []
+        if bar:
+            groups.append((centres[0][0] - head_width / 2, centres[-1][0] + head_width / 2, centres[0][1]))
+        else:
+            for centre, head_y in centres:
+                groups.append((centre - head_width / 2, centre + head_width / 2, head_y))
+        spans = {}
+        for left, right, head_y in groups:
+            self.box("poly", left, head_y - CUT / 2 - 0.08, right, head_y + CUT / 2 + 0.08)
+            span = right - left - 0.16
+            cuts = max(1, int((span - CUT) / CUT_PITCH + 1e-6) + 1)
+            first = (left + right) / 2 - (cuts - 1) * CUT_PITCH / 2
+            for index in range(cuts):
+                self.centred("licon", first + index * CUT_PITCH, head_y, CUT)
+            low, high = first - CUT / 2, first + (cuts - 1) * CUT_PITCH + CUT / 2
+            self.box("li", low - 0.08, head_y - CUT / 2, high + 0.08, head_y + CUT / 2)
+            old = spans.get(head_y, (low, high))
+            spans[head_y] = (min(old[0], low), max(old[1], high))
+        # npc merged along each side, so no two openings sit closer than its spacing
+        for head_y, (low, high) in spans.items():
+            self.box("npc", low - 0.1, head_y - CUT / 2 - 0.1, high + 0.1, head_y + CUT / 2 + 0.1)
+        return columns, centres
+
+    def riser(self, x, y_from, y_to):
+        """m1 from a contact up or down to a bus, and the via onto it."""
+        self.wire("m1", [(x, y_from), (x, y_to)], M1_W)
+        self.via1(x, y_to)
+
+    def gate_pad(self, x, y):
+        """mcon and m1 pad on a gate head."""
+        self.centred("mcon", x, y, CUT)
+        self.centred("m1", x, y, 0.29, 0.23)
+
+    def resistor(self, x, y, length):
+        """0.69 um high-resistance poly, body from y to y + length at centre x.
+
+        Returns the centres of its two m1 terminals, bottom first."""
+        top = y + length
+        half = RES_W / 2
+        self.box("poly", x - half, y - RES_HEAD - 0.08, x + half, top + RES_HEAD + 0.08)
+        self.box("polyres", x - half, y, x + half, top)
+        self.box("psdm", x - 0.455, y - RES_HEAD - 0.19, x + 0.455, top + RES_HEAD + 0.19)
+        self.box("npc", x - 0.44, y - RES_HEAD - 0.175, x + 0.44, top + RES_HEAD + 0.175)
+        self.box("rpm", x - 0.635, y - RES_HEAD - 0.28, x + 0.635, top + RES_HEAD + 0.28)
+        terminals = []
+        for start, sign in ((y, -1), (top, 1)):
+            near, far = start, start + sign * RES_HEAD
+            self.box("licon", x - 0.095, near, x + 0.095, far)
+            self.box("li", x - half, near - sign * 0.08, x + half, far + sign * 0.08)
+            low, high = sorted((near, far))
+            for index in range(6):
+                yc = low + 0.095 + index * 0.36
+                self.centred("mcon", x - 0.18, yc, CUT)
+                self.centred("mcon", x + 0.18, yc, CUT)
+            self.box("m1", x - 0.295, low - 0.055, x + 0.295, high + 0.05)
+            terminals.append((x, (low + high) / 2))
+        return terminals
+
+    def tap(self, kind, x1, y1, x2, y2, metal=True):
+        """A tap strip with its contacts; kind is ptap (substrate) or ntap (well)."""
+        self.box("tap", x1, y1, x2, y2)
+        implant = "psdm" if kind == "ptap" else "nsdm"
+        self.box(implant, x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+        if x2 - x1 >= y2 - y1:
+            self.row_contacts(x1, x2, (y1 + y2) / 2, metal)
+        else:
+            self.column_contacts((x1 + x2) / 2, y1, y2, metal, end=0.12)
+
+    def guard(self, kind, x1, y1, x2, y2, width=0.29):
+        """A closed tap ring, outer edge x1..x2, y1..y2, joined in m1."""
+        self.tap(kind, x1, y1, x2, y1 + width)
+        self.tap(kind, x1, y2 - width, x2, y2)
+        self.tap(kind, x1, y1 + width + 0.3, x1 + width, y2 - width - 0.3)
+        self.tap(kind, x2 - width, y1 + width + 0.3, x2, y2 - width - 0.3)
+        self.box("tap", x1, y1, x1 + width, y2)
+        self.box("tap", x2 - width, y1, x2, y2)
+        implant = "psdm" if kind == "ptap" else "nsdm"
+        for (a, b, c, d) in ((x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)):
+            self.box(implant, a - IMPLANT, b - IMPLANT, c + IMPLANT, d + IMPLANT)
+        for (a, b, c, d) in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+                             (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)):
+            self.box("li", a + 0.06, b + 0.06, c - 0.06, d - 0.06)
+            self.box("m1", a + 0.03, b + 0.03, c - 0.03, d - 0.03)
+
+    def place(self, other, x, y, mirror=False):
+        trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, snap(x), snap(y))
+        self.cell.insert(db.CellInstArray(other.cell.cell_index(), trans))
+
+
+# -----------------------------------------------------------------------------
+# Floorplan, um; the centre line is x = 0, side A at -x and side B at +x
+# -----------------------------------------------------------------------------
+
+RING_X    = 10.0
+RING_Y    = 122.0
+TRUNK     = {"vctl_n": 36.0, "vctl_p": 36.8, "sn0": 37.6, "sn1": 38.4}
+SUPPLY_X  = 12.0
+
+
+def side_x(side, x):
+    return -x if side == "A" else x
+
+
+# -----------------------------------------------------------------------------
+# Ring, drawn once and placed twice
+# -----------------------------------------------------------------------------
+
+STAGE_PITCH  = 3.2
+STAGE_START  = 2.4                     # the NAND's enable devices sit inside it
+STAGE_ORDER  = [0, 6, 1, 5, 2, 4, 3]   # folded, so no tap spans more than two stages
+TRACK_ORDER  = [0, 2, 4, 6, 1, 3, 5]   # an inverter's input and output never on neighbouring tracks
+TRACK_PITCH  = 1.2                     # a grounded m2 line between every two taps
+IN_X         = 0.5
+OUT_X        = 1.875
+TRACK_LENGTH = 2 * STAGE_PITCH + OUT_X - IN_X   # every tap wire is stretched to this
+TRACK_LIMIT  = 24.5
+EN_X         = 1.265
+
+# rows of the ring, um from its bottom guard
+RSN_Y      = 3.3
+PTAP_Y     = 16.6
+VCTL_N_Y   = 17.88
+MNS_Y      = 18.2
+MN_Y       = 22.7
+TRACK_Y    = 25.0
+MP_Y       = TRACK_Y + 7 * TRACK_PITCH + 0.4
+WELL_Y     = MP_Y - 2.6
+MPS_Y      = MP_Y + 3.7
+VCTL_P_Y   = MPS_Y + 3.72
+RAIL_Y     = MPS_Y + 4.4
+RING_TOP   = RAIL_Y + 1.29
+RING_RIGHT = 25.49
+TRUNK_N_X  = TRUNK["vctl_n"] - RING_X
+TRUNK_P_X  = TRUNK["vctl_p"] - RING_X
+
+
+def stage_x(position):
+    start = STAGE_START + position * STAGE_PITCH
+    return {
+        "start": start,
+        "a":     start + 0.145,        # starving sources
+        "b":     start + 1.235,        # starving drains, switch sources
+        "in":    start + IN_X,         # input riser
+        "out":   start + OUT_X,        # output riser
+    }
+
+
+def track_y(tap):
+    return TRACK_Y + TRACK_ORDER.index(tap) * TRACK_PITCH
+
+
+def draw_ring(layout):
+    ring = Sheet(layout, "vco_core_ring")
+    position = {stage: index for index, stage in enumerate(STAGE_ORDER)}
+
+    # stages
+    for stage in range(7):
+        x = stage_x(position[stage])
+        start = x["start"]
+
+        # starving PMOS, switch PMOS
+        _, heads = ring.fet("pfet_lvt", start, MPS_Y, 3.4, 0.8, ["vctl_p"], heads="t")
+        ring.gate_pad(*heads[0])
+        ring.via1(*heads[0])
+        ring.wire("m1", [(x["a"], MPS_Y + 1.7), (x["a"], RAIL_Y + 0.145)], M1_W)
+        ring.wire("m1", [(x["b"], MP_Y + 2.8), (x["b"], MPS_Y + 0.2)], M1_W)
+        _, heads = ring.fet("pfet", start + 1.09, MP_Y, 3.0, 0.35, ["in"], heads="b")
+        gate_x, head_y = heads[0]
+        ring.box("li", x["in"] - 0.145, head_y - CUT / 2, gate_x, head_y + CUT / 2)
+        ring.gate_pad(x["in"], head_y)
+        top_pad = head_y
+
+        # switch NMOS, starving NMOS, degeneration
+        _, heads = ring.fet("nfet", start + 1.09, MN_Y, 1.5, 0.35, ["in"], heads="t")
+        gate_x, head_y = heads[0]
+        ring.box("li", x["in"] - 0.145, head_y - CUT / 2, gate_x, head_y + CUT / 2)
+        ring.gate_pad(x["in"], head_y)
+        ring.wire("m1", [(x["in"], head_y), (x["in"], top_pad)], M1_W)
+        ring.wire("m1", [(x["out"], MN_Y + 0.4), (x["out"], MP_Y + 2.4)], M1_W)
+        _, heads = ring.fet("nfet_lvt", start, MNS_Y, 3.8, 0.8, ["vctl_n"], heads="b")
+        ring.gate_pad(*heads[0])
+        ring.via1(*heads[0])
+        if stage != 0:
+            ring.wire("m1", [(x["b"], MNS_Y + 3.6), (x["b"], MN_Y + 0.2)], M1_W)
+        bottom, top = ring.resistor(x["a"], RSN_Y, 10.5)
+        ring.wire("m1", [(x["a"], MNS_Y + 1.8), top], M1_W)
+        ring.wire("m1", [bottom, (x["a"], 0.145)], M1_W)
+
+        # taps: own output, previous stage's output at the input
+        ring.via1(x["out"], track_y(stage))
+        ring.via1(x["in"], track_y((stage - 1) % 7))
+
+    # tap wires, stretched to one length
+    for tap in range(7):
+        ends = sorted((stage_x(position[tap])["out"], stage_x(position[(tap + 1) % 7])["in"]))
+        stub = TRACK_LENGTH - (ends[1] - ends[0])
+        if ends[1] + stub <= TRACK_LIMIT:
+            ends[1] += stub
+        else:
+            ends[0] -= stub
+        ring.wire("m2", [(ends[0], track_y(tap)), (ends[1], track_y(tap))], M2_W)
+
+    # Grounded m2 runs between the tap wires and grounded m1 between the
+    # stages, because the folded order sets the risers of taps 6 and 0, and of
+    # taps 2 and 3, side by side in neighbouring stages.
+    shields = [TRACK_Y + (index - 0.5) * TRACK_PITCH for index in range(8)]
+    risers = [snap(stage_x(index)["out"] + (STAGE_PITCH - OUT_X + IN_X) / 2) / 1000
+              for index in range(-1, 7)]
+    for y in shields:
+        ring.wire("m2", [(risers[0], y), (RING_RIGHT - 0.145, y)], M2_W)
+        ring.via1(RING_RIGHT - 0.145, y)
+    for x_shield in risers:
+        ring.wire("m1", [(x_shield, shields[0]), (x_shield, shields[-1])], M1_W)
+        for y in shields:
+            ring.via1(x_shield, y)
+
+    # NAND enable devices of stage 0, joined to its switches in m2
+    x = stage_x(0)
+    left = EN_X - 0.365
+    (top, out), heads = ring.fet("pfet", left, MP_Y + 0.2, 0.42, 0.15, ["en"], heads="b")
+    ring.gate_pad(*heads[0])
+    ring.wire("m1", [heads[0], (EN_X, MP_Y - 0.5)], VIA1_PAD)
+    ring.stack(EN_X, MP_Y - 0.5, "m1", "m3")
+    ring.wire("m1", [(top, MP_Y + 0.4), (top, MP_Y + 2.6)], M1_W)
+    for column, y, other in ((top, MP_Y + 2.6, x["b"]), (out, MP_Y + 0.4, x["out"])):
+        ring.via1(column, y)
+        ring.wire("m2", [(column, y), (other, y)], M2_W)
+        ring.via1(other, y)
+    (bottom, middle), heads = ring.fet("nfet", left, MNS_Y + 0.8, 3.0, 0.15, ["en"], heads="b")
+    ring.gate_pad(*heads[0])
+    ring.wire("m1", [heads[0], (EN_X, MNS_Y + 0.1)], VIA1_PAD)
+    ring.stack(EN_X, MNS_Y + 0.1, "m1", "m3")
+    ring.wire("m1", [(middle, MNS_Y + 2.3), (middle, MN_Y + 0.75)], M1_W)
+    for column, y in ((middle, MN_Y + 0.75), (bottom, MNS_Y + 1.3)):
+        ring.via1(column, y)
+        ring.wire("m2", [(column, y), (x["b"], y)], M2_W)
+        ring.via1(x["b"], y)
+    ring.wire("m3", [(EN_X, MNS_Y + 0.1), (EN_X, RING_TOP + 0.7)], M3_W)
+
+    # control buses out to the trunks beside the ring
+    first = stage_x(0)["start"] + 0.69
+    ring.wire("m2", [(first, VCTL_N_Y), (TRUNK_N_X, VCTL_N_Y)], M2_W)
+    ring.via2(TRUNK_N_X, VCTL_N_Y)
+    ring.wire("m2", [(first, VCTL_P_Y), (TRUNK_P_X, VCTL_P_Y)], M2_W)
+    ring.via2(TRUNK_P_X, VCTL_P_Y)
+
+    # well, its vdda rail, the substrate tap row and the guard
+    ring.box("nwell", 0.3, WELL_Y, 24.9, RAIL_Y + 0.6)
+    ring.tap("ntap", 0.6, RAIL_Y, 24.6, RAIL_Y + 0.29)
+    ring.box("m1", 0.6, RAIL_Y - 0.05, 24.6, RAIL_Y + 0.39)
+    ring.tap("ptap", 0.6, PTAP_Y, RING_RIGHT - 0.9, PTAP_Y + 0.29, metal=False)
+    ring.box("tap", -0.01, PTAP_Y, RING_RIGHT - 0.28, PTAP_Y + 0.29)
+    ring.box("psdm", -0.01, PTAP_Y - IMPLANT, RING_RIGHT - 0.28, PTAP_Y + 0.29 + IMPLANT)
+    ring.box("li", -0.24, PTAP_Y + 0.06, RING_RIGHT - 0.06, PTAP_Y + 0.23)
+    ring.guard("ptap", -0.3, 0.0, RING_RIGHT, RING_TOP)
+
+    # supply rails up to metal 4
+    ring.box("m4", 0.6, RAIL_Y - 0.155, 24.6, RAIL_Y + 0.445)
+    ring.box("m4", -0.3, -0.155, RING_RIGHT, 0.445)
+    for index in range(7):
+        x_supply = 3.0 + index * STAGE_PITCH
+        ring.stack(x_supply, RAIL_Y + 0.145, "m1", "m4")
+        ring.stack(x_supply, 0.145, "m1", "m4")
+    return ring
+
+
+# -----------------------------------------------------------------------------
+# Transconductors, one common-centroid block
+# -----------------------------------------------------------------------------
+
+# NMOS mirror units, 20/16 each, in three rows
+UNIT_LEFT = [-34.96, -17.18, 0.6, 18.38]
+UNIT_ROWS = [
+    (0.0,  "mn0", "BAAB"),
+    (23.4, "mn1", "ABBA"),
+    (48.0, "mn0", "ABBA"),
+]
+# buses of the rows, m2, by net
+NMOS_BUS = {
+    0: {"up": {"A": 20.9, "B": 21.5}, "down": {"A": -0.8, "B": -1.4}},
+    1: {"up": {"A": 44.3, "B": 44.9}, "drain": {"A": 45.5, "B": 46.1}, "down": {"A": 22.1, "B": 22.7}},
+    2: {"up": {"A": 68.9, "B": 69.5}, "down": {"A": 46.7, "B": 47.3}},
+}
+# rows above the array, um
+M1_Y       = 73.0
+VIN_BUS    = {"A": 70.8, "B": 70.2}
+SRC_BUS    = {"A": 77.6, "B": 78.2}
+PD_Y       = 80.68
+MSW_Y      = 81.0
+RDEG_Y     = 86.0
+RDEG_PITCH = 2.2
+RDEG_SIDES = "ABBAABBAABBA"
+RDEG_SEGMENT = 17.0                    # six in series per side make the schematic's 102 um
+MCC_Y      = 108.1
+MCC_BUS    = {"A": 107.1, "B": 106.5}
+MC_Y       = 110.0
+VBP_Y      = 111.9
+VDDA_BUS   = 112.6
+MP0_Y      = 113.6
+MP0_BUS    = {"A": 118.5, "B": 119.1}
+WELL_TOP   = 120.4
+GUARD      = (-44.6, -4.0, 44.6, 121.0)
+VDDA_PORT  = (0.0, RING_Y + RING_TOP + 2.5)
+VSSA_PORT  = (0.0, -6.5)
+PORT_X     = 40.0
+
+
+def rdeg_x(index):
+    return (index - (len(RDEG_SIDES) - 1) / 2) * RDEG_PITCH
+
+
+def rdeg_chain(side):
+    return [index for index, owner in enumerate(RDEG_SIDES) if owner == side]
+
+
+class Core(Sheet):
+    def __init__(self, layout, name):
+        super().__init__(layout, name)
+        self.trunks = {}
+
+    def tie(self, side, net, y, x_from):
+        """m2 from x_from out to a side's trunk, and the via onto it."""
+        trunk = side_x(side, TRUNK[net])
+        self.wire("m2", [(x_from, y), (trunk, y)], M2_W)
+        self.via2(trunk, y)
+        self.trunks.setdefault((side, net), []).append(y)
+
+    def draw_trunks(self):
+        for (side, net), points in self.trunks.items():
+            x = side_x(side, TRUNK[net])
+            self.wire("m3", [(x, min(points)), (x, max(points))], M3_W)
+
+
+def draw_nmos(core):
+    for row, (y, device, sides) in enumerate(UNIT_ROWS):
+        buses = NMOS_BUS[row]
+        for column, side in enumerate(sides):
+            columns, heads = core.fet("nfet_lvt", UNIT_LEFT[column], y, 20.0, 16.0, ["g"], heads="t")
+            source, drain = columns if column < 2 else columns[::-1]
+            gate_x, head_y = heads[0]
+            core.gate_pad(gate_x, head_y)
+            core.riser(gate_x, head_y, buses["up"][side])
+            core.riser(drain, y + 19.0, buses["drain" if device == "mn1" else "up"][side])
+            core.riser(source, y + 1.0, buses["down"][side])
+
+        # every bus runs the row's width from its own side's trunk
+        nets = {"up": "vctl_n", "drain": "vctl_p", "down": "sn0" if device == "mn0" else "sn1"}
+        for kind, net in nets.items():
+            for side in "AB":
+                if kind in buses:
+                    core.tie(side, net, buses[kind][side], side_x(side, -34.82))
+
+    # substrate ties between the units
+    for x in (-17.78, 0.0, 17.78):
+        core.tap("ptap", x - 0.145, GUARD[1] + 0.29, x + 0.145, 70.0, metal=False)
+
+    # degeneration beside the array, the 20 um one standing for Rs1a and Rs1b in series
+    for side in "AB":
+        for x, length, tie_y, net in ((40.2, 10.0, 13.0, "sn0"), (42.4, 20.0, NMOS_BUS[1]["down"][side], "sn1")):
+            bottom, top = core.resistor(side_x(side, x), 2.0, length)
+            core.wire("m1", [bottom, (bottom[0], GUARD[1] + 0.145)], M1_W)
+            core.via1(top[0], tie_y)
+            core.tie(side, net, tie_y, top[0])
+
+
+def draw_inputs(core):
+    # A at both ends with a dummy outside, B in the middle, three wells
+    rows = [
+        ("A", -23.86, ["src", "vin", "vin"], "tbb", ["src", "src", "vctl", "src"]),
+        ("B", -8.725, ["vin"] * 4, "bbbb", ["src", "vctl", "src", "vctl", "src"]),
+        ("A", 10.70, ["vin", "vin", "src"], "bbt", ["src", "vctl", "src", "src"]),
+    ]
+    tap_y = M1_Y + 3.3
+    reach = {side: [rdeg_x(rdeg_chain(side)[-1])] for side in "AB"}
+    inputs = {"A": [-PORT_X], "B": [PORT_X]}
+    for side, x, gates, heads, nets in rows:
+        columns, pads = core.fet("pfet_lvt", x, M1_Y, 2.5, 4.0, gates, heads=heads)
+        right = columns[-1] + COLUMN / 2
+        for column, net in zip(columns, nets):
+            if net == "src":
+                core.wire("m1", [(column, M1_Y + 1.25), (column, tap_y + 0.145)], M1_W)
+            else:
+                core.riser(column, M1_Y + 1.25, NMOS_BUS[2]["up"][side])
+        for (gate_x, head_y), gate in zip(pads, gates):
+            core.gate_pad(gate_x, head_y)
+            if gate == "src":
+                core.wire("m1", [(gate_x, head_y), (gate_x, tap_y + 0.145)], M1_W)
+            else:
+                core.riser(gate_x, head_y, VIN_BUS[side])
+                inputs[side].append(gate_x)
+
+        # own well, tied to the source in metal as well as through the tap
+        core.box("nwell", x - 0.18, M1_Y - 0.4, right + 0.18, tap_y + 0.7)
+        core.tap("ntap", x, tap_y, right, tap_y + 0.29)
+        core.box("m1", x + 0.03, tap_y + 0.03, right - 0.03, tap_y + 0.26)
+        core.riser((x + right) / 2, tap_y + 0.145, SRC_BUS[side])
+        reach[side].append((x + right) / 2)
+
+    # sources out to the degeneration chains, gates out to the ports
+    for side in "AB":
+        core.wire("m2", [(min(reach[side]), SRC_BUS[side]), (max(reach[side]), SRC_BUS[side])], M2_W)
+        core.wire("m2", [(min(inputs[side]), VIN_BUS[side]), (max(inputs[side]), VIN_BUS[side])], M2_W)
+
+
+def draw_pmos(core):
+    # power-down switches under the first segment of each chain
+    for side in "AB":
+        x = rdeg_x(rdeg_chain(side)[0]) - COLUMN * 1.5 - 0.15
+        columns, pads = core.fet("pfet", x, MSW_Y, 2.0, 0.15, ["pd", "pd"], heads="b", bar=True)
+        core.gate_pad(columns[1], pads[0][1])
+        core.via1(columns[1], pads[0][1])
+        for column in (columns[0], columns[2]):
+            core.wire("m1", [(column, MSW_Y + 1.0), (column, MSW_Y - 0.855)], M1_W)
+        core.wire("m1", [(columns[1], MSW_Y + 1.0), (columns[1], RDEG_Y - 1.0)], M1_W)
+    core.tap("ntap", -14.0, MSW_Y - 1.0, 2.0, MSW_Y - 0.71)
+    core.wire("m2", [(-43.235, PD_Y), (43.235, PD_Y)], M2_W)
+
+    # degeneration, A and B segments interleaved ABBA, each side's chain
+    # starting and ending at the bottom
+    terminals = [core.resistor(rdeg_x(index), RDEG_Y, RDEG_SEGMENT) for index in range(len(RDEG_SIDES))]
+    for side in "AB":
+        chain = rdeg_chain(side)
+        for step, (here, there) in enumerate(zip(chain, chain[1:])):
+            end = 1 if step % 2 == 0 else 0
+            (x1, y1), (x2, _) = terminals[here][end], terminals[there][end]
+            if there - here == 1:
+                edge = y1 + 0.6 if end else y1 - 1.0
+                core.box("m1", x1, edge, x2, edge + 0.4)
+            else:
+                core.via1(x1, y1)
+                core.via1(x2, y1)
+                core.wire("m2", [(x1, y1), (x2, y1)], M2_W)
+        x, y = terminals[chain[-1]][0]
+        core.riser(x, y, SRC_BUS[side])
+
+    # centre-leg bias devices Mc1A Mc1B Mc2B Mc2A, two fingers each
+    columns, pads = core.fet("pfet_lvt", -17.305, MC_Y, 1.0, 4.0, ["vbp"] * 8, heads="t", bar=True)
+    for column in columns[::2]:
+        core.riser(column, MC_Y + 0.5, VDDA_BUS)
+    gate_x, head_y = pads[len(pads) // 2]
+    core.gate_pad(gate_x, head_y)
+    core.riser(gate_x, head_y, VBP_Y)
+    core.wire("m2", [(-PORT_X, VBP_Y), (gate_x, VBP_Y)], M2_W)
+
+    # their cascodes, each under its own bias device's drain
+    drains = {"A": [], "B": []}
+    for side, centre in zip("ABBA", columns[1::2]):
+        cascode, heads = core.fet("pfet_lvt", centre - 1.435, MCC_Y, 1.0, 1.0, ["vbpc", "vbpc"],
+                                  heads="b", bar=True)
+        core.gate_pad(centre, heads[0][1])
+        core.via1(centre, heads[0][1])
+        for column in (cascode[0], cascode[2]):
+            core.riser(column, MCC_Y + 0.5, MCC_BUS[side])
+            drains[side].append(column)
+        core.wire("m1", [(centre, MCC_Y + 0.5), (centre, MC_Y + 0.5)], M1_W)
+    core.wire("m2", [(-PORT_X, MCC_Y - 0.32), (columns[-2], MCC_Y - 0.32)], M2_W)
+    for side in "AB":
+        far = max(drains[side]) if side == "A" else min(drains[side])
+        core.tie(side, "vctl_n", MCC_BUS[side], far)
+
+    # PMOS diodes, AABBBBAA
+    sides = "AABBBBAA"
+    columns, pads = core.fet("pfet_lvt", -33.305, MP0_Y, 4.0, 8.0, ["vctl_p"] * 8, heads="t")
+    drains = {1: "A", 3: "B", 5: "B", 7: "A"}
+    for index, column in enumerate(columns):
+        if index % 2 == 0:
+            core.riser(column, MP0_Y + 2.0, VDDA_BUS)
+        else:
+            core.riser(column, MP0_Y + 2.0, MP0_BUS[drains[index]])
+    for (gate_x, head_y), side in zip(pads, sides):
+        core.gate_pad(gate_x, head_y)
+        core.riser(gate_x, head_y, MP0_BUS[side])
+    for side in "AB":
+        ends = [gate_x for (gate_x, _), owner in zip(pads, sides) if owner == side]
+        core.tie(side, "vctl_p", MP0_BUS[side], max(ends) if side == "A" else min(ends))
+    core.box("m2", -33.5, VDDA_BUS - 0.25, 33.5, VDDA_BUS + 0.25)
+
+    # vdda well with taps at both ends
+    core.tap("ntap", -33.5, WELL_TOP - 0.6, 33.5, WELL_TOP - 0.31)
+    core.box("nwell", -34.0, MSW_Y - 1.2, 34.0, WELL_TOP)
+
+    # pd clamps beside the guard
+    for side in "AB":
+        x = -43.6 if side == "A" else 42.87
+        columns, pads = core.fet("nfet", x, MSW_Y + 0.5, 1.0, 0.15, ["pd"], heads="b")
+        ground, drain = columns if side == "A" else columns[::-1]
+        gate_x, head_y = pads[0]
+        core.gate_pad(gate_x, head_y)
+        core.wire("m1", [(gate_x, head_y), (gate_x, PD_Y)], VIA1_PAD)
+        core.via1(gate_x, PD_Y)
+        core.wire("m1", [(ground, MSW_Y + 1.0), (side_x(side, 44.455), MSW_Y + 1.0)], M1_W)
+        core.via1(drain, MSW_Y + 1.0)
+        core.tie(side, "vctl_n", MSW_Y + 1.0, drain)
+
+
+def draw_core(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    ring = draw_ring(layout)
+    core = Core(layout, "vco_core")
+    draw_nmos(core)
+    draw_inputs(core)
+    draw_pmos(core)
+    core.guard("ptap", *GUARD)
+
+    # rings, B as drawn and A mirrored about the centre line
+    core.place(ring, RING_X, RING_Y)
+    core.place(ring, -RING_X, RING_Y, mirror=True)
+    for side in "AB":
+        core.trunks[(side, "vctl_n")].append(RING_Y + VCTL_N_Y)
+        core.trunks[(side, "vctl_p")].append(RING_Y + VCTL_P_Y)
+    core.draw_trunks()
+
+    # grounded shield on the centre line between the rings
+    core.tap("ptap", -0.145, GUARD[3] + 0.3, 0.145, RING_Y + RING_TOP)
+    core.box("tap", -0.145, GUARD[3] - 0.2, 0.145, GUARD[3] + 0.4)
+    core.box("psdm", -0.27, GUARD[3] - 0.2, 0.27, GUARD[3] + 0.4)
+    core.box("m1", -0.115, GUARD[3] - 0.2, 0.115, GUARD[3] + 0.6)
+    core.box("m2", -0.3, GUARD[3] - 0.2, 0.3, RING_Y + RING_TOP)
+    core.box("m3", -0.3, GUARD[3] - 0.2, 0.3, RING_Y + RING_TOP)
+    y = GUARD[3] + 0.3
+    while y < RING_Y + RING_TOP - 0.3:
+        core.via1(0.0, y)
+        core.via2(0.0, y)
+        y += 2.0
+
+    # enable, shared by both NANDs
+    en_y = RING_Y + RING_TOP + 0.5
+    for side in "AB":
+        core.via2(side_x(side, RING_X + EN_X), en_y)
+    core.wire("m2", [(-RING_X - EN_X, en_y), (RING_X + EN_X, en_y)], M2_W)
+
+    # supplies: one branch from each port to each ring and to the transconductors
+    rail_y = RING_Y + RAIL_Y + 0.145
+    core.box("m4", VDDA_PORT[0] - 1.5, VDDA_PORT[1] - 0.5, VDDA_PORT[0] + 1.5, VDDA_PORT[1] + 0.5)
+    for side in "AB":
+        core.wire("m4", [VDDA_PORT, (side_x(side, SUPPLY_X), VDDA_PORT[1]), (side_x(side, SUPPLY_X), rail_y)], 1.2)
+    core.wire("m4", [VDDA_PORT, (0.0, MSW_Y - 0.855)], 1.2)
+    core.stack(0.0, WELL_TOP - 0.455, "m1", "m4")
+    core.stack(0.0, VDDA_BUS, "m2", "m4")
+    core.stack(0.0, MSW_Y - 0.855, "m1", "m4")
+
+    core.box("m4", VSSA_PORT[0] - 1.5, VSSA_PORT[1] - 0.5, VSSA_PORT[0] + 1.5, VSSA_PORT[1] + 0.5)
+    for side in "AB":
+        core.wire("m4", [VSSA_PORT, (side_x(side, SUPPLY_X), VSSA_PORT[1]),
+                         (side_x(side, SUPPLY_X), RING_Y + 0.145)], 1.2)
+    guard_y = GUARD[1] + 0.145
+    core.wire("m4", [VSSA_PORT, (0.0, guard_y)], 1.2)
+    core.wire("m4", [(-8.0, guard_y), (8.0, guard_y)], 1.2)
+    for index in range(5):
+        core.stack(-8.0 + 4.0 * index, guard_y, "m1", "m4")
+
+    # ports
+    core.port("vdda", "m4", *VDDA_PORT)
+    core.port("vssa", "m4", *VSSA_PORT)
+    core.port("vinp", "m2", -PORT_X, VIN_BUS["A"])
+    core.port("vinn", "m2", PORT_X, VIN_BUS["B"])
+    core.port("vbp", "m2", -PORT_X, VBP_Y)
+    core.port("vbpc", "m2", -PORT_X, MCC_Y - 0.32)
+    core.port("pd", "m2", -PORT_X, PD_Y)
+    core.port("en", "m2", 0.0, en_y)
+    position = {stage: index for index, stage in enumerate(STAGE_ORDER)}
+    for tap in range(7):
+        x = stage_x(position[tap])["out"]
+        for side in "AB":
+            core.port("tap%s%d" % (side.lower(), tap), "m2", side_x(side, RING_X + x), RING_Y + track_y(tap))
+
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: vco_core.py OUT.gds")
+    draw_core(sys.argv[1])
