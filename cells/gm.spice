@@ -8,8 +8,10 @@
 * In series above R_deg, so pd high leaves M1 no path to vdda.
 XMsw   vdd_sw pd     vdda   vdda   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* degeneration, 48 kOhm, V_R near 0.58 V at 12 uA and tt
-XRdeg  vdd_sw src    vdda   sky130_fd_pr__res_high_po   w=0.69 l=102
+* degeneration, 41 kOhm, V_R near 0.58 V at 14 uA and tt
+* Its length sets the ring current, short enough that with the drawn tap
+* wiring the slow ring at ss_cold and +250 mV still starts within 100 ns.
+XRdeg  vdd_sw src    vdda   sky130_fd_pr__res_high_po   w=0.69 l=88
 
 * input device, lvt, narrow enough to keep 0.4 V of Vsd at ff_hot and low vin
 * Own n-well tied to the source, so the 0.18 to 0.6 V input range sees no body effect.

@@ -12,7 +12,7 @@ vco_core layout
 
 The drawn core holds both transconductors with their mirrors and both
 7-stage rings of the schematic vco_core, in one block of 89.45 um by
-175.39 um. The script layout/vco_core.py draws it with klayout.db: every
+165.33 um. The script layout/vco_core.py draws it with klayout.db: every
 MOSFET and high-resistance poly resistor is drawn on the kit's layers by the
 script itself, and every connection is a wire placed by the script. Side A
 (vinp) lies at negative x and side B (vinn) at positive x, about a centre
@@ -43,7 +43,7 @@ and B naming the side of each finger or unit.
 Device             Schematic, per side        Drawn, per side                  Arrangement
 =================  =========================  ===============================  ===============================================
 M1                 pfet_01v8_lvt 10/4         4 fingers of 2.5/4               A B B A, three n-wells (A, B, A), one dummy at each end
-R_deg              res_high_po 0.69 x 102     6 segments of 17 um in series    ABBAABBAABBA in the vdda n-well
+R_deg              res_high_po 0.69 x 88      6 segments of 14.665 um          ABBAABBAABBA in the vdda n-well
 Mn0                nfet_01v8_lvt 80/16        4 units of 20/16                 array rows 1 and 3, B A A B and A B B A
 Mn1                nfet_01v8_lvt 40/16        2 units of 20/16                 array row 2, A B B A
 Mp0                pfet_01v8_lvt 16/8         4 fingers of 4/8                 one diffusion, A A B B B B A A
@@ -53,7 +53,7 @@ Msw                pfet_01v8 4/0.15           2 fingers of 2/0.15              u
 Rs0                res_high_po 0.69 x 10      1 segment                        beside the array, mirrored
 Rs1a, Rs1b         res_high_po 0.69 x 10      one segment of 20 um             beside the array, mirrored
 Mpdn               nfet_01v8 1/0.15           1 finger                         beside the guard ring, mirrored
-Ring               7 stages                   one column per stage             order 0 6 1 5 2 4 3, A the mirror image of B
+Ring               7 stages                   one 2.4 um column per stage      order 0 6 1 5 2 4 3, A the mirror image of B
 =================  =========================  ===============================  ===============================================
 
 Each M1 n-well is tied to its own side's source through an n-tap, and the
@@ -62,15 +62,22 @@ source fed only through a well as open. The dummies have gate, source, drain
 and body on the source of their well, so LVS drops them. The series pair
 Rs1a and Rs1b is drawn as a single 20 um segment, which LVS matches against
 their series merge, so their middle node sn1b does not exist in the layout.
-R_deg sits in the vdda n-well, which is its body in the schematic.
+R_deg sits in the vdda n-well, which is its body in the schematic. The six
+segments of a side add up to 87.99 um, within the 1 % that LVS allows of the
+schematic's 88 um.
 
-In a ring, each stage is one column with the starving PMOS and the switch
-PMOS above the tap wires and the switch NMOS, the starving NMOS and its
-degeneration below them. The folded stage order keeps every tap wire within
-two stage pitches (3.2 um each), and the wires that span one pitch are
-stretched to the length of the others, so every tap wire has the same
-length. Each tap meets its output riser and the input riser of the next
-stage in m1, and every riser crosses all seven tap wires.
+In a ring, each stage is one column. The starving PMOS and the switch PMOS
+sit above a channel of 1.84 um, and the switch NMOS, the starving NMOS and
+its degeneration below it. One poly strip across the channel forms the gates
+of both switches, and the tap that drives the stage is contacted on it where
+that tap's track crosses. A 0.14 um m1 riser joins the two switch drains,
+which carry li only, and meets the stage's own tap on its track. The channel
+holds three m2 tracks at 0.6 um pitch, which the seven taps share. The folded
+stage order keeps every tap within two stage pitches, and every tap wire is
+stretched to the longest span (5.175 um), so every tap carries the same
+wiring. The NAND's enable PMOS sits to the right of the switch PMOS of stage
+0 and shares its drain through li, and its enable NMOS sits to the left of
+the stage.
 
 3 Guard rings, shields and supply branches
 ==========================================
@@ -81,12 +88,9 @@ between the mirror units, and each ring has a substrate tap row above its
 degeneration resistors. Every substrate tap is vssa, the only substrate
 net of the block.
 
-The rings are 19.4 um apart at their inner edges. A grounded stack of tap,
+The rings are 29.2 um apart at their inner edges. A grounded stack of tap,
 m1, m2 and m3 runs on the centre line between them, from the transconductor
-guard ring to the top of the rings. Inside each ring, a grounded m2 line
-runs between every two tap wires and is tied to the ring's guard at its outer
-end, so every tap wire has vssa on both sides, and a grounded m1 riser runs
-between every two stages across the tap wires.
+guard ring to the top of the rings.
 
 The supply ports are single m4 pads, vdda at the top and vssa at the
 bottom. From each pad one m4 branch runs to ring A, one to ring B and one to
@@ -108,7 +112,7 @@ vssa               m4      pad below the transconductors, on the centre line
 vinp, vinn         m2      ends of the input buses, left and right edge
 vbp, vbpc, pd      m2      ends of their buses, left edge
 en                 m2      bus joining both NANDs, above the rings
-tapa0 to tapb6     m2      on each tap wire, at its output riser
+tapa0 to tapb6     m2      on each tap wire, at the stage that drives it
 =================  ======  ===============================================
 
 5 Figures of the last run
@@ -120,12 +124,14 @@ in the kit's KLayout deck and in Magic's full rules, and matched 102 devices
 and 22 ports in LVS. The coupling figures come from ``make coupling``, which
 extracts the core with ``signoff extract signoff/vco_core.toml vco_core``
 and reads build/extracted/vco_core.spice with ``python3 -m islark.coupling``.
+``signoff sim signoff/vco_core.toml coupling --corner tt`` gives the same
+figures from the netlist that sign-off extracts.
 
 ==================================  ==========  =========================================
 Figure                              Value       Note
 ==================================  ==========  =========================================
-vco_core.area_um2                   15689       bounding box, 89.45 um by 175.39 um
-vco_core.wiring_fF                  1017        all wiring capacitance, capacitance only
+vco_core.area_um2                   14789       bounding box, 89.45 um by 165.33 um
+vco_core.wiring_fF                  903         all wiring capacitance, capacitance only
 coupling_ab_max_ff                  0           no capacitor joins an A tap to a B tap
 ==================================  ==========  =========================================
 
@@ -136,16 +142,15 @@ below. Rings A and B give the same figures.
 =====  ==========  =====  ==========
 Tap    fF          Tap    fF
 =====  ==========  =====  ==========
-0      7.12        4      6.61
-1      6.65        5      6.62
-2      6.62        6      6.59
-3      6.56
+0      2.31        4      2.20
+1      2.33        5      2.19
+2      2.23        6      2.22
+3      2.24
 =====  ==========  =====  ==========
 
-Tap 0 carries about 0.5 fF more than the others, because the NAND's enable
-PMOS and its m2 link sit on it. Of each tap's figure, 0.48 to 0.62 fF is
-coupling to the tap ahead of it, most of it between the input and output
-risers of one stage.
+The taps are equal within 0.15 fF. Consecutive taps are coupled by 0.19 to
+0.60 fF, the larger figures where their wires run side by side on
+neighbouring tracks.
 
 6 Rebuilding
 ============

@@ -54,6 +54,7 @@ VIA1_PAD = 0.32
 VIA2_PAD = 0.38
 UPPER_PAD = 0.5
 M2_W = 0.32
+TAP_W = 0.14          # tap wiring, minimum m1 and m2
 M3_W = 0.38
 RES_W = 0.69
 RES_HEAD = 2.0        # contact slot of the 0.69 um high-resistance poly
@@ -166,11 +167,12 @@ class Sheet:
 
     # ---- devices
 
-    def fet(self, kind, x, y, w, l, gates, heads="t", bar=False):
+    def fet(self, kind, x, y, w, l, gates, heads="t", bar=False, bare=()):
         """A row of gates on one diffusion, columns and gates left to right.
 
-        Returns the x of every source or drain column and, per gate, the
-        centre of its contact head."""
+        Returns the x of every source or drain column and, per gate with a
+        head (t or b, n for none), the centre of its contact head. Columns
+        listed in bare get li only."""
         count = len(gates)
         pitch = COLUMN + l
         width = (count + 1) * COLUMN + count * l
@@ -182,13 +184,16 @@ class Sheet:
         if kind.endswith("lvt"):
             self.box("lvtn", x + COLUMN - LVT, y - LVT, x + width - COLUMN + LVT, y + w + LVT)
         columns = [x + COLUMN / 2 + index * pitch for index in range(count + 1)]
-        for column in columns:
-            self.column_contacts(column, y, y + w)
+        for index, column in enumerate(columns):
+            self.column_contacts(column, y, y + w, metal=index not in bare)
         head_width = max(l, 0.33)
         centres = []
         for index, side in enumerate(heads):
             left = x + COLUMN + index * pitch
             centre = left + l / 2
+            if side == "n":
+                self.box("poly", left, y - END_CAP, left + l, y + w + END_CAP)
+                continue
             if side == "t":
                 self.box("poly", left, y - END_CAP, left + l, y + w + HEAD_GAP)
                 head_y = y + w + HEAD_GAP + CUT / 2
@@ -225,6 +230,11 @@ class Sheet:
         """m1 from a contact up or down to a bus, and the via onto it."""
         self.wire("m1", [(x, y_from), (x, y_to)], M1_W)
         self.via1(x, y_to)
+
+    def drop(self, x, y):
+        """mcon and m1 pad on an li column."""
+        self.centred("mcon", x, y, CUT)
+        self.centred("m1", x, y, 0.23, 0.29)
 
     def gate_pad(self, x, y):
         """mcon and m1 pad on a gate head."""
@@ -291,10 +301,10 @@ class Sheet:
 # Floorplan, um; the centre line is x = 0, side A at -x and side B at +x
 # -----------------------------------------------------------------------------
 
-RING_X    = 10.0
-RING_Y    = 122.0
+RING_X    = 14.9
+RING_Y    = 119.7
 TRUNK     = {"vctl_n": 36.0, "vctl_p": 36.8, "sn0": 37.6, "sn1": 38.4}
-SUPPLY_X  = 12.0
+SUPPLY_X  = RING_X + 2.0
 
 
 def side_x(side, x):
@@ -305,16 +315,22 @@ def side_x(side, x):
 # Ring, drawn once and placed twice
 # -----------------------------------------------------------------------------
 
-STAGE_PITCH  = 3.2
-STAGE_START  = 2.4                     # the NAND's enable devices sit inside it
+STAGE_PITCH  = 2.4
+STAGE_START  = 2.4                     # the NAND's enable NMOS sits inside it
+RING_RIGHT   = 20.6                    # room for tap 3 to stretch past the last stage
 STAGE_ORDER  = [0, 6, 1, 5, 2, 4, 3]   # folded, so no tap spans more than two stages
-TRACK_ORDER  = [0, 2, 4, 6, 1, 3, 5]   # an inverter's input and output never on neighbouring tracks
-TRACK_PITCH  = 1.2                     # a grounded m2 line between every two taps
-IN_X         = 0.5
+IN_X         = 2.25                    # input contact, right of the output riser
 OUT_X        = 1.875
-TRACK_LENGTH = 2 * STAGE_PITCH + OUT_X - IN_X   # every tap wire is stretched to this
-TRACK_LIMIT  = 24.5
 EN_X         = 1.265
+
+# Tap wires share three tracks. Every wire is stretched to the length of the
+# longest span, so each tap carries the same wiring.
+TAP_TRACK    = {0: 0, 4: 0, 1: 1, 3: 1, 6: 1, 2: 2, 5: 2}
+TAP_LENGTH   = 2 * STAGE_PITCH + IN_X - OUT_X
+TRACK_PITCH  = 0.6
+TRACK_GAP    = 0.4                     # wire end to the next via on its track
+TRACK_LEFT   = 0.8
+TRACK_RIGHT  = RING_RIGHT - 0.74
 
 # rows of the ring, um from its bottom guard
 RSN_Y      = 3.3
@@ -322,14 +338,13 @@ PTAP_Y     = 16.6
 VCTL_N_Y   = 17.88
 MNS_Y      = 18.2
 MN_Y       = 22.7
-TRACK_Y    = 25.0
-MP_Y       = TRACK_Y + 7 * TRACK_PITCH + 0.4
-WELL_Y     = MP_Y - 2.6
+TRACK_Y    = MN_Y + 1.5 + 0.32
+MP_Y       = TRACK_Y + 2 * TRACK_PITCH + 0.32
+WELL_Y     = MP_Y - 0.6
 MPS_Y      = MP_Y + 3.7
 VCTL_P_Y   = MPS_Y + 3.72
 RAIL_Y     = MPS_Y + 4.4
 RING_TOP   = RAIL_Y + 1.29
-RING_RIGHT = 25.49
 TRUNK_N_X  = TRUNK["vctl_n"] - RING_X
 TRUNK_P_X  = TRUNK["vctl_p"] - RING_X
 
@@ -340,13 +355,35 @@ def stage_x(position):
         "start": start,
         "a":     start + 0.145,        # starving sources
         "b":     start + 1.235,        # starving drains, switch sources
-        "in":    start + IN_X,         # input riser
-        "out":   start + OUT_X,        # output riser
+        "gate":  start + 1.555,        # switch gates
+        "in":    start + IN_X,         # input contact
+        "out":   start + OUT_X,        # switch drains, output riser
     }
 
 
 def track_y(tap):
-    return TRACK_Y + TRACK_ORDER.index(tap) * TRACK_PITCH
+    return TRACK_Y + TAP_TRACK[tap] * TRACK_PITCH
+
+
+def tap_wires():
+    """Ends of every tap wire, each stretched to TAP_LENGTH on its own track."""
+    position = {stage: index for index, stage in enumerate(STAGE_ORDER)}
+    spans = {}
+    for tap in range(7):
+        ends = (stage_x(position[tap])["out"], stage_x(position[(tap + 1) % 7])["in"])
+        spans[tap] = [min(ends), max(ends)]
+    for track in set(TAP_TRACK.values()):
+        taps = sorted((tap for tap in spans if TAP_TRACK[tap] == track), key=lambda tap: spans[tap][0])
+        for index, tap in enumerate(taps):
+            left, right = spans[tap]
+            later = spans[taps[index + 1]][0] - TRACK_GAP if index + 1 < len(taps) else TRACK_RIGHT
+            earlier = spans[taps[index - 1]][1] + TRACK_GAP if index > 0 else TRACK_LEFT
+            right = max(right, min(later, left + TAP_LENGTH))
+            left = min(left, max(earlier, right - TAP_LENGTH))
+            if right - left < TAP_LENGTH - 1e-6:
+                raise ValueError("no room to stretch tap %d on track %d" % (tap, track))
+            spans[tap] = [left, right]
+    return spans
 
 
 def draw_ring(layout):
@@ -363,75 +400,64 @@ def draw_ring(layout):
         ring.gate_pad(*heads[0])
         ring.via1(*heads[0])
         ring.wire("m1", [(x["a"], MPS_Y + 1.7), (x["a"], RAIL_Y + 0.145)], M1_W)
-        ring.wire("m1", [(x["b"], MP_Y + 2.8), (x["b"], MPS_Y + 0.2)], M1_W)
-        _, heads = ring.fet("pfet", start + 1.09, MP_Y, 3.0, 0.35, ["in"], heads="b")
-        gate_x, head_y = heads[0]
-        ring.box("li", x["in"] - 0.145, head_y - CUT / 2, gate_x, head_y + CUT / 2)
-        ring.gate_pad(x["in"], head_y)
-        top_pad = head_y
+        ring.fet("pfet", start + 1.09, MP_Y, 3.0, 0.35, ["in"], heads="n", bare=(0, 1))
+        ring.drop(x["b"], MP_Y + 2.77)
+        ring.wire("m1", [(x["b"], MP_Y + 2.77), (x["b"], MPS_Y + 0.2)], M1_W)
 
         # switch NMOS, starving NMOS, degeneration
-        _, heads = ring.fet("nfet", start + 1.09, MN_Y, 1.5, 0.35, ["in"], heads="t")
-        gate_x, head_y = heads[0]
-        ring.box("li", x["in"] - 0.145, head_y - CUT / 2, gate_x, head_y + CUT / 2)
-        ring.gate_pad(x["in"], head_y)
-        ring.wire("m1", [(x["in"], head_y), (x["in"], top_pad)], M1_W)
-        ring.wire("m1", [(x["out"], MN_Y + 0.4), (x["out"], MP_Y + 2.4)], M1_W)
+        ring.fet("nfet", start + 1.09, MN_Y, 1.5, 0.35, ["in"], heads="n", bare=(0, 1))
+        ring.drop(x["b"], MN_Y + 0.16)
         _, heads = ring.fet("nfet_lvt", start, MNS_Y, 3.8, 0.8, ["vctl_n"], heads="b")
         ring.gate_pad(*heads[0])
         ring.via1(*heads[0])
         if stage != 0:
-            ring.wire("m1", [(x["b"], MNS_Y + 3.6), (x["b"], MN_Y + 0.2)], M1_W)
+            ring.wire("m1", [(x["b"], MNS_Y + 3.6), (x["b"], MN_Y + 0.16)], M1_W)
         bottom, top = ring.resistor(x["a"], RSN_Y, 10.5)
         ring.wire("m1", [(x["a"], MNS_Y + 1.8), top], M1_W)
         ring.wire("m1", [bottom, (x["a"], 0.145)], M1_W)
 
-        # taps: own output, previous stage's output at the input
+        # One poly strip is the gate of both switches, contacted where the
+        # input tap's track crosses it, so the input needs no riser.
+        y_in = track_y((stage - 1) % 7)
+        ring.box("poly", x["gate"] - 0.175, MN_Y + 1.5, x["gate"] + 0.175, MP_Y)
+        ring.centred("licon", x["gate"], y_in, CUT)
+        ring.centred("npc", x["gate"], y_in, CUT + 0.2)
+        ring.box("li", x["gate"] - CUT / 2 - 0.08, y_in - CUT / 2, x["in"] + CUT / 2, y_in + CUT / 2)
+        ring.centred("mcon", x["in"], y_in, CUT)
+        ring.via1(x["in"], y_in)
+
+        # output riser between the switch drains, on its own track
+        ring.drop(x["out"], MN_Y + 1.34)
+        ring.drop(x["out"], MP_Y + 0.23)
+        ring.wire("m1", [(x["out"], MN_Y + 1.34), (x["out"], MP_Y + 0.23)], TAP_W)
         ring.via1(x["out"], track_y(stage))
-        ring.via1(x["in"], track_y((stage - 1) % 7))
 
-    # tap wires, stretched to one length
-    for tap in range(7):
-        ends = sorted((stage_x(position[tap])["out"], stage_x(position[(tap + 1) % 7])["in"]))
-        stub = TRACK_LENGTH - (ends[1] - ends[0])
-        if ends[1] + stub <= TRACK_LIMIT:
-            ends[1] += stub
-        else:
-            ends[0] -= stub
-        ring.wire("m2", [(ends[0], track_y(tap)), (ends[1], track_y(tap))], M2_W)
+    # tap wires
+    for tap, (left, right) in tap_wires().items():
+        ring.wire("m2", [(left, track_y(tap)), (right, track_y(tap))], TAP_W)
 
-    # Grounded m2 runs between the tap wires and grounded m1 between the
-    # stages, because the folded order sets the risers of taps 6 and 0, and of
-    # taps 2 and 3, side by side in neighbouring stages.
-    shields = [TRACK_Y + (index - 0.5) * TRACK_PITCH for index in range(8)]
-    risers = [snap(stage_x(index)["out"] + (STAGE_PITCH - OUT_X + IN_X) / 2) / 1000
-              for index in range(-1, 7)]
-    for y in shields:
-        ring.wire("m2", [(risers[0], y), (RING_RIGHT - 0.145, y)], M2_W)
-        ring.via1(RING_RIGHT - 0.145, y)
-    for x_shield in risers:
-        ring.wire("m1", [(x_shield, shields[0]), (x_shield, shields[-1])], M1_W)
-        for y in shields:
-            ring.via1(x_shield, y)
-
-    # NAND enable devices of stage 0, joined to its switches in m2
+    # NAND enable PMOS, right of stage 0's switch PMOS and sharing its drain in li
     x = stage_x(0)
-    left = EN_X - 0.365
-    (top, out), heads = ring.fet("pfet", left, MP_Y + 0.2, 0.42, 0.15, ["en"], heads="b")
+    left = x["start"] + 2.29
+    en_y = MP_Y + 2.3
+    (out, top), heads = ring.fet("pfet", left, en_y, 0.42, 0.15, ["en"], heads="b", bare=(0,))
+    # psdm bridged to both neighbouring switch PMOS, which sit closer than its spacing
+    ring.box("psdm", x["start"] + 2.0, en_y - IMPLANT, stage_x(1)["start"] + 1.1, en_y + 0.42 + IMPLANT)
+    ring.box("li", x["out"] - CUT / 2, en_y + 0.21 - CUT / 2, out + CUT / 2, en_y + 0.21 + CUT / 2)
+    ring.wire("m1", [(top, en_y + 0.21), (top, MP_Y + 3.35), (x["b"], MP_Y + 3.35)], M1_W)
     ring.gate_pad(*heads[0])
-    ring.wire("m1", [heads[0], (EN_X, MP_Y - 0.5)], VIA1_PAD)
-    ring.stack(EN_X, MP_Y - 0.5, "m1", "m3")
-    ring.wire("m1", [(top, MP_Y + 0.4), (top, MP_Y + 2.6)], M1_W)
-    for column, y, other in ((top, MP_Y + 2.6, x["b"]), (out, MP_Y + 0.4, x["out"])):
-        ring.via1(column, y)
-        ring.wire("m2", [(column, y), (other, y)], M2_W)
-        ring.via1(other, y)
+    ring.via1(*heads[0])
+    ring.wire("m2", [heads[0], (EN_X, heads[0][1])], TAP_W)
+    ring.via2(EN_X, heads[0][1])
+
+    # NAND enable NMOS, left of stage 0, joined to its switches in m2
+    left = EN_X - 0.365
     (bottom, middle), heads = ring.fet("nfet", left, MNS_Y + 0.8, 3.0, 0.15, ["en"], heads="b")
     ring.gate_pad(*heads[0])
     ring.wire("m1", [heads[0], (EN_X, MNS_Y + 0.1)], VIA1_PAD)
     ring.stack(EN_X, MNS_Y + 0.1, "m1", "m3")
-    ring.wire("m1", [(middle, MNS_Y + 2.3), (middle, MN_Y + 0.75)], M1_W)
-    for column, y in ((middle, MN_Y + 0.75), (bottom, MNS_Y + 1.3)):
+    ring.wire("m1", [(middle, MNS_Y + 2.3), (middle, MN_Y + 0.2)], M1_W)
+    for column, y in ((middle, MN_Y + 0.2), (bottom, MNS_Y + 1.3)):
         ring.via1(column, y)
         ring.wire("m2", [(column, y), (x["b"], y)], M2_W)
         ring.via1(x["b"], y)
@@ -445,9 +471,9 @@ def draw_ring(layout):
     ring.via2(TRUNK_P_X, VCTL_P_Y)
 
     # well, its vdda rail, the substrate tap row and the guard
-    ring.box("nwell", 0.3, WELL_Y, 24.9, RAIL_Y + 0.6)
-    ring.tap("ntap", 0.6, RAIL_Y, 24.6, RAIL_Y + 0.29)
-    ring.box("m1", 0.6, RAIL_Y - 0.05, 24.6, RAIL_Y + 0.39)
+    ring.box("nwell", 0.3, WELL_Y, RING_RIGHT - 0.59, RAIL_Y + 0.6)
+    ring.tap("ntap", 0.6, RAIL_Y, RING_RIGHT - 0.89, RAIL_Y + 0.29)
+    ring.box("m1", 0.6, RAIL_Y - 0.05, RING_RIGHT - 0.89, RAIL_Y + 0.39)
     ring.tap("ptap", 0.6, PTAP_Y, RING_RIGHT - 0.9, PTAP_Y + 0.29, metal=False)
     ring.box("tap", -0.01, PTAP_Y, RING_RIGHT - 0.28, PTAP_Y + 0.29)
     ring.box("psdm", -0.01, PTAP_Y - IMPLANT, RING_RIGHT - 0.28, PTAP_Y + 0.29 + IMPLANT)
@@ -455,7 +481,7 @@ def draw_ring(layout):
     ring.guard("ptap", -0.3, 0.0, RING_RIGHT, RING_TOP)
 
     # supply rails up to metal 4
-    ring.box("m4", 0.6, RAIL_Y - 0.155, 24.6, RAIL_Y + 0.445)
+    ring.box("m4", 0.6, RAIL_Y - 0.155, RING_RIGHT - 0.89, RAIL_Y + 0.445)
     ring.box("m4", -0.3, -0.155, RING_RIGHT, 0.445)
     for index in range(7):
         x_supply = 3.0 + index * STAGE_PITCH
@@ -490,16 +516,16 @@ MSW_Y      = 81.0
 RDEG_Y     = 86.0
 RDEG_PITCH = 2.2
 RDEG_SIDES = "ABBAABBAABBA"
-RDEG_SEGMENT = 17.0                    # six in series per side make the schematic's 102 um
-MCC_Y      = 108.1
-MCC_BUS    = {"A": 107.1, "B": 106.5}
-MC_Y       = 110.0
-VBP_Y      = 111.9
-VDDA_BUS   = 112.6
-MP0_Y      = 113.6
-MP0_BUS    = {"A": 118.5, "B": 119.1}
-WELL_TOP   = 120.4
-GUARD      = (-44.6, -4.0, 44.6, 121.0)
+RDEG_SEGMENT = 14.665                  # six in series per side, 87.99 um against the schematic's 88
+MCC_Y      = 105.8
+MCC_BUS    = {"A": 104.8, "B": 104.2}
+MC_Y       = 107.7
+VBP_Y      = 109.6
+VDDA_BUS   = 110.3
+MP0_Y      = 111.3
+MP0_BUS    = {"A": 116.2, "B": 116.8}
+WELL_TOP   = 118.1
+GUARD      = (-44.6, -4.0, 44.6, 118.7)
 VDDA_PORT  = (0.0, RING_Y + RING_TOP + 2.5)
 VSSA_PORT  = (0.0, -6.5)
 PORT_X     = 40.0

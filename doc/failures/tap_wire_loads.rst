@@ -1,30 +1,46 @@
-Uneven tap loads from neighbouring tap wires
-============================================
+Tap wiring that slowed the rings
+================================
 
-The first extraction of the drawn core (`make coupling`, which runs
-`signoff extract` and `python3 -m islark.coupling`) gave the taps of each
-ring from 3.90 to 4.34 fF of wiring, 11 % apart. Tap 2 and tap 3 were
-coupled by 1.27 fF, where most other neighbouring taps had about 0.53 fF.
+With its tap loads evened out by grounded lines, the drawn core put 6.56 to
+7.12 fF of wiring on each tap (`make coupling`, which runs `signoff extract`
+and `python3 -m islark.coupling`). With that extracted core in the dc bench,
+the whole-circuit span at ss_cold fell from 109 to 75.6 codes, against a
+limit of 80. The slow ring (ring A at +250 mV and ss_cold) fell from 84 to 61
+transitions per clock, too slow to start within 100 ns.
 
 Cause
 -----
 
-The tap wires ran on plain m2 tracks 0.6 um apart. The folded stage order
-makes each pair of neighbouring tracks overlap over a different length, up to
-about 4.5 um for taps 2 and 3, so the coupling between taps, and with it the
-load of each tap, followed the stage order. Once the tracks were shielded,
-the same command still showed 0.83 fF between taps 6 and 0 and 0.81 fF
-between taps 2 and 3, against 0.48 to 0.54 fF for the other consecutive
-pairs. In those two pairs the output riser of one stage stands next to the
-input riser of the following position, which carries the other tap of the
-pair.
+A tap node carries about 25 fF of its own: the next stage's gates, the SAFF
+inputs, the tap buffer, the stage's drains and the top level's 4 fF estimate
+of the wire from the core's edge to the SAFFs. Another 7 fF of wiring slowed
+the rings by about 30 %.
+
+The wiring had grown while the tap loads were being evened out. An earlier
+extraction gave 3.90 to 4.34 fF per tap, with taps 2 and 3 coupled by
+1.27 fF where most neighbouring taps had about 0.53 fF, because the folded
+stage order let neighbouring m2 tracks 0.6 um apart overlap over different
+lengths. To even this out, every tap wire was stretched to one length on its
+own track, a grounded m2 line was run between every two tap wires (1.2 um
+pitch) and a grounded m1 riser between every two stages. Both risers of every
+stage crossed all seven tracks, 9 to 13 um of m1 each. The loads came out
+equal within 0.56 fF, but about 2.6 fF heavier each.
 
 Fix
 ---
 
-A grounded m2 line runs between every two tap wires (track pitch 1.2 um), a
-grounded m1 riser runs between every two stages, and the input riser of each
-stage was moved 0.4 um further from its output riser. Taps 1 to 6 now carry
-6.56 to 6.65 fF and consecutive taps are coupled by 0.48 to 0.62 fF. Tap 0
-carries 7.12 fF, because the NAND's enable PMOS and its m2 link also sit on
-it.
+The switch NMOS and PMOS of each stage now face each other across a channel
+of 1.84 um that holds three m2 tracks at 0.6 um pitch. One poly strip forms
+both switch gates and is contacted where the input tap's track crosses it,
+and a 0.14 um m1 riser joins the two drains, which carry li only. The seven
+taps share the three tracks, each tap wire is stretched to the longest span
+(5.175 um) so all carry the same wiring, and the grounded lines between taps
+were removed. The stage pitch went from 3.2 to 2.4 um. The grounded shield on
+the centre line between the rings, the guard rings and each ring's own supply
+branch are kept.
+
+`make coupling` now gives 2.19 to 2.33 fF per tap and no capacitor between
+an A tap and a B tap, and `signoff run signoff/vco_core.toml --only
+drc,lvs,pex` passes DRC in both decks, LVS and extraction. R_deg was
+shortened from 102 to 88 um at the same time, which raises the current of
+each side by about 16 %. The dc bench has not been rerun on this core.
