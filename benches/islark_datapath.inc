@@ -7,6 +7,10 @@
 * difference at 2 than at 1, and 21 % less at 3, so 2 is set.
 .option xtrtol=2
 
+* KLU took 22 % less CPU than the default solver on a dc level at tt, with
+* 40-clock means 0.025 code apart (solver note, section 3).
+.option klu
+
 * reset, held low across the first rising clk edge
 Vrst   rst_n  0      pwl(0 0 {trst} 0 {trst+1n} {vddd})
 

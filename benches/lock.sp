@@ -10,9 +10,9 @@ Islark ring lock: frequency difference near zero input with tap coupling
 * Parameters
 * ----------------------------------------------------------------------------
 
-* 0.1 fF between neighbouring taps of A and B stands for a few microns of
-* parallel wire, against the tap nodes' own load.
-.param ccouple = 0.1f
+* 0.005 fF between neighbouring taps of A and B is the layout's limit. Other
+* values come from the command line (signoff sim ... --at ccouple=0.1f).
+.param ccouple = 0.005f
 .param cload   = 10f
 .param ten     = 50n
 .csparam ten_cs = {ten}
@@ -68,7 +68,8 @@ Cc6 a6 b6 {ccouple}
 
 * Each level times 100 periods of each ring after 10 of settling. The
 * frequency difference is given in transitions per 2.56 MHz clock, the code
-* that the datapath would give; locked rings give none.
+* that the datapath would give; locked rings give none. The 1 mV step is
+* then printed as a share of the mean gain from 0 to 8 mV.
 .control
 set num_threads=1
 * Looser tolerances pull two nearly equal rings onto one frequency in the
@@ -89,8 +90,16 @@ foreach level_mv 0 1 2 4 6 8
   let period_b = (b_last - b_first)/100
   let diff_codes = 14*(1/period_b - 1/period_a)/2.56e6
   echo "lock level_mv $level_mv period_a_ns $&period_a period_b_ns $&period_b diff_codes $&diff_codes"
+  set diff_$level_mv = "$&diff_codes"
   destroy all
 end
+
+let gain_8mv = ($diff_8 - $diff_0)/8
+let step_1mv = $diff_1 - $diff_0
+let gain_ratio_pct = 100*step_1mv/gain_8mv
+echo "gain_8mv_codes = $&gain_8mv"
+echo "step_1mv_codes = $&step_1mv"
+echo "gain_ratio_pct = $&gain_ratio_pct"
 .endc
 
 .end

@@ -1,6 +1,6 @@
-Islark supply shift: zero-input code from 1.62 V to 1.98 V against the span
+Islark supply shift and offset: zero-input code against the span
 * ----------------------------------------------------------------------------
-* supply.sp -- ring frequency difference at four levels, no datapath
+* supply.sp -- ring frequency difference at each level, no datapath
 * ----------------------------------------------------------------------------
 
 .include ../cells/islark.spice
@@ -37,7 +37,17 @@ set num_threads=1
 * Default tolerances pull two nearly equal rings onto one frequency in the
 * solver, so the difference is taken at a tenth of the default reltol.
 option reltol=1e-4
-foreach level 0 1 2 3
+set failed = 0
+
+* A fifth level takes the zero-input code at the corner's own supply, unless
+* that supply is one of the first two levels.
+set levels = ( 0 1 2 3 )
+if abs(vdd_cs - 1.62) > 1e-6
+  if abs(vdd_cs - 1.98) > 1e-6
+    set levels = ( 0 1 2 3 4 )
+  end
+end
+foreach level $levels
   let supply = vdd_cs
   let vd = 0
   if $level = 0
@@ -58,40 +68,103 @@ foreach level 0 1 2 3
   alter vhost dc = $&supply
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  save xdut.tapa0 xdut.tapb0
-  tran 1n 1.6u
-  let half = supply/2
-  let t_start = ten_cs + 0.5*tclk_cs
-  meas tran a_first when v(xdut.tapa0)=$&half fall=1 td=$&t_start
-  meas tran a_last when v(xdut.tapa0)=$&half fall=21 td=$&t_start
-  meas tran b_first when v(xdut.tapb0)=$&half fall=1 td=$&t_start
-  meas tran b_last when v(xdut.tapb0)=$&half fall=21 td=$&t_start
-  let f_a = 20/(a_last - a_first)
-  let f_b = 20/(b_last - b_first)
-  let code = 14*(f_b - f_a)*tclk_cs
-  let f_a_mhz = f_a*1e-6
-  let f_b_mhz = f_b*1e-6
-  echo "level $level vdda $&supply vdiff $&vd f_a_mhz $&f_a_mhz f_b_mhz $&f_b_mhz code $&code"
+
+  * The run is extended once where either ring has not made 21 falls, which
+  * a slow mismatch sample at ss_cold nearly reached at 1.6 us. Fall 21 is
+  * only measured once the last fall shows that it exists, so no measure
+  * fails. A failed meas keeps the value it had, so each starts at -1.
+  set window = 1.6u
+  set measured = 0
+  foreach attempt 1 2
+    if $measured = 0
+      save xdut.tapa0 xdut.tapb0
+      tran 1n $window
+      let half = supply/2
+      let t_start = ten_cs + 0.5*tclk_cs
+      let a_first = -1
+      let a_second = -1
+      let a_end = -1
+      let b_first = -1
+      let b_second = -1
+      let b_end = -1
+      meas tran a_first when v(xdut.tapa0)=$&half fall=1 td=$&t_start
+      meas tran a_second when v(xdut.tapa0)=$&half fall=2 td=$&t_start
+      meas tran a_end when v(xdut.tapa0)=$&half fall=LAST td=$&t_start
+      meas tran b_first when v(xdut.tapb0)=$&half fall=1 td=$&t_start
+      meas tran b_second when v(xdut.tapb0)=$&half fall=2 td=$&t_start
+      meas tran b_end when v(xdut.tapb0)=$&half fall=LAST td=$&t_start
+      if a_first > 0 and a_second > a_first and b_first > 0 and b_second > b_first
+        let periods_a = (a_end - a_first)/(a_second - a_first)
+        let periods_b = (b_end - b_first)/(b_second - b_first)
+        if periods_a > 19.5 and periods_b > 19.5
+          let a_last = -1
+          let b_last = -1
+          meas tran a_last when v(xdut.tapa0)=$&half fall=21 td=$&t_start
+          meas tran b_last when v(xdut.tapb0)=$&half fall=21 td=$&t_start
+          if a_last > 0 and b_last > 0
+            set measured = 1
+            let f_a = 20/(a_last - a_first)
+            let f_b = 20/(b_last - b_first)
+            let code = 14*(f_b - f_a)*tclk_cs
+            let f_a_mhz = f_a*1e-6
+            let f_b_mhz = f_b*1e-6
+            echo "level $level vdda $&supply vdiff $&vd f_a_mhz $&f_a_mhz f_b_mhz $&f_b_mhz code $&code"
+            set code_level = "$&code"
+          end
+        else
+          let period = a_second - a_first
+          if b_second - b_first > period
+            let period = b_second - b_first
+          end
+          let window = t_start + 22*period
+          set window = "$&window"
+        end
+      end
+      destroy all
+    end
+  end
+  if $measured = 0
+    echo "level $level: fewer than 21 falls of a ring"
+    set failed = 1
+    set code_level = 0
+  end
   if $level = 0
-    set code_low = "$&code"
+    set code_low = "$code_level"
   end
   if $level = 1
-    set code_high = "$&code"
+    set code_high = "$code_level"
   end
   if $level = 2
-    set code_plus = "$&code"
+    set code_plus = "$code_level"
   end
   if $level = 3
-    set code_minus = "$&code"
+    set code_minus = "$code_level"
   end
-  destroy all
+  if $level = 4
+    set code_zero = "$code_level"
+  end
+end
+if abs(vdd_cs - 1.62) < 1e-6
+  set code_zero = "$code_low"
+end
+if abs(vdd_cs - 1.98) < 1e-6
+  set code_zero = "$code_high"
+end
+if $failed = 1
+  echo "span_codes = failed"
+  echo "shift_codes = failed"
+  echo "shift_pct = failed"
+  echo "offset_mv = failed"
+  quit 1
 end
 let span_codes = $code_plus - ($code_minus)
 let shift_codes = $code_high - ($code_low)
 let shift_pct = 100*abs(shift_codes)/span_codes
+let offset_mv = 500*$code_zero/span_codes
 echo "span_codes = $&span_codes"
 echo "shift_codes = $&shift_codes"
 echo "shift_pct = $&shift_pct"
+echo "offset_mv = $&offset_mv"
 .endc
 
 .end

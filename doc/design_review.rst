@@ -26,8 +26,9 @@ runs/recorded.toml BENCH --corner CORNER``.
      - high
      - Centre count near 200 transitions per clock, centre leg near 10 % of the
        ring current
-     - code_span at every corner (span bench); the span equation of the error
-       budget against the span bench at tt (``tests/test_budget.py``)
+     - code_span at every corner (dc bench, extracted core); the span
+       equation of the error budget against the dc bench at tt
+       (``tests/test_span_budget.py``)
    * - 2
      - Falling-edge counter merged as if it counted at phase 0; counters
        related by reset release
@@ -54,7 +55,8 @@ runs/recorded.toml BENCH --corner CORNER``.
      - high
      - Higher centre count and the centre leg; t_osc per ring at zero input and
        +250 mV
-     - startup at every corner, both inputs
+     - startup at every corner, both inputs, from a supply ramp and from a
+       pd release, on the extracted core in both configurations
    * - 6
      - The agree run exceeds its time limit at ff_hot, and CI its aim
      - high
@@ -66,8 +68,8 @@ runs/recorded.toml BENCH --corner CORNER``.
      - medium
      - pd opens the M1, copy and bias paths; en starts the rings from a
        settled bias
-     - idd bench prints the pd current (pd_na); startup starts from en with pd
-       low
+     - idd bench prints the pd current (pd_na); the startup bench's pd-release
+       case shows the bias settling from power-down before en
    * - 8
      - The 8-bit code wraps on overload
      - medium
@@ -81,13 +83,7 @@ runs/recorded.toml BENCH --corner CORNER``.
        below double
      - The model fault's rerun time, third step (pending)
 
-2 Runs for this step
---------------------
-
-The SAFF clk-to-q, the overdrive run and the ring-lock run are recorded runs.
-Their figures are in the README's results, each with the run that made it.
-
-3 Second review
+2 Second review
 ---------------
 
 A second reading of the plan and the specification raised one case, which was
@@ -104,12 +100,97 @@ then simulated.
    * - The two rings can lock to each other near equal frequency through
        coupling between their taps, a dead zone that no row sees
      - high
-     - Held on the schematic. With 0.1 fF between neighbouring taps of A and
-       B the rings lock up to 2 mV (0.04 code for 0.46 expected) and are
-       pulled up to 6 mV. With 0.01 fF the 1 mV difference is 18 % low and
-       nothing locks. The layout must hold the coupling between the two rings'
-       taps under 0.01 fF, with shields between A's and B's taps and a supply
-       branch for each ring.
-     - lock recorded run at tt, 0 to 8 mV, with 0, 0.01 and 0.1 fF; the run on
-       the extracted vco_core waits for the layout and is on the pending
-       list
+     - With 0.1 fF between neighbouring taps of A and B the rings locked up
+       to 2 mV on the schematic, and with 0.01 fF the 1 mV difference was
+       18 % low. The drawn core shields ring A's taps from ring B's with
+       grounded metal on the centre line, feeds each ring from its own supply
+       branch, and has no extracted capacitor between an A tap and a B tap.
+       Closed on the extracted core.
+     - ring_lock row (at least 90 %) and tap_coupling row (at most 0.002 fF)
+       of signoff/vco_core.toml at every corner; lock recorded run at tt
+
+3 Review of the drawn-core and model steps
+------------------------------------------
+
+After the whole circuit first converted, the plan for the drawn core and the
+model was reviewed again against the built circuit and its measured cost.
+The findings and what covers each now are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A fault planted in the core's schematic stops reaching the simulation
+       once the core is drawn, because every bench simulates the extracted
+       core
+     - high
+     - The startup fault moved to the bias cell, which stays schematic: its
+       NMOS branch fed through a cascode on vbpc, the slip of the bias
+       failure note. The R_deg fault was removed
+     - ``tests/faults/bias_cascode.patch``, fails spec:startup in
+       signoff/islark.toml with the core extracted (the pd-release case
+       leaves vbpc at vdda at every corner)
+   * - 11
+     - The tap-coupling limit for the layout was looser than the ring-lock
+       row it serves
+     - high
+     - Limit set at 0.005 fF and then tightened to 0.002 fF, because the
+       ring-lock bench on the extracted core with 0.005 fF on every pair gave
+       84.3 % at ff_hot (coupling limit failure note). The row first finds the
+       equal-frequency input
+     - ring_lock and tap_coupling rows of signoff/vco_core.toml; the largest
+       A-to-B coupling is printed by the coupling bench from the extracted
+       netlist
+   * - 12
+     - The sign-off run after the model step does not fit the first budget
+     - high
+     - KLU measured on a dc level at tt (22 % less CPU, means 0.025 code
+       apart) and kept on the whole-circuit levels and the ring-lock bench;
+       xtrtol stays 2; both configurations run at once
+     - CPU seconds per simulated clock at tt and ff_hot and the CI wall time
+       in the README; solver note
+   * - 13
+     - A 2 % bound on the function figure under mismatch cannot hold
+     - high
+     - Span within 2 % of nominal and function at most 2.5 codes on two
+       fixed-seed samples at tt, in a recorded run
+     - ``make mismatch``, recorded in the mismatch note with where matching
+       matters
+   * - 14
+     - The rtl bench cannot reach its coverage through characterised
+       parameters
+     - medium
+     - The model gets a rate input used by the rtl bench alone
+     - rtl.compared and rtl.failures, third step (pending)
+
+4 Recorded runs
+---------------
+
+The runs outside sign-off are listed below with the note that records each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Run
+     - Content
+     - Record
+   * - ``make saff``, ``make overdrive``
+     - SAFF clk-to-q and kickback; codes under a 300 mV overdrive
+     - SAFF note; README
+   * - ``make lock``
+     - ring frequency difference from 0 to 8 mV with coupling between the
+       rings' taps, on the schematic
+     - start-up and ring-lock note, section 6.1
+   * - ``make crossings``
+     - each block's shortest bench at the four crossings of the ranges
+     - crossings note
+   * - ``make mismatch``
+     - the dc bench's two levels on two fixed-seed samples at tt
+     - mismatch note

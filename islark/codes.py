@@ -41,6 +41,12 @@ class Span:
 
 
 @dataclass(frozen=True)
+class Level:
+    mean_codes: float
+    max_dev_codes: float
+
+
+@dataclass(frozen=True)
 class Ramp:
     max_dev_codes: float
     gain_codes_per_v: float
@@ -171,6 +177,22 @@ def measure_span(record, clocks=40, tolerance=1e-3):
                 offset_mv=float(offset * SWING_MV / span),
                 mean_plus_codes=float(mean_plus),
                 mean_minus_codes=float(mean_minus))
+
+
+def measure_level(record, vdiff, clocks=40, tolerance=1e-3):
+    """Mean code of one DC level and the largest departure of a clock from it."""
+    count = record.code.size
+    if count != clocks:
+        raise RecordError(f"{record.source}: the level holds {count} clocks, {clocks} required")
+    stray = np.flatnonzero(np.abs(record.vdiff - vdiff) > tolerance)
+    if stray.size:
+        row = stray[0]
+        raise RecordError(
+            f"{record.source}: clock {record.clock[row]} at {record.vdiff[row]:g} V is off "
+            f"the level of {vdiff:g} V by more than {tolerance * 1e3:g} mV")
+    codes = record.code.astype(float)
+    mean = codes.mean()
+    return Level(mean_codes=float(mean), max_dev_codes=float(np.abs(codes - mean).max()))
 
 
 def measure_ramp(record, clocks=None, reach=10e-3):

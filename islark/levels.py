@@ -10,7 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from islark.codes import HEADER, RecordError, measure_ramp, measure_span, read_record
+from islark.codes import HEADER, RecordError, measure_level, measure_ramp, measure_span, read_record
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "islark.spice"
@@ -40,6 +40,20 @@ def parse_level(text):
             raise LevelError(f"level {text!r} has a bad setting {item!r}")
         pairs.append((key.strip(), value.strip()))
     return name, pairs
+
+
+# A lone level is measured against the input it sets.
+def level_vdiff(levels):
+    if len(levels) != 1:
+        raise LevelError(f"mode level takes one level, not {len(levels)}")
+    name, pairs = levels[0]
+    settings = dict(pairs)
+    if "vdiff" not in settings:
+        raise LevelError(f"level {name!r} sets no vdiff")
+    try:
+        return float(settings["vdiff"])
+    except ValueError:
+        raise LevelError(f"level {name!r} has vdiff {settings['vdiff']!r}, not a number") from None
 
 
 # ----------------------------------------------------------------------------
@@ -105,15 +119,17 @@ def join_records(folders, target):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m islark.levels",
                                      description="Run bench levels side by side and measure the joined codes.")
-    parser.add_argument("mode", choices=("dc", "ramp"))
+    parser.add_argument("mode", choices=("dc", "level", "ramp"))
     parser.add_argument("template", type=Path)
     parser.add_argument("levels", nargs="+", metavar="NAME:PARAM=VALUE[,PARAM=VALUE]")
-    parser.add_argument("--clocks", type=int, required=True, help="clocks each level must hold (dc) or all levels (ramp)")
+    parser.add_argument("--clocks", type=int, required=True, help="clocks each level must hold (dc, level) or all levels (ramp)")
     arguments = parser.parse_args(argv)
 
     try:
         out = Path(environment("SIGNOFF_DIR"))
         levels = [parse_level(text) for text in arguments.levels]
+        if arguments.mode == "level":
+            vdiff = level_vdiff(levels)
         folders = [out / name for name, _ in levels]
         for folder, (_, pairs) in zip(folders, levels):
             write_deck(arguments.template, folder, pairs)
@@ -123,6 +139,8 @@ def main(argv=None):
         record = read_record(out / "codes.txt")
         if arguments.mode == "dc":
             result = measure_span(record, arguments.clocks)
+        elif arguments.mode == "level":
+            result = measure_level(record, vdiff, arguments.clocks)
         else:
             result = measure_ramp(record, arguments.clocks)
     except (LevelError, RecordError, OSError) as error:

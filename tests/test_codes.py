@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from islark.codes import RecordError, measure_ramp, measure_span, parse_record, read_record
+from islark.codes import RecordError, measure_level, measure_ramp, measure_span, parse_record, read_record
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -229,3 +229,47 @@ def test_command_fails_on_bad_record(arguments, message):
     assert result.returncode != 0
     assert result.stdout == ""
     assert message in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# One DC level
+# ----------------------------------------------------------------------------
+
+def level_record(codes, vdiff=0.25):
+    rows = "".join(f"{clock} {clock * 3.9e-7:.6e} {vdiff} 1 {code}\n"
+                   for clock, code in enumerate(codes, start=4))
+    return parse_record(HEADER + rows, "level")
+
+
+def test_level_known_answer():
+    # mean 61.5, the farthest clock 1.5 codes away
+    result = measure_level(level_record([60, 63, 62, 61]), 0.25, clocks=4)
+    assert result.mean_codes == pytest.approx(61.5, abs=1e-12)
+    assert result.max_dev_codes == pytest.approx(1.5, abs=1e-12)
+
+
+@pytest.mark.parametrize("codes", [[70, 61, 62, 61, 61], [61, 61, 62, 61, 70]])
+def test_level_worst_clock_in_either_place(codes):
+    result = measure_level(level_record(codes), 0.25, clocks=5)
+    assert result.mean_codes == pytest.approx(63.0, abs=1e-12)
+    assert result.max_dev_codes == pytest.approx(7.0, abs=1e-12)
+
+
+def test_level_negative_side_keeps_its_sign():
+    result = measure_level(level_record([-60, -63, -62, -61], vdiff=-0.25), -0.25, clocks=4)
+    assert result.mean_codes == pytest.approx(-61.5, abs=1e-12)
+
+
+def test_level_with_too_few_clocks_fails():
+    with pytest.raises(RecordError, match="holds 4 clocks, 40 required"):
+        measure_level(level_record([60, 63, 62, 61]), 0.25, clocks=40)
+
+
+def test_level_off_its_input_fails():
+    with pytest.raises(RecordError, match="off the level of 0.25 V"):
+        measure_level(level_record([60, 63, 62, 61], vdiff=0.125), 0.25, clocks=4)
+
+
+def test_garbled_level_record_fails():
+    with pytest.raises(RecordError, match="span_garbled.txt:23: expected 5 fields"):
+        measure_level(read_record(CASES / "span_garbled.txt"), 0.25, clocks=40)

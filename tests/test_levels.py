@@ -5,7 +5,7 @@
 import pytest
 
 from islark.codes import HEADER, RecordError, measure_span, read_record
-from islark.levels import LevelError, environment, join_records, parse_level
+from islark.levels import LevelError, environment, join_records, level_vdiff, parse_level
 
 
 def write_record(folder, rows):
@@ -67,3 +67,18 @@ def test_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(LevelError):
         environment("SIGNOFF_DIR")
+
+
+def test_lone_level_gives_its_input():
+    assert level_vdiff([parse_level("plus:vdiff=0.25")]) == pytest.approx(0.25)
+    assert level_vdiff([parse_level("minus:vdiff=-0.25,ten=300n")]) == pytest.approx(-0.25)
+
+
+@pytest.mark.parametrize("texts", [
+    ["plus:vdiff=0.25", "minus:vdiff=-0.25"],
+    ["plus:ten=300n"],
+    ["plus:vdiff=high"],
+])
+def test_lone_level_settings_that_fail(texts):
+    with pytest.raises(LevelError):
+        level_vdiff([parse_level(text) for text in texts])

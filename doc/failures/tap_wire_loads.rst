@@ -6,7 +6,10 @@ With its tap loads evened out by grounded lines, the drawn core put 6.56 to
 and `python3 -m islark.coupling`). With that extracted core in the dc bench,
 the whole-circuit span at ss_cold fell from 109 to 75.6 codes, against a
 limit of 80. The slow ring (ring A at +250 mV and ss_cold) fell from 84 to 61
-transitions per clock, too slow to start within 100 ns.
+transitions per clock, too slow to start within 100 ns. The ring counts come
+from one-off transients of the analog top without the datapath at +250 mV,
+run outside the repository, whose span estimate agreed with the dc bench
+within 0.6 code on both the schematic and the extracted core.
 
 Cause
 -----

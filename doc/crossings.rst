@@ -1,0 +1,122 @@
+..
+   ----------------------------------------------------------------------------
+   crossings.rst -- shortest benches at the crossings of the ranges
+   ----------------------------------------------------------------------------
+
+=====================================
+Crossings of the process corners
+=====================================
+
+1 Design
+========
+
+The sign-off corners pair slow devices with the low supply and 0 °C, and
+fast devices with the high supply and 70 °C, with resistors and capacitors
+that follow the devices. The ranges of the specification also allow the
+crossings below, at which each block's shortest bench is run once, outside
+sign-off. The configuration runs/crossings.toml defines them and lists the
+same cells with the same keys as the sign-off configuration, so the runs
+take the drawn core as extracted.
+
+==================  =======  ==========  ===========  ==================
+Crossing            Devices  Supply (V)  Temperature  Resistors and
+                                         (°C)         capacitors
+==================  =======  ==========  ===========  ==================
+ss_high_supply      ss       1.98        0            high
+ff_low_supply       ff       1.62        70           low
+ss_passives_low     ss       1.62        0            low
+ff_passives_high    ff       1.98        70           high
+==================  =======  ==========  ===========  ==================
+
+The benches are listed in the next table.
+
+==========  ===================  ====================================================
+Bench       Block                Run
+==========  ===================  ====================================================
+startup     bias and rings       t_osc at zero input and at +250 mV, from en
+gm_noise    transconductors      input-referred noise with the ring weights
+saff        SAFF                 clk-to-q, hold, supply current and kickback
+dc          whole circuit        the +250 mV level alone (ring A at its slowest),
+                                 40 clocks, by ``python3 -m runs.level``
+==========  ===================  ====================================================
+
+2 Run
+=====
+
+``make crossings`` runs ``signoff sim runs/crossings.toml startup gm_noise
+saff dc`` at the four crossings, three jobs at a time. The run recorded here
+is that command on the schematics of commit c20d7ee, before the core's
+layout was listed, with the benches of the working tree (gm_noise with the
+ring-replica weights) and ngspice's default solver, Sparse 1.3. The startup bench
+was the one of commit c20d7ee (blob 32fceab), which starts the rings from
+en with the bias at its operating point. It was run from a copy that
+differs only in its include paths, because the startup bench that starts
+from a supply ramp was not finished. The run took 108 CPU minutes and
+49 minutes of wall time. The dc level alone took between 14.5 and 28.5
+CPU minutes.
+
+3 Results
+=========
+
+Every figure of the run is given in the next table. The limits of
+startup, gm_noise and dc are the specification's (rows startup,
+gm_noise_plus and gm_noise_minus, function_corners). The SAFF limits are
+the targets of the SAFF datasheet, section 3. A mean code has no limit of
+its own, and is 64.475 codes at tt.
+
+==========  ==================  ===========================  ========  =========  ====
+Bench       Crossing            Figure                       Value     Limit      Met
+==========  ==================  ===========================  ========  =========  ====
+startup     ss_high_supply      t_osc (ns)                   28.7      100        yes
+startup     ff_low_supply       t_osc (ns)                   26.9      100        yes
+startup     ss_passives_low     t_osc (ns)                   54.8      100        yes
+startup     ff_passives_high    t_osc (ns)                   22.0      100        yes
+gm_noise    ss_high_supply      each side (uVrms)            16.53     30         yes
+gm_noise    ff_low_supply       each side (uVrms)            16.36     30         yes
+gm_noise    ss_passives_low     each side (uVrms)            14.27     30         yes
+gm_noise    ff_passives_high    each side (uVrms)            19.41     30         yes
+saff        ss_high_supply      clk-to-q, large input (ns)   0.426     2          yes
+saff        ss_high_supply      clk-to-q, 1 mV (ns)          1.082     5          yes
+saff        ss_high_supply      q held through precharge     yes       yes        yes
+saff        ss_high_supply      supply current (uA)          0.067     0.4        yes
+saff        ss_high_supply      kickback (% of swing)        0.23      2          yes
+saff        ff_low_supply       clk-to-q, large input (ns)   0.379     2          yes
+saff        ff_low_supply       clk-to-q, 1 mV (ns)          0.784     5          yes
+saff        ff_low_supply       q held through precharge     yes       yes        yes
+saff        ff_low_supply       supply current (uA)          0.129     0.4        yes
+saff        ff_low_supply       kickback (% of swing)        0.28      2          yes
+saff        ss_passives_low     clk-to-q, large input (ns)   0.656     2          yes
+saff        ss_passives_low     clk-to-q, 1 mV (ns)          2.583     5          yes
+saff        ss_passives_low     q held through precharge     yes       yes        yes
+saff        ss_passives_low     supply current (uA)          0.053     0.4        yes
+saff        ss_passives_low     kickback (% of swing)        0.18      2          yes
+saff        ff_passives_high    clk-to-q, large input (ns)   0.273     2          yes
+saff        ff_passives_high    clk-to-q, 1 mV (ns)          0.518     5          yes
+saff        ff_passives_high    q held through precharge     yes       yes        yes
+saff        ff_passives_high    supply current (uA)          0.159     0.4        yes
+saff        ff_passives_high    kickback (% of swing)        0.31      2          yes
+dc          ss_high_supply      mean code at +250 mV         67.60
+dc          ss_high_supply      largest departure (codes)    1.60      3          yes
+dc          ff_low_supply       mean code at +250 mV         73.33
+dc          ff_low_supply       largest departure (codes)    1.68      3          yes
+dc          ss_passives_low     mean code at +250 mV         74.08
+dc          ss_passives_low     largest departure (codes)    2.08      3          yes
+dc          ff_passives_high    mean code at +250 mV         60.05
+dc          ff_passives_high    largest departure (codes)    1.05      3          yes
+==========  ==================  ===========================  ========  =========  ====
+
+Every block works and meets its limits at every crossing, so no case is
+listed as a failure. The ring weights of the gm_noise bench were 0.70 to
+0.74 for the NMOS starving current and 0.14 to 0.21 for the PMOS one, with
+the ring replica at 29.5 MHz (ss_passives_low) to 54.1 MHz
+(ff_passives_high). The SAFF has no resistor or capacitor of the kit, so
+ss_passives_low repeats its ss_cold figures exactly.
+
+4 Remarks
+=========
+
+The slowest start-up is at ss_passives_low (54.8 ns), against 100 ns. The
+dc level holds its codes within 2.08 codes of their mean at every
+crossing. A mean code is half a span only where the two levels are
+symmetric, and the -250 mV level was not run here, so these runs give no
+span.

@@ -1,0 +1,114 @@
+..
+   ----------------------------------------------------------------------------
+   mismatch.rst -- converter figures on fixed-seed mismatch samples
+   ----------------------------------------------------------------------------
+
+============================
+Mismatch between the sides
+============================
+
+1 Design
+========
+
+The code is the difference of the transitions counted on two rings, so
+whatever the two sides share cancels. This holds for the common move of
+both ring frequencies with supply and temperature, and for the even-order
+curvature of the transconductors. Mismatch between the sides does not
+cancel. Each side's ring frequency follows its transconductor current,
+(vdda - vin - Vsg)/R_deg, through the NMOS and PMOS mirrors and the starving
+pairs of its seven stages. At tt the frequency difference moves by 30 % of
+the centre frequency over the 500 mV span, so a difference of 0.1 % between
+the two ring frequencies reads as about 0.8 mV at the input. The
+degeneration resistor, the input device, the mirror ratios and the starving
+pairs all enter this way.
+
+Matching matters for three figures, listed in the next table with the run
+that shows each.
+
+======================  =================================================  ================================
+Figure                  Effect of mismatch                                 Run
+======================  =================================================  ================================
+Zero-input code         a frequency difference at equal inputs             supply bench, dc bench
+Supply shift            unequal rise of the two rings with the supply      supply bench (row supply_shift)
+Span and function       unequal gains and unequal stage delays             ``make mismatch``
+======================  =================================================  ================================
+
+2 Runs
+======
+
+Every run uses the schematics of commit c20d7ee and ngspice's default
+solver (Sparse 1.3). Given ``--samples 2``, ``signoff sim`` switches the
+kit's mismatch models on (MC_MM_SWITCH=1) and draws samples 1 and 2 with the
+fixed seeds 1 and 2. For the dc bench, which is a command, it ran the
+nominal circuit first and then the two samples, each with its own header
+and SIGNOFF_SEED.
+
+The supply bench runs at the corner's process and temperature and moves
+the supply itself. It ran as ``signoff sim signoff/islark.toml supply
+--corner CORNER --samples 2 -j 1`` at tt, ss_cold and ff_hot. Its offset is
+the zero-input code at the corner's own supply divided by the gain of its
+span (span_codes per 500 mV). These supply runs were made before the
+bench learnt to extend a level whose ring had not yet made 21 falls, a
+change that leaves its figures as they were (one level rerun through both
+paths gave the same code to six digits). The dc bench ran as ``signoff sim
+signoff/islark.toml dc --corner tt --samples 2 -j 1``, the command of ``make
+mismatch``. Its offset is the mean of the two level means divided by the
+same gain.
+
+3 Offset and supply shift
+=========================
+
+The supply bench gave the figures below. The supply_shift limit of the
+specification is 3 % of span.
+
+========  ======  ==========  ===========  ==============  ===========
+Corner    Sample  Span        Shift        Shift           Offset
+                  (codes)     (codes)      (% of span)     (mV)
+========  ======  ==========  ===========  ==============  ===========
+tt        1       128.543     -0.138       0.107           0.963
+tt        2       128.758     1.033        0.803           0.406
+ss_cold   1       108.174     -0.327       0.302           2.282
+ss_cold   2       107.918     1.096        1.015           -3.609
+ff_hot    1       147.278     -0.575       0.390           -0.746
+ff_hot    2       147.723     1.506        1.019           4.744
+========  ======  ==========  ===========  ==============  ===========
+
+The largest shift is 1.02 % of span (ff_hot, sample 2), within the limit.
+Both rings run about 50 % faster at 1.98 V than at 1.62 V (31.1 MHz and
+46.5 MHz at tt, sample 2), a common move of 84 codes at tt and 94 at
+ff_hot. The shift of sample 2 is therefore a difference of 1.2 % (tt) to
+1.6 % (ff_hot) between the two rings' rise. The same difference moves the
+offset with the supply, which is why sample 2 reads -3.6 mV at ss_cold
+(1.62 V) and 4.7 mV at ff_hot (1.98 V). The nominal offset is 0.05 mV at tt
+(dc bench), so the offset is set by mismatch alone. It is reported before
+any trim and gates nothing.
+
+4 Span and function
+===================
+
+The dc bench gave the figures below at tt, with +250 mV and -250 mV over 40
+clocks each. A sample must hold its span within 2 % of the nominal span and
+its largest departure of one clock's code from its level's mean at or under
+2.5 codes.
+
+==========  ==========  ==============  ==================  ===========  ======
+Run         Span        Span against    Largest departure   Offset       Met
+            (codes)     nominal (%)     (codes)             (mV)
+==========  ==========  ==============  ==================  ===========  ======
+nominal     128.925                     1.55                0.048
+sample 1    128.625     -0.23           2.05                1.020        yes
+sample 2    128.900     -0.02           1.60                0.194        yes
+==========  ==========  ==============  ==================  ===========  ======
+
+Both samples meet both bounds. Sample 1 departs by up to 2.05 codes against
+1.55 on nominal devices, because unequal stage delays space the fine phase
+steps unevenly. The dc bench's offsets agree with the supply bench's at tt
+(1.02 mV against 0.96 mV for sample 1, 0.19 mV against 0.41 mV for sample
+2). The dc bench's figure also holds the even-order part of the two levels,
+which the supply bench's zero-input level does not.
+
+A first ``make mismatch`` ran a separate nominal dc bench before the
+samples and stopped there, because ``signoff sim`` exits non-zero while the
+dc bench prints no agree_error_pct, which is pending. That nominal run gave
+exactly the codes of the nominal run above. The target now ignores that exit
+status and instead requires the figures of all three runs.
