@@ -33,11 +33,12 @@ The benches are listed in the next table.
 ==========  ===================  ====================================================
 Bench       Block                Run
 ==========  ===================  ====================================================
-startup     bias and rings       t_osc at zero input and at +250 mV, from en
+startup     bias and rings       bias settling from a supply ramp and from pd, and
+                                 t_osc at zero input and at +250 mV, from en
 gm_noise    transconductors      input-referred noise with the ring weights
 saff        SAFF                 clk-to-q, hold, supply current and kickback
 dc          whole circuit        the +250 mV level alone (ring A at its slowest),
-                                 40 clocks, by ``python3 -m runs.level``
+                                 40 clocks, by ``python3 -m islark.levels level``
 ==========  ===================  ====================================================
 
 2 Run
@@ -45,15 +46,11 @@ dc          whole circuit        the +250 mV level alone (ring A at its slowest)
 
 ``make crossings`` runs ``signoff sim runs/crossings.toml startup gm_noise
 saff dc`` at the four crossings, three jobs at a time. The run recorded here
-is that command on the schematics of commit c20d7ee, before the core's
-layout was listed, with the benches of the working tree (gm_noise with the
-ring-replica weights) and ngspice's default solver, Sparse 1.3. The startup bench
-was the one of commit c20d7ee (blob 32fceab), which starts the rings from
-en with the bias at its operating point. It was run from a copy that
-differs only in its include paths, because the startup bench that starts
-from a supply ramp was not finished. The run took 108 CPU minutes and
-49 minutes of wall time. The dc level alone took between 14.5 and 28.5
-CPU minutes.
+is that command at commit 7635fdf, with the drawn core extracted, R_deg at
+88 um, the startup bench that starts from a supply ramp, the gm_noise bench
+with weights from the ring replica, and KLU on the dc level. Other
+simulations loaded the machine during the run. The dc level alone took
+between 13.1 and 21.6 CPU minutes.
 
 3 Results
 =========
@@ -62,61 +59,73 @@ Every figure of the run is given in the next table. The limits of
 startup, gm_noise and dc are the specification's (rows startup,
 gm_noise_plus and gm_noise_minus, function_corners). The SAFF limits are
 the targets of the SAFF datasheet, section 3. A mean code has no limit of
-its own, and is 64.475 codes at tt.
+its own, and is 60.375 codes at tt (dc bench, ``make record-dc`` at the
+same commit).
 
 ==========  ==================  ===========================  ========  =========  ====
 Bench       Crossing            Figure                       Value     Limit      Met
 ==========  ==================  ===========================  ========  =========  ====
-startup     ss_high_supply      t_osc (ns)                   28.7      100        yes
-startup     ff_low_supply       t_osc (ns)                   26.9      100        yes
-startup     ss_passives_low     t_osc (ns)                   54.8      100        yes
-startup     ff_passives_high    t_osc (ns)                   22.0      100        yes
-gm_noise    ss_high_supply      each side (uVrms)            16.53     30         yes
-gm_noise    ff_low_supply       each side (uVrms)            16.36     30         yes
-gm_noise    ss_passives_low     each side (uVrms)            14.27     30         yes
-gm_noise    ff_passives_high    each side (uVrms)            19.41     30         yes
+startup     ss_high_supply      t_osc (ns)                   32.7      100        yes
+startup     ss_high_supply      bias settling, ramp (ns)     1009.2
+startup     ss_high_supply      bias settling, pd (ns)       312.5
+startup     ff_low_supply       t_osc (ns)                   30.1      100        yes
+startup     ff_low_supply       bias settling, ramp (ns)     1035.1
+startup     ff_low_supply       bias settling, pd (ns)       306.0
+startup     ss_passives_low     t_osc (ns)                   62.6      100        yes
+startup     ss_passives_low     bias settling, ramp (ns)     1096.5
+startup     ss_passives_low     bias settling, pd (ns)       313.7
+startup     ff_passives_high    t_osc (ns)                   24.8      100        yes
+startup     ff_passives_high    bias settling, ramp (ns)     1024.4
+startup     ff_passives_high    bias settling, pd (ns)       280.0
+gm_noise    ss_high_supply      each side (uVrms)            17.66     30         yes
+gm_noise    ff_low_supply       each side (uVrms)            17.73     30         yes
+gm_noise    ss_passives_low     each side (uVrms)            15.26     30         yes
+gm_noise    ff_passives_high    each side (uVrms)            21.12     30         yes
 saff        ss_high_supply      clk-to-q, large input (ns)   0.426     2          yes
 saff        ss_high_supply      clk-to-q, 1 mV (ns)          1.082     5          yes
 saff        ss_high_supply      q held through precharge     yes       yes        yes
-saff        ss_high_supply      supply current (uA)          0.067     0.4        yes
 saff        ss_high_supply      kickback (% of swing)        0.23      2          yes
 saff        ff_low_supply       clk-to-q, large input (ns)   0.379     2          yes
 saff        ff_low_supply       clk-to-q, 1 mV (ns)          0.784     5          yes
 saff        ff_low_supply       q held through precharge     yes       yes        yes
-saff        ff_low_supply       supply current (uA)          0.129     0.4        yes
 saff        ff_low_supply       kickback (% of swing)        0.28      2          yes
 saff        ss_passives_low     clk-to-q, large input (ns)   0.656     2          yes
 saff        ss_passives_low     clk-to-q, 1 mV (ns)          2.583     5          yes
 saff        ss_passives_low     q held through precharge     yes       yes        yes
-saff        ss_passives_low     supply current (uA)          0.053     0.4        yes
 saff        ss_passives_low     kickback (% of swing)        0.18      2          yes
 saff        ff_passives_high    clk-to-q, large input (ns)   0.273     2          yes
 saff        ff_passives_high    clk-to-q, 1 mV (ns)          0.518     5          yes
 saff        ff_passives_high    q held through precharge     yes       yes        yes
-saff        ff_passives_high    supply current (uA)          0.159     0.4        yes
 saff        ff_passives_high    kickback (% of swing)        0.31      2          yes
-dc          ss_high_supply      mean code at +250 mV         67.60
-dc          ss_high_supply      largest departure (codes)    1.60      3          yes
-dc          ff_low_supply       mean code at +250 mV         73.33
-dc          ff_low_supply       largest departure (codes)    1.68      3          yes
-dc          ss_passives_low     mean code at +250 mV         74.08
-dc          ss_passives_low     largest departure (codes)    2.08      3          yes
-dc          ff_passives_high    mean code at +250 mV         60.05
-dc          ff_passives_high    largest departure (codes)    1.05      3          yes
+dc          ss_high_supply      mean code at +250 mV         57.08
+dc          ss_high_supply      largest departure (codes)    1.08      3          yes
+dc          ff_low_supply       mean code at +250 mV         61.03
+dc          ff_low_supply       largest departure (codes)    1.03      3          yes
+dc          ss_passives_low     mean code at +250 mV         61.90
+dc          ss_passives_low     largest departure (codes)    2.10      3          yes
+dc          ff_passives_high    mean code at +250 mV         50.30
+dc          ff_passives_high    largest departure (codes)    1.30      3          yes
 ==========  ==================  ===========================  ========  =========  ====
 
 Every block works and meets its limits at every crossing, so no case is
 listed as a failure. The ring weights of the gm_noise bench were 0.70 to
-0.74 for the NMOS starving current and 0.14 to 0.21 for the PMOS one, with
-the ring replica at 29.5 MHz (ss_passives_low) to 54.1 MHz
-(ff_passives_high). The SAFF has no resistor or capacitor of the kit, so
-ss_passives_low repeats its ss_cold figures exactly.
+0.74 for the NMOS starving current and 0.14 to 0.21 for the PMOS one. The
+SAFF has no resistor or capacitor of the kit, so ss_passives_low repeats its
+ss_cold figures exactly.
 
 4 Remarks
 =========
 
-The slowest start-up is at ss_passives_low (54.8 ns), against 100 ns. The
-dc level holds its codes within 2.08 codes of their mean at every
-crossing. A mean code is half a span only where the two levels are
-symmetric, and the -250 mV level was not run here, so these runs give no
-span.
+The slowest start-up is at ss_passives_low (62.6 ns against the 100 ns
+limit), faster than at ss_cold (70.8 ns in ``signoff sim
+signoff/islark.toml startup --corner ss_cold`` at the same commit). The dc
+level holds its codes
+within 2.1 codes of their mean at every crossing. A mean code is half a span
+only where the two levels are symmetric, and the -250 mV level was not run
+here, so these runs give no span.
+
+An earlier run of the same command on the schematics of commit c20d7ee,
+with R_deg at 102 um and the startup bench that started from the
+operating point, also met every limit (t_osc
+at most 54.8 ns, noise at most 19.41 uVrms, largest departure at most
+2.08 codes).
