@@ -135,9 +135,9 @@ vco_core.wiring_fF                  903         all wiring capacitance, capacita
 coupling_ab_max_ff                  0           no capacitor joins an A tap to a B tap
 ==================================  ==========  =========================================
 
-The ring-lock limit is 0.005 fF for every A-to-B tap pair. The extracted
-wiring capacitance of each tap, the sum of every capacitor on it, is given
-below. Rings A and B give the same figures.
+The tap_coupling row holds every A-to-B tap pair to at most 0.002 fF. The
+extracted wiring capacitance of each tap, the sum of every capacitor on it,
+is given below. Rings A and B give the same figures.
 
 =====  ==========  =====  ==========
 Tap    fF          Tap    fF

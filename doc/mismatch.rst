@@ -86,10 +86,30 @@ any trim and gates nothing.
 4 Span and function
 ===================
 
-The dc bench gave the figures below at tt, with +250 mV and -250 mV over 40
-clocks each. A sample must hold its span within 2 % of the nominal span and
-its largest departure of one clock's code from its level's mean at or under
-2.5 codes.
+``make mismatch`` ran the dc bench at tt, with +250 mV and -250 mV over 40
+clocks each, nominal and on the two fixed-seed samples, at commit 7635fdf:
+the drawn core extracted, R_deg at 88 um and KLU on the levels. A sample
+must hold its span within 2 % of the nominal span and its largest
+departure of one clock's code from its level's mean at or under 2.5 codes.
+
+==========  ==========  ==============  ==================  ===========  ======
+Run         Span        Span against    Largest departure   Offset       Met
+            (codes)     nominal (%)     (codes)             (mV)
+==========  ==========  ==============  ==================  ===========  ======
+nominal     120.75                      0.625               0.000
+sample 1    120.35      -0.33           1.20                -8.205       yes
+sample 2    120.45      -0.25           1.775               0.000        yes
+==========  ==========  ==============  ==================  ===========  ======
+
+Both samples meet both bounds. The extracted core splits every wide device
+into fingers, each with its own mismatch draw, so a sample of the extracted
+core is not the same draw as the sample of the same seed on the schematic.
+Sample 1 reads -8.2 mV, against about 1 mV for the schematic samples below.
+The supply bench on the extracted core at tt gave -8.33 mV and 0.52 mV for
+the same two seeds.
+
+An earlier run of the same command on the schematics of commit c20d7ee,
+with R_deg at 102 um and the default solver, gave the figures below.
 
 ==========  ==========  ==============  ==================  ===========  ======
 Run         Span        Span against    Largest departure   Offset       Met
@@ -100,15 +120,7 @@ sample 1    128.625     -0.23           2.05                1.020        yes
 sample 2    128.900     -0.02           1.60                0.194        yes
 ==========  ==========  ==============  ==================  ===========  ======
 
-Both samples meet both bounds. Sample 1 departs by up to 2.05 codes against
-1.55 on nominal devices, because unequal stage delays space the fine phase
-steps unevenly. The dc bench's offsets agree with the supply bench's at tt
-(1.02 mV against 0.96 mV for sample 1, 0.19 mV against 0.41 mV for sample
-2). The dc bench's figure also holds the even-order part of the two levels,
-which the supply bench's zero-input level does not.
-
-A first ``make mismatch`` ran a separate nominal dc bench before the
+The first ``make mismatch`` ran a separate nominal dc bench before the
 samples and stopped there, because ``signoff sim`` exits non-zero while the
-dc bench prints no agree_error_pct, which is pending. That nominal run gave
-exactly the codes of the nominal run above. The target now ignores that exit
-status and instead requires the figures of all three runs.
+dc bench prints no agree_error_pct, which is pending. The target now
+ignores that exit status and instead requires the figures of all three runs.

@@ -18,7 +18,7 @@ Fix
 The NMOS diode is 80/16 and the copy leg 40/16, both with res_high_po source
 degeneration, and the PMOS diode is 16/8. The ring's NMOS starving devices
 carry matching degeneration so that the mirror ratio holds. In the sign-off
-run's gm_noise bench the figure is now 19.9 uVrms at tt and 21.8 uVrms at
-ff_hot. The bench now weights the
-NMOS and PMOS control voltages by the ring's starving-device transconductance,
-as the ring itself does, instead of taking their plain difference.
+run of that design (commit 1b4230b) the gm_noise bench gave 19.9 uVrms at tt
+and 21.8 uVrms at ff_hot, weighting the relative changes of the NMOS and
+PMOS starving currents by one half each. The bench now takes each weight
+from the ring's measured frequency sensitivity to its own starving current.
