@@ -7,7 +7,7 @@ PYTHON   := $(VENV)/bin/python
 CONFIG   := signoff/islark.toml
 RECORDED := runs/recorded.toml
 CORNER   ?= tt
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS  := signoff/vco_core.toml $(filter-out signoff/vco_core.toml %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := gm_noise dc ramp supply startup idd
 RUNS     := saff overdrive lock
 
@@ -64,22 +64,15 @@ record-dc: setup layout
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is run whole, all of them at once so that the short
-# core runs fill the cores that the long whole-circuit levels leave idle.
-# Each log is printed when its run ends; only its last line decides.
+# Every configuration is run whole, one after another, so that each run's
+# ngspice jobs have the cores to themselves and no time-out is met under
+# another configuration's load. The short core configuration goes first.
+# Only each run's last line decides.
 signoff: setup layout
-	@rm -rf build/logs; mkdir -p build/logs; \
+	@status=0; \
 	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
-	done; \
-	wait; \
-	status=0; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  cat build/logs/$$name.log; \
-	  test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	  signoff run $$config || status=1; \
 	done; \
 	exit $$status
 

@@ -152,7 +152,8 @@ The findings and what covers each now are listed below.
      - high
      - KLU measured on a dc level at tt (22 % less CPU, means 0.025 code
        apart) and kept on the whole-circuit levels and the ring-lock bench;
-       xtrtol stays 2; both configurations run at once
+       xtrtol stays 2; the configurations run one after another (sign-off
+       time-out note)
      - CPU seconds per simulated clock at tt and ff_hot and the CI wall time
        in the README; solver note
    * - 13
