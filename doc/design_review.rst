@@ -195,3 +195,34 @@ The runs outside sign-off are listed below with the note that records each.
    * - ``make mismatch``
      - the dc bench's two levels on two fixed-seed samples at tt
      - mismatch note
+
+5 Where matching matters
+------------------------
+
+The code is the difference of two rings' counts, so only what differs
+between the sides reaches it. Matching matters for the figures below, each
+with its worst figure on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Figure
+     - Devices that set it
+     - Worst figure and run
+   * - Zero-input offset (before trim, gates nothing)
+     - R_deg, M1, the mirrors and the starving pairs of each side
+     - -8.74 mV, ff_hot sample 1, supply bench of the CI run of b7a90c8
+   * - supply_shift
+     - the same, through unequal rise of the two rings with the supply
+     - 0.99 % of span, ff_hot sample 2, same run
+   * - code_span and function under mismatch
+     - unequal gains and stage delays of the two sides
+     - span -0.33 % of nominal, largest departure 1.775 codes, ``make
+       mismatch`` at tt (mismatch note)
+   * - ring_lock
+     - layout symmetry of the two rings, which moves the equal-frequency
+       input
+     - equal frequency at 0.044 mV and 96.69 %, ss_cold, ring_lock bench of
+       the same run
+

@@ -36,21 +36,16 @@ Span and function       unequal gains and unequal stage delays             ``mak
 2 Runs
 ======
 
-Every run uses the schematics of commit c20d7ee and ngspice's default
-solver (Sparse 1.3). Given ``--samples 2``, ``signoff sim`` switches the
-kit's mismatch models on (MC_MM_SWITCH=1) and draws samples 1 and 2 with the
+Each table names the commit of its run. Given ``--samples 2``, signoff
+switches the kit's mismatch models on (MC_MM_SWITCH=1) and draws samples 1 and 2 with the
 fixed seeds 1 and 2. For the dc bench, which is a command, it ran the
 nominal circuit first and then the two samples, each with its own header
 and SIGNOFF_SEED.
 
 The supply bench runs at the corner's process and temperature and moves
-the supply itself. It ran as ``signoff sim signoff/islark.toml supply
---corner CORNER --samples 2 -j 1`` at tt, ss_cold and ff_hot. Its offset is
-the zero-input code at the corner's own supply divided by the gain of its
-span (span_codes per 500 mV). These supply runs were made before the
-bench learnt to extend a level whose ring had not yet made 21 falls, a
-change that leaves its figures as they were (one level rerun through both
-paths gave the same code to six digits). The dc bench ran as ``signoff sim
+the supply itself, on its two fixed-seed samples at every corner of the
+sign-off run. Its offset is the zero-input code at the corner's own supply
+divided by the gain of its span (span_codes per 500 mV). The dc bench ran as ``signoff sim
 signoff/islark.toml dc --corner tt --samples 2 -j 1``, the command of ``make
 mismatch``. Its offset is the mean of the two level means divided by the
 same gain.
@@ -58,30 +53,30 @@ same gain.
 3 Offset and supply shift
 =========================
 
-The supply bench gave the figures below. The supply_shift limit of the
-specification is 3 % of span.
+The supply bench of the CI run of commit b7a90c8, on the extracted core,
+gave the figures below. The supply_shift limit of the specification is 3 %
+of span.
 
 ========  ======  ==========  ===========  ==============  ===========
 Corner    Sample  Span        Shift        Shift           Offset
                   (codes)     (codes)      (% of span)     (mV)
 ========  ======  ==========  ===========  ==============  ===========
-tt        1       128.543     -0.138       0.107           0.963
-tt        2       128.758     1.033        0.803           0.406
-ss_cold   1       108.174     -0.327       0.302           2.282
-ss_cold   2       107.918     1.096        1.015           -3.609
-ff_hot    1       147.278     -0.575       0.390           -0.746
-ff_hot    2       147.723     1.506        1.019           4.744
+tt        1       120.124     -0.325       0.270           -8.331
+tt        2       120.318     0.805        0.669           0.523
+ss_cold   1       102.432     -0.650       0.634           -7.122
+ss_cold   2       102.308     0.679        0.663           -2.354
+ff_hot    1       123.362     -0.300       0.243           -8.738
+ff_hot    2       123.534     1.226        0.992           3.910
 ========  ======  ==========  ===========  ==============  ===========
 
-The largest shift is 1.02 % of span (ff_hot, sample 2), within the limit.
-Both rings run about 50 % faster at 1.98 V than at 1.62 V (31.1 MHz and
-46.5 MHz at tt, sample 2), a common move of 84 codes at tt and 94 at
-ff_hot. The shift of sample 2 is therefore a difference of 1.2 % (tt) to
-1.6 % (ff_hot) between the two rings' rise. The same difference moves the
-offset with the supply, which is why sample 2 reads -3.6 mV at ss_cold
-(1.62 V) and 4.7 mV at ff_hot (1.98 V). The nominal offset is 0.05 mV at tt
-(dc bench), so the offset is set by mismatch alone. It is reported before
-any trim and gates nothing.
+The largest shift is 0.99 % of span (ff_hot, sample 2), within the limit.
+The nominal offset is 0 mV at every corner (dc bench), so the offset is set
+by mismatch alone. It is reported before any trim and gates nothing.
+
+On the schematics of commit c20d7ee the same bench gave shifts of 0.11 to
+1.02 % of span and offsets of -3.6 to 4.7 mV. The extracted core splits
+every wide device into fingers with their own draws, so its samples are
+not the same draws as the schematic's.
 
 4 Span and function
 ===================

@@ -183,6 +183,18 @@ ff_hot   schematic   0.000       55.00            98.63            614
 tt       extracted   0.006       44.61            99.54            986
 =======  ==========  ==========  ===============  ===============  ======
 
+In the CI run of commit b7a90c8 (``signoff run signoff/vco_core.toml``,
+extracted core, three corners side by side) the bench gave the figures
+below. The same deck alone at tt took 666 s of CPU.
+
+=======  ==========  ===============  ===============  ===========
+Corner   v_equal_mv  gain_khz_per_mv  gain_ratio_pct   Wall s
+=======  ==========  ===============  ===============  ===========
+tt       0.004       44.61            99.60            805
+ss_cold  0.044       37.76            96.69            862
+ff_hot   -0.003      46.17            97.02            802
+=======  ==========  ===============  ===============  ===========
+
 Without capacitance between the rings' taps the ratio lies 0.5 to 2.2
 points under 100 %. That shortfall was not traced further. The extracted
 core has no capacitor between a tap of A and a tap of B, and its figure at

@@ -46,4 +46,6 @@ branch are kept.
 an A tap and a B tap, and `signoff run signoff/vco_core.toml --only
 drc,lvs,pex` passes DRC in both decks, LVS and extraction. R_deg was
 shortened from 102 to 88 um at the same time, which raises the current of
-each side by about 16 %. The dc bench has not been rerun on this core.
+each side by about 16 %. In the CI run of commit b7a90c8 the dc bench on
+this core gave a span of 120.75, 103.4 and 123.75 codes at tt, ss_cold and
+ff_hot.

@@ -10,12 +10,12 @@ first-differences it and subtracts the two sides. Quantization error is
 shaped to first order, and even-order distortion and the common shift of both
 rings with supply and temperature cancel in the subtraction.
 
-This release holds the whole circuit at transistor level on schematics, with
-the datapath co-simulated in ngspice through d_cosim and Verilator. The wire
-loads between blocks are estimates, placed as plain capacitors in the analog
-top until the layout replaces them. The
-layout, the real-number model, the sinc3 decimator and the logic flow are
-later steps; every figure below is from a schematic.
+This release holds the whole circuit at transistor level with the core
+(both transconductors and both rings, vco_core) drawn by a klayout.db script
+and extracted. Every whole-circuit bench simulates the extracted core, with
+the bias cell, the SAFFs and the kit buffers from their schematics and the
+datapath co-simulated in ngspice through d_cosim and Verilator. The
+real-number model, the sinc3 decimator and the logic flow are later steps.
 
 ## 1 Block diagram
 
@@ -34,99 +34,105 @@ with vinp - vinn.
 
 ## 2 Results
 
-The table below gives every row of the specification. Each figure comes
-from the schematic netlist (no layout exists yet) through the bench named,
-in the sign-off run `signoff run signoff/islark.toml` that `make test`
-makes; tt is 1.8 V and 27 °C, ss_cold 1.62 V and 0 °C, ff_hot 1.98 V and
-70 °C. Mismatch enters only the supply bench, on two fixed-seed samples per
-corner.
+The tables below give the figures of the CI run on a clean clone of commit
+b7a90c8 (`.ci/run`, which runs `make test`): `signoff run
+signoff/vco_core.toml` ended SIGNOFF PASS and `signoff run
+signoff/islark.toml` SIGNOFF OPEN, with only the rows of the next step open.
+tt is 1.8 V and 27 °C, ss_cold 1.62 V and 0 °C, ff_hot 1.98 V and 70 °C.
+Every transistor figure comes from the extracted core. signoff prints
+"met on the schematic" for the rows of signoff/islark.toml, because the bias
+cell and the SAFFs in those benches are schematic.
 
-| Row | Limit | tt | Worst over corners | Bench | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| gm_noise_plus, input-referred noise of gm A with its mirror, 0.5 Hz to 10 kHz | at most 30 uVrms | 19.9 uVrms | 21.8 uVrms, ff_hot | gm_noise (.noise) | met on the schematic |
-| gm_noise_minus, the same for gm B | at most 30 uVrms | 19.9 uVrms | 21.8 uVrms, ff_hot | gm_noise (.noise) | met on the schematic |
-| code_span, +250 mV against -250 mV DC, 40 clocks each | at least 80 codes | 128.9 codes | 109.1 codes, ss_cold | span | met on the schematic |
-| function_corners, largest departure from the level mean | at most 3 codes | 1.55 codes | 1.58 codes, ss_cold | span | met on the schematic |
-| function_tt, largest departure from a straight line over a full-scale ramp | at most 3 codes | 1.97 codes | tt only | ramp | met on the schematic |
-| supply_shift, zero-input shift from 1.62 to 1.98 V | at most 3 % of span | 0.80 % (sample 2) | 1.02 %, ss_cold sample 2 | supply | met on the schematic |
-| startup, both rings oscillating after en, zero input and +250 mV | at most 100 ns | 31.0 ns | 69.3 ns, ss_cold | startup | met on the schematic |
-| supply_current, analog supply converting | at most 150 uA | 78.8 uA | tt only | idd | met on the schematic |
-| sndr, model | at least 56 dB | | | model | pending: the model is the third step's |
-| model_agreement | at most 1 % of span | | | agree | pending: the model is the third step's |
-| sndr_stretch, hd2_stretch | 62 dB, -70 dBc | | | model | stretch, not measured yet |
-| logic_bench, logic_compared, logic_reset | 0, 4096, 0 | | | rtl, reset | pending: third step |
-| flow slack and violations | 0 ns, 0 | | | flow | pending: third step |
+| gm_noise_plus and gm_noise_minus, uVrms | at most 30 | 17.27 | 17.34 | 19.00 | gm_noise (.noise) |
+| code_span, codes | at least 80 | 120.75 | 103.4 | 123.75 | dc |
+| function_corners, codes | at most 3 | 0.625 | 1.70 | 1.125 | dc |
+| function_tt, codes | at most 3 | 1.98 | | | ramp |
+| supply_shift, % of span, samples 1 and 2 | at most 3 | 0.27, 0.67 | 0.63, 0.66 | 0.24, 0.99 | supply |
+| startup, ns | at most 100 | 31.9 | 70.8 | 21.3 | startup |
+| supply_current, uA | at most 150 | 83.97 | | | idd |
+| startup on the core's own configuration, ns | at most 100 | 31.9 | 70.8 | 21.3 | startup (signoff/vco_core.toml) |
+| ring_lock, % | at least 90 | 99.60 | 96.69 | 97.02 | ring_lock (signoff/vco_core.toml) |
+| tap_coupling, fF | at most 0.002 | 0 | | | coupling (signoff/vco_core.toml) |
 
-Other figures of the same run, and of the recorded runs, are given in the
-next table. They gate nothing.
+The core passes DRC in the kit's KLayout deck and in Magic, LVS in netgen
+and capacitance-only extraction (14789 um², 903 fF of wiring). The rows
+sndr, model_agreement, the stretch rows, the logic rows and the flow rows
+stand in `signoff/pending` until the model, the datapath benches and the
+flow are built.
 
-| Figure | tt | ss_cold | ff_hot | Run |
+Other figures of the same run gate nothing.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Span, codes | 128.9 | 109.1 | 133.5 | span bench |
-| Offset before any trim, mV | 0.05 | -0.06 | 0.00 | span bench |
-| Supply current with pd high and the clock running, nA | 864 | | | idd bench |
-| SAFF clk-to-q, large input, ns | 0.39 | 0.66 | 0.27 | `make saff CORNER=...` |
-| SAFF clk-to-q, taps 1 mV apart, ns | 1.06 | 2.58 | 0.52 | `make saff CORNER=...` |
-| Codes with vinp at 0.6 V and vinn at 0.3 V | 75 to 78 | | | `make overdrive` |
-| Clocks to recover after that overdrive is released | 2 | | | `make overdrive` |
-| Span from the error budget's span equation | 120.0 | | | `tests/test_span_budget.py` |
+| Offset before any trim, samples 1 and 2, mV | -8.33, 0.52 | -7.12, -2.35 | -8.74, 3.91 | supply |
+| Gain over the ramp, codes per V | 242.0 | | | ramp |
+| Supply current with pd high, nA | 925 | | | idd |
+| Bias settled after the supply ramp starts, ns | 1020.7 | 1096.9 | 1024.2 | startup |
+| Bias settled after pd falls, ns | 310.1 | 311.9 | 282.5 | startup |
+| Noise weights of the NMOS and PMOS starving currents | 0.724, 0.166 | 0.745, 0.140 | 0.723, 0.197 | gm_noise |
+| Equal-frequency input, mV | 0.004 | 0.044 | -0.003 | ring_lock |
+| Ring gain, kHz per mV | 44.61 | 37.76 | 46.17 | ring_lock |
 
-The lock run (`make lock`) steps the input from 0 to 8 mV around equal ring
-frequencies. Without coupling the code difference is 0.23 code per mV. With
-0.1 fF between neighbouring taps of the two rings, the rings lock up to 2 mV,
-and with 0.01 fF the 1 mV difference is 18 % low. The layout must therefore
-keep that coupling under 0.01 fF.
+The SAFF clk-to-q (0.39, 0.66 and 0.27 ns with a large input, 1.06, 2.58
+and 0.52 ns with taps 1 mV apart, `make saff CORNER=...`) and the overdrive
+run (75 to 78 codes with vinp at 0.6 V, 2 clocks to recover, `make
+overdrive`) come from the schematics of commit 1b4230b. The mismatch,
+crossing, start-up and layout notes in `doc/` hold the recorded runs.
 
 ## 3 Use
 
 Two commands do everything, from a clone:
 
 ```
-make span    # main job: the whole circuit converting at tt, printing its codes and span
+make dc      # main job: the whole circuit converting at tt, printing its codes and span
 make test    # the tests: pytest, then signoff run whole on each configuration in signoff/
 ```
 
 Both build what they need first: a Python virtual environment with numpy,
-scipy and pytest in `build/venv`, and the datapath library for d_cosim from
-`rtl/` with Verilator. `.ci/run` calls `make test`.
+scipy and pytest in `build/venv`, the datapath library for d_cosim from
+`rtl/` with Verilator, and the core's GDS in `build/layout/` from
+`layout/vco_core.py`, run by `$PYTHON_EXE`, a Python with the klayout
+module. `.ci/run` calls `make test`.
 
 The project needs `signoff`, the sign-off tool installed on the machine, with
-ngspice 45, Verilator 5.046 and Icarus Verilog on PATH and the sky130A kit
-under `PDK_ROOT`. `make test` ends with signoff's verdict for each
-configuration. Only a last line of SIGNOFF PASS is signed off. While rows stand
-in `signoff/pending`, the verdict is SIGNOFF OPEN.
+ngspice 45, Verilator 5.046, Icarus Verilog, Magic, netgen and KLayout on
+PATH and the sky130A kit under `PDK_ROOT`. `make test` ends with signoff's
+verdict for each configuration. Only a last line of SIGNOFF PASS is signed
+off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 Any bench runs alone at one corner with `make BENCH CORNER=ss_cold`, where
-BENCH is one of gm_noise, span, ramp, supply, startup and idd. The recorded
-runs outside sign-off (saff, overdrive and lock) run the same way.
+BENCH is one of gm_noise, dc, ramp, supply, startup and idd. The recorded
+runs outside sign-off are `make saff`, `overdrive`, `lock`, `crossings` and
+`mismatch`; `make layout`, `layout-png` and `coupling` build the core's GDS,
+its picture and its tap-coupling figure.
 
 ## 4 Simulation cost
 
-Whole-circuit runs set the run time. Each span level and each part of the
-ramp is its own single-thread ngspice job, started from its operating point,
-and the jobs of all benches run side by side. The CPU cost per simulated
-clock was measured with `/usr/bin/time` on the span level deck at +250 mV,
-run for 3 µs and for 6 µs, and taken from the difference, while the
-sign-off run below loaded the machine.
+Whole-circuit runs set the run time. Each dc level and each part of the ramp
+is its own single-thread ngspice job, started from its operating point. The
+CPU cost per simulated clock was measured with `/usr/bin/time` on the dc
+level deck of the CI run at +250 mV, run for 3 us and for 6 us and taken from
+the difference, four jobs at once on the otherwise idle machine.
 
-| Corner | CPU seconds per simulated clock | Transitions per clock and ring |
-|---|---|---|
-| tt | 22.9 | 223 |
-| ff_hot | 30.1 | 315 |
+| Corner | CPU seconds per simulated clock |
+|---|---|
+| tt | 22.2 |
+| ff_hot | 29.9 |
 
-The simulation-time budget (Islark architecture, section 5.5) assumed 12 s at
-tt and 17 s at ff_hot, and the cost is nearly twice that. Much of it comes
-from the datapath's XSPICE elements: while they are present, ngspice cuts the
-transient tolerance trtol from 7 to 1. The whole-circuit benches set xtrtol
-to 2, which gave 6 % less frequency difference than trtol 1 on a pair of
-rings 8 mV apart, and saved a third of the run time.
+Under the load of the sign-off run, with more single-thread jobs than the 8
+cores, the same levels logged 2510 s (tt) and 2859 s (ff_hot) of analysis
+time for 44.3 clocks, 57 and 65 s per clock.
 
-A whole `.ci/run` on a clean clone of commit 1b4230b, with an empty HOME and 8 cores, took
-44 min 49 s of wall time and 275 CPU minutes: 37 s of pytest and 44 min of
-sign-off, whose longest jobs are the two span levels at ff_hot (40 and
-43 min under that load). This is within CI's 120 minutes and over its
-30-minute aim. A machine with 2 cores would need about 140 minutes for the same CPU
-time, beyond CI's limit.
+The CI run took 68 min 52 s of wall time on 8 cores: 52 s of pytest,
+about 15 min for signoff/vco_core.toml (its ring_lock bench 13 to 14 min a
+corner, three corners side by side) and about 53 min for
+signoff/islark.toml, whose longest job was the dc bench at ff_hot (48 min).
+The configurations run one after another so that no time-out is met under
+the other's load. Each long bench's minutes are 1.5 times its slowest corner
+in that run. The ngspice levels of signoff/islark.toml logged 310 minutes of
+analysis time in all.
 
 ## 5 Files
 
@@ -137,8 +143,9 @@ The table below lists the project's folders.
 | `cells/` | SPICE subcircuits, one block a file: bias, gm, ring, vco_core, saff, and the analog top islark |
 | `rtl/` | the conversion datapath in SystemVerilog, and its d_cosim wrapper |
 | `benches/` | ngspice decks that signoff runs, and the shared drive and datapath files |
-| `islark/` | code averaging, the level runner and the error budget in Python |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `runs/` | the configuration of the recorded runs outside sign-off |
+| `islark/` | code averaging, the level runner, the tap-coupling reader and the error budget in Python |
+| `layout/` | the klayout.db script that draws vco_core, and the one that draws its picture |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `runs/` | the configurations of the recorded runs outside sign-off |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | the design review and the notes on design failures |
+| `doc/` | the design review, the layout, start-up, mismatch, crossing, solver and SAFF notes, and the notes on design failures |
