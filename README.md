@@ -131,8 +131,8 @@ corner, three corners side by side) and about 53 min for
 signoff/islark.toml, whose longest job was the dc bench at ff_hot (48 min).
 The configurations run one after another so that no time-out is met under
 the other's load. Each long bench's minutes are 1.5 times its slowest corner
-in that run. The ngspice levels of signoff/islark.toml logged 310 minutes of
-analysis time in all.
+in that run. The ngspice runs of signoff/islark.toml that print their
+analysis time logged 310 minutes of it in all.
 
 ## 5 Files
 
