@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from islark.params import read_params, transitions
+
 RINGS = 2
 
 
@@ -113,16 +115,19 @@ def phase_noise_from_jitter(period_jitter_s, frequency_hz, offset_hz):
 # Shares, volts rms at the differential input
 # ----------------------------------------------------------------------------
 
-def quantization_share(point):
-    """Phase quantization, first-order shaped.
+def quantization_codes(point):
+    """Phase quantization, first-order shaped, in codes rms.
 
     Each ring's phase is quantized to one transition (pi/N_phi rad), which is
-    one code, so its error is uniform with step^2/12 and is shaped by
+    one code, so its error is uniform with 1/12 code^2 and is shaped by
     1 - z^-1 (Data conversion in time-domain, section 2.1). y = N_B - N_A
     carries the errors of both rings.
     """
-    step = code_step_v(point)
-    return math.sqrt(RINGS * step ** 2 / 12 * shaped_band_fraction(point.osr))
+    return math.sqrt(RINGS / 12 * shaped_band_fraction(point.osr))
+
+
+def quantization_share(point):
+    return quantization_codes(point) * code_step_v(point)
 
 
 def transconductor_share(point):
@@ -156,16 +161,21 @@ def difference_frequency_hz(point):
     return span_codes(point) / 2 * point.clock_hz / point.transitions_per_cycle
 
 
-def clock_jitter_share(point):
-    """Clock jitter against the difference frequency at full scale.
+def clock_jitter_codes(point, span):
+    """Clock jitter against the difference frequency at full scale, in codes rms.
 
     Every tap of both rings is sampled on the same clock edge, so an edge
     error dt moves y by n (f_B - f_A) dt and the common frequency cancels.
+    From y = n (f_B - f_A) / fs, n (f_B - f_A) is span/2 x fs at full scale.
     The error sits on the sampled phase, so it is first-order shaped like
     quantization. A full-scale input is taken, which bounds a tone.
     """
-    error = point.transitions_per_cycle * difference_frequency_hz(point) * point.jitter_s
-    return error * math.sqrt(shaped_band_fraction(point.osr)) / gain_codes_per_v(point)
+    error = span / 2 * point.clock_hz * point.jitter_s
+    return error * math.sqrt(shaped_band_fraction(point.osr))
+
+
+def clock_jitter_share(point):
+    return clock_jitter_codes(point, span_codes(point)) / gain_codes_per_v(point)
 
 
 def phase_pattern_map(transitions):
@@ -179,7 +189,7 @@ def phase_pattern_map(transitions):
     return bridge - bridge.mean(axis=0)
 
 
-def mismatch_share(point):
+def mismatch_codes(point):
     """Delay-cell mismatch and tap loading as a fixed phase pattern, first-order shaped.
 
     Mismatch of the delay cells is an error added to the phase (Data
@@ -199,12 +209,122 @@ def mismatch_share(point):
     fixed = np.mean((pattern @ loading) ** 2)
 
     per_ring = random + fixed
-    return math.sqrt(RINGS * per_ring * shaped_band_fraction(point.osr)) / gain_codes_per_v(point)
+    return math.sqrt(RINGS * per_ring * shaped_band_fraction(point.osr))
+
+
+def mismatch_share(point):
+    return mismatch_codes(point) / gain_codes_per_v(point)
 
 
 def curvature_share(point):
     """Kvco curvature, from HD3 relative to the tone. Even orders cancel between the sides."""
     return tone_vrms(point) * 10 ** (point.hd3_dbc / 20)
+
+
+# ----------------------------------------------------------------------------
+# Shares at a characterised corner
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name:     str
+    gain:     float   # codes per V at zero input
+    span:     float   # codes, +full scale minus -full scale
+    centre_a: float   # transitions per clock at vcm
+    centre_b: float
+    hd2_dbc:  float
+    hd3_dbc:  float
+
+
+def fitted_code(params, vdiff):
+    """y = N_B(vcm - v/2) - N_A(vcm + v/2) from the ring fits."""
+    vcm = params["vcm_v"]
+    return transitions(params, "b", vcm - vdiff / 2) - transitions(params, "a", vcm + vdiff / 2)
+
+
+def fitted_harmonics(params, amplitude_v):
+    """Amplitudes in codes of the first three harmonics of y for a sine input.
+
+    Sixty-four points per period hold every harmonic of a fit up to order 8
+    without aliasing, so the result is exact.
+    """
+    points = 64
+    vdiff = amplitude_v * np.sin(2 * np.pi * np.arange(points) / points)
+    spectrum = np.fft.rfft(fitted_code(params, vdiff))
+    return 2 * np.abs(spectrum[1:4]) / points
+
+
+def band_power(white, flicker, point):
+    """Integral of white + flicker/f over the band, from band_low_hz."""
+    high = band_hz(point)
+    return white * (high - point.band_low_hz) + flicker * math.log(high / point.band_low_hz)
+
+
+def _dbc(ratio):
+    return 20 * math.log10(ratio) if ratio > 0 else -math.inf
+
+
+def characterised_corner(params, point=DesignPoint()):
+    source = f"corner {params['corner']}"
+    if not math.isclose(params["fclk_hz"], point.clock_hz, rel_tol=1e-9):
+        raise BudgetError(
+            f"{source}: fclk_hz {params['fclk_hz']:g} is not the {point.clock_hz:g} Hz clock")
+
+    # ring A falls with vinp, so both slopes are negative
+    gain = -(params["fit_a_1"] + params["fit_b_1"]) / 2
+    if gain <= 0:
+        raise BudgetError(
+            f"{source}: the fits give {gain:g} codes per V at zero input, so y does not "
+            f"rise with vinp - vinn")
+
+    first, second, third = fitted_harmonics(params, tone_vrms(point) * math.sqrt(2))
+    span = fitted_code(params, point.full_scale_v) - fitted_code(params, -point.full_scale_v)
+    return Corner(name=params["corner"], gain=gain, span=float(span),
+                  centre_a=params["fit_a_0"], centre_b=params["fit_b_0"],
+                  hd2_dbc=_dbc(second / first), hd3_dbc=_dbc(third / first))
+
+
+def corner_shares(params, point=DesignPoint()):
+    """Shares of one corner, from its ring fits and noise densities.
+
+    A side's own input noise moves y by its own slope, so it is referred to
+    the differential input by that slope over the mean of both. Ring
+    relative frequency noise y_r moves a ring's count per clock by N_c y_r,
+    because the count is its frequency averaged over one clock. Clock jitter
+    and delay-cell mismatch are not characterised and keep the assumed
+    basis of the design point.
+    """
+    corner = characterised_corner(params, point)
+    weights = {side: -params[f"fit_{side}_1"] / corner.gain for side in ("a", "b")}
+    sides = {side: band_power(params[f"gm_white_{side}"], params[f"gm_flicker_{side}"], point)
+             for side in ("a", "b")}
+    ring = band_power(params["ring_white"], params["ring_flicker"], point)
+
+    gm = math.sqrt(sum(weights[side] ** 2 * sides[side] for side in sides))
+    phase = math.sqrt((corner.centre_a ** 2 + corner.centre_b ** 2) * ring) / corner.gain
+    curvature = tone_vrms(point) * 10 ** (corner.hd3_dbc / 20)
+
+    step_mv = 1e3 / corner.gain
+    table = [
+        Share("Quantization, first order", quantization_codes(point) / corner.gain,
+              f"OSR {point.osr}, 1 code is {step_mv:.2f} mV from the fits, both rings"),
+        Share("Transconductor thermal and flicker", gm,
+              f"{math.sqrt(sides['a']) * 1e6:.2f} and {math.sqrt(sides['b']) * 1e6:.2f} uVrms "
+              f"at each side's own input"),
+        Share("Ring phase noise, white and flicker FM", phase,
+              f"centre {corner.centre_a:.0f} and {corner.centre_b:.0f} transitions per clock, "
+              f"estimate from .noise"),
+        Share("Clock jitter against difference frequency",
+              clock_jitter_codes(point, corner.span) / corner.gain,
+              f"{point.jitter_s * 1e12:g} ps rms assumed, not characterised"),
+        Share("Delay-cell mismatch and tap loading", mismatch_codes(point) / corner.gain,
+              f"{point.delay_sigma * 100:g} % delay sigma, {point.tap_load * 100:.1f} % tap load "
+              f"assumed, not characterised"),
+        Share("Kvco curvature", curvature,
+              f"HD3 {corner.hd3_dbc:.1f} dBc from the fits (HD2 {corner.hd2_dbc:.1f} dBc "
+              f"not counted)"),
+    ]
+    return corner, table
 
 
 # ----------------------------------------------------------------------------
@@ -239,8 +359,7 @@ def sndr_db(signal_vrms, noise_vrms):
     return 20 * math.log10(signal_vrms / noise_vrms)
 
 
-def format_table(point):
-    table = shares(point)
+def format_table(table):
     width = max(len(share.source) for share in table)
     lines = [f"{'Source':<{width}}  {'uVrms':>7}  Basis"]
     for share in table:
@@ -306,23 +425,41 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m islark.budget",
         description="Print the SNDR error budget and the code span.")
-    parser.add_argument("--parameters", metavar="FILE",
-                        help="name = value lines giving " + ", ".join(OPERATING_POINT))
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--parameters", metavar="FILE",
+                        help="operating point, name = value lines giving "
+                             + ", ".join(OPERATING_POINT))
+    source.add_argument("--params", metavar="FILE",
+                        help="model parameter file of one corner, whose ring fits and "
+                             "noise densities set the shares")
     arguments = parser.parse_args(argv)
 
     try:
-        point = read_operating_point(arguments.parameters) if arguments.parameters else DesignPoint()
-    except BudgetError as error:
+        if arguments.params:
+            point = DesignPoint()
+            corner, table = corner_shares(read_params(arguments.params), point)
+        else:
+            point = (read_operating_point(arguments.parameters) if arguments.parameters
+                     else DesignPoint())
+            table = shares(point)
+    except ValueError as error:
         print(f"islark.budget: error: {error}", file=sys.stderr)
         return 1
 
-    table = shares(point)
     total = total_vrms(table)
-    print(format_table(point))
+    print(format_table(table))
     print()
-    print(f"span_codes = {span_codes(point):.6g}")
-    print(f"step_mv = {code_step_v(point) * 1e3:.6g}")
-    print(f"ring_frequency_mhz = {ring_frequency_hz(point) / 1e6:.6g}")
+    if arguments.params:
+        print(f"corner = {corner.name}")
+        print(f"span_codes = {corner.span:.6g}")
+        print(f"gain_codes_per_v = {corner.gain:.6g}")
+        print(f"step_mv = {1e3 / corner.gain:.6g}")
+        print(f"hd2_dbc = {corner.hd2_dbc:.6g}")
+        print(f"hd3_dbc = {corner.hd3_dbc:.6g}")
+    else:
+        print(f"span_codes = {span_codes(point):.6g}")
+        print(f"step_mv = {code_step_v(point) * 1e3:.6g}")
+        print(f"ring_frequency_mhz = {ring_frequency_hz(point) / 1e6:.6g}")
     print(f"tone_mvrms = {tone_vrms(point) * 1e3:.6g}")
     print(f"total_uvrms = {total * 1e6:.6g}")
     print(f"sndr_db = {sndr_db(tone_vrms(point), total):.6g}")

@@ -2,6 +2,7 @@
 # test_budget.py -- error budget and span equation
 # ----------------------------------------------------------------------------
 
+import importlib.util
 import math
 import subprocess
 import sys
@@ -11,10 +12,11 @@ from pathlib import Path
 import pytest
 
 from islark.budget import (
-    BudgetError, DesignPoint, clock_jitter_share, curvature_share, mismatch_share,
-    parse_operating_point, phase_noise_from_jitter, quantization_share,
-    read_operating_point, ring_frequency_hz, ring_phase_noise_share, shares, sndr_db,
-    span_codes, tone_vrms, total_vrms, transconductor_share)
+    BudgetError, DesignPoint, characterised_corner, clock_jitter_share, corner_shares,
+    curvature_share, fitted_code, mismatch_share, parse_operating_point, phase_noise_from_jitter,
+    quantization_share, read_operating_point, ring_frequency_hz, ring_phase_noise_share,
+    shares, sndr_db, span_codes, tone_vrms, total_vrms, transconductor_share)
+from islark.params import ParamsError, read_params
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -246,3 +248,169 @@ def test_budget_command_fails_on_bad_file(name):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "islark.budget: error:" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Shares from a characterised corner
+# ----------------------------------------------------------------------------
+
+SYNTHETIC = CASES / "params_synthetic.txt"
+BAND = 1e4 - 0.5
+DECADES = math.log(1e4 / 0.5)
+AMPLITUDE = 0.25 * 10 ** (-3 / 20)
+
+
+def synthetic(**changes):
+    return {**read_params(SYNTHETIC), **changes}
+
+
+def corner_table(params):
+    return {share.source: share.vrms for share in corner_shares(params)[1]}
+
+
+def test_synthetic_file_matches_its_generator():
+    spec = importlib.util.spec_from_file_location("make_params", CASES / "make_params.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+
+    assert SYNTHETIC.read_text() == generator.text()
+
+
+def test_corner_gain_span_and_harmonics_by_hand():
+    # y = 250 v + 1 v^2 + 20 v^3 + 6 about vcm. A sine of amplitude A gives
+    # a fundamental of 250 A + 15 A^3, HD2 of A^2/2 and HD3 of 5 A^3.
+    params = read_params(SYNTHETIC)
+    corner = characterised_corner(params)
+    fundamental = 250 * AMPLITUDE + 15 * AMPLITUDE ** 3
+
+    assert corner.gain == pytest.approx(250.0, rel=1e-12)
+    assert corner.span == pytest.approx(125.625, rel=1e-12)
+    assert (corner.centre_a, corner.centre_b) == (220, 226)
+    assert fitted_code(params, 0.25) == pytest.approx(6 + 62.5 + 0.0625 + 0.3125, rel=1e-12)
+    assert fitted_code(params, -0.25) == pytest.approx(6 - 62.5 + 0.0625 - 0.3125, rel=1e-12)
+    assert corner.hd2_dbc == pytest.approx(20 * math.log10(AMPLITUDE ** 2 / 2 / fundamental),
+                                           abs=1e-9)
+    assert corner.hd3_dbc == pytest.approx(20 * math.log10(5 * AMPLITUDE ** 3 / fundamental),
+                                           abs=1e-9)
+
+
+def test_corner_quantization_share_by_hand():
+    # 1 code is 4 mV at 250 codes per V
+    by_hand = math.sqrt(2) * 4e-3 / math.sqrt(12) * math.pi / math.sqrt(3 * 128 ** 3)
+
+    assert uv(by_hand) == pytest.approx(2.045, abs=1e-3)
+    assert corner_table(read_params(SYNTHETIC))["Quantization, first order"] == \
+        pytest.approx(by_hand, rel=1e-4)
+
+
+def test_corner_gm_share_by_hand():
+    # each side weighted by its own slope over the mean slope, 240/250 and 260/250
+    side_a = 2.5e-14 * BAND + 1e-12 * DECADES
+    side_b = 1.5e-14 * BAND + 2e-12 * DECADES
+    by_hand = math.sqrt(0.96 ** 2 * side_a + 1.04 ** 2 * side_b)
+
+    assert corner_table(read_params(SYNTHETIC))["Transconductor thermal and flicker"] == \
+        pytest.approx(by_hand, rel=1e-12)
+
+
+@pytest.mark.parametrize("side, weight", [("a", 0.96), ("b", 1.04)])
+def test_doubled_gm_noise_shows(side, weight):
+    base = corner_table(read_params(SYNTHETIC))["Transconductor thermal and flicker"]
+    own = {"a": 2.5e-14 * BAND + 1e-12 * DECADES, "b": 1.5e-14 * BAND + 2e-12 * DECADES}[side]
+    doubled = synthetic(**{f"gm_white_{side}": 2 * read_params(SYNTHETIC)[f"gm_white_{side}"],
+                           f"gm_flicker_{side}": 2 * read_params(SYNTHETIC)[f"gm_flicker_{side}"]})
+
+    share = corner_table(doubled)["Transconductor thermal and flicker"]
+    assert share ** 2 - base ** 2 == pytest.approx(weight ** 2 * own, rel=1e-9)
+
+
+def test_doubled_gm_noise_on_both_sides_scales_share_by_root_2():
+    params = read_params(SYNTHETIC)
+    doubled = synthetic(**{name: 2 * params[name] for name in
+                           ("gm_white_a", "gm_flicker_a", "gm_white_b", "gm_flicker_b")})
+    name = "Transconductor thermal and flicker"
+
+    assert corner_table(doubled)[name] / corner_table(params)[name] == \
+        pytest.approx(math.sqrt(2), rel=1e-12)
+
+
+def test_corner_ring_share_by_hand():
+    # a count of N_c transitions per clock moves by N_c times the relative
+    # frequency error
+    relative = 2.5e-14 * BAND + 1e-12 * DECADES
+    by_hand = math.sqrt((220 ** 2 + 226 ** 2) * relative) / 250
+
+    assert corner_table(read_params(SYNTHETIC))["Ring phase noise, white and flicker FM"] == \
+        pytest.approx(by_hand, rel=1e-12)
+
+
+def test_corner_keeps_assumed_jitter_and_mismatch():
+    # jitter from half the fitted span, mismatch from the design point's pattern
+    table = corner_table(read_params(SYNTHETIC))
+    jitter = 125.625 / 2 * 2.56e6 * 50e-12 * math.pi / math.sqrt(3 * 128 ** 3) / 250
+
+    assert table["Clock jitter against difference frequency"] == pytest.approx(jitter, rel=1e-4)
+    assert table["Delay-cell mismatch and tap loading"] == \
+        pytest.approx(mismatch_share(DesignPoint()) * span_codes(DesignPoint()) / 0.5 / 250,
+                      rel=1e-12)
+
+
+def test_corner_curvature_and_total():
+    params = read_params(SYNTHETIC)
+    corner, table = corner_shares(params)
+
+    assert table[5].vrms == pytest.approx(tone_vrms(DesignPoint()) * 10 ** (corner.hd3_dbc / 20),
+                                          rel=1e-12)
+    assert uv(table[5].vrms) == pytest.approx(78.26, abs=0.01)
+    assert uv(total_vrms(table)) == pytest.approx(83.46, abs=0.01)
+
+
+def test_quadratic_fits_give_no_curvature_share():
+    params = read_params(SYNTHETIC)
+    quadratic = {name: value for name, value in params.items() if not name.endswith("_3")}
+    quadratic["fit_order"] = 2
+    corner, table = corner_shares(quadratic)
+
+    assert corner.hd3_dbc < -250
+    assert uv(table[5].vrms) < 1e-9
+
+
+def test_swapped_fits_fail():
+    params = read_params(SYNTHETIC)
+    swapped = synthetic(fit_a_1=-params["fit_a_1"], fit_b_1=-params["fit_b_1"])
+
+    with pytest.raises(BudgetError, match="-250 codes per V at zero input"):
+        corner_shares(swapped)
+
+
+def test_other_clock_fails():
+    with pytest.raises(BudgetError, match="fclk_hz 2.048e.06 is not the 2.56e.06 Hz clock"):
+        corner_shares(synthetic(fclk_hz=2.048e6))
+
+
+def test_missing_parameter_file_fails():
+    with pytest.raises(ParamsError, match="No such file"):
+        read_params(CASES / "no_such_params.txt")
+
+
+def test_budget_command_reads_parameter_file():
+    result = run("--params", "tests/cases/params_synthetic.txt")
+
+    assert result.returncode == 0, result.stderr
+    assert "Kvco curvature" in result.stdout
+    assert "corner = synthetic\n" in result.stdout
+    assert "gain_codes_per_v = 250\n" in result.stdout
+    assert "total_uvrms = 83.457" in result.stdout
+    assert "sndr_db = 63.519" in result.stdout
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_such_params.txt", "No such file"),
+    ("operating_point.txt", "operating_point.txt:1: expected 'name value'"),
+])
+def test_budget_command_fails_on_bad_parameter_file(name, message):
+    result = run("--params", f"tests/cases/{name}")
+
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr

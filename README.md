@@ -108,6 +108,14 @@ runs outside sign-off are `make saff`, `overdrive`, `lock`, `crossings` and
 `mismatch`; `make layout`, `layout-png` and `coupling` build the core's GDS,
 its picture and its tap-coupling figure.
 
+`python3 -m islark.budget` prints the SNDR error budget from the assumed
+shares of the allocation, and `python3 -m islark.budget --params FILE` prints
+it from one corner's model parameter file, whose ring fits and noise
+densities set the quantization, transconductor, ring phase noise and Kvco
+curvature shares. Clock jitter (50 ps rms) and delay-cell mismatch are not
+characterised, so both keep their assumed basis. The curvature share counts
+HD3 only, and HD2 from the fits is printed beside it.
+
 ## 4 Simulation cost
 
 Whole-circuit runs set the run time. Each dc level and each part of the ramp
@@ -143,7 +151,7 @@ The table below lists the project's folders.
 | `cells/` | SPICE subcircuits, one block a file: bias, gm, ring, vco_core, saff, and the analog top islark |
 | `rtl/` | the conversion datapath in SystemVerilog, and its d_cosim wrapper |
 | `benches/` | ngspice decks that signoff runs, and the shared drive and datapath files |
-| `islark/` | code averaging, the level runner, the tap-coupling reader and the error budget in Python |
+| `islark/` | code averaging, the tone spectrum of the code stream, the level runner, the tap-coupling reader and the error budget in Python |
 | `layout/` | the klayout.db script that draws vco_core, and the one that draws its picture |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `runs/` | the configurations of the recorded runs outside sign-off |
