@@ -21,7 +21,8 @@ COSIM_JOBS        ?= 2
 
 COSIM_DIR         := $(COSIM_ROOT)/build/cosim
 COSIM_TOP         := islark_dp_cosim
-COSIM_SOURCES     := $(COSIM_ROOT)/rtl/islark_dp_cosim.sv $(COSIM_ROOT)/rtl/islark_dp.sv
+COSIM_SOURCES     := $(COSIM_ROOT)/rtl/islark_dp_cosim.sv $(COSIM_ROOT)/rtl/islark_dp.sv \
+                     $(COSIM_ROOT)/rtl/islark_sinc3.sv
 ISLARK_DP_COSIM   := $(COSIM_DIR)/$(COSIM_TOP).so
 COSIM_SMOKE_DECK  := $(COSIM_ROOT)/tests/cases/dp_cosim_smoke.sp
 COSIM_SMOKE_DIR   := $(COSIM_DIR)/smoke
@@ -50,7 +51,7 @@ $(ISLARK_DP_COSIM): $(COSIM_SOURCES) $(COSIM_MAKEFILE)
 	ln -s $(COSIM_ROOT)/rtl/$(COSIM_TOP).sv $(COSIM_DIR)/$(COSIM_TOP).v
 	cd $(COSIM_DIR) && PATH=$(VERILATOR_DIR):$$PATH TMPDIR=/tmp \
 	  $(NGSPICE) $(VLNGGEN) -- -j $(COSIM_JOBS) --x-assign 0 --x-initial 0 --top-module $(COSIM_TOP) \
-	  $(COSIM_TOP).v $(COSIM_ROOT)/rtl/islark_dp.sv < /dev/null
+	  $(COSIM_TOP).v $(COSIM_ROOT)/rtl/islark_dp.sv $(COSIM_ROOT)/rtl/islark_sinc3.sv < /dev/null
 	test -f $@ || { echo "cosim.mk: vlnggen did not build $@" >&2; exit 1; }
 
 # The deck names the library through $ROOT, which signoff fills in for its

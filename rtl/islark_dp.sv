@@ -9,15 +9,17 @@
 // -----------------------------------------------------------------------------
 
 module islark_dp (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              en,
-  input  logic              clk_a,
-  input  logic              clk_b,
-  input  logic        [6:0] qa,
-  input  logic        [6:0] qb,
-  output logic signed [9:0] code,
-  output logic              code_valid
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               en,
+  input  logic               clk_a,
+  input  logic               clk_b,
+  input  logic         [6:0] qa,
+  input  logic         [6:0] qb,
+  output logic signed  [9:0] code,
+  output logic               code_valid,
+  output logic signed [24:0] dout,
+  output logic               dout_valid
 );
 
   localparam logic [10:0] MODULUS   = 11'd896;
@@ -100,6 +102,17 @@ module islark_dp (
     end
   end
 
+  // Decimation to 80 kS/s
+
+  islark_sinc3 decimator (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .code       (code),
+    .code_valid (code_valid),
+    .dout       (dout),
+    .dout_valid (dout_valid)
+  );
+
 endmodule
 
 // -----------------------------------------------------------------------------
@@ -137,17 +150,12 @@ module islark_dp_ring (
     return binary;
   endfunction
 
-  function automatic logic [5:0] gray_increment(input logic [5:0] gray);
-    logic [5:0] binary;
-    binary = gray_to_binary(gray) + 6'd1;
-    return binary ^ (binary >> 1);
-  endfunction
-
   // Nearest valid state, ties to the lower phase
 
   function automatic logic [3:0] fine_phase(input logic [6:0] bits);
     logic [6:0] flips;
     logic [6:0] state;
+    logic [6:0] mismatch;
     logic [3:0] best;
     int         best_distance;
     int         distance;
@@ -159,10 +167,9 @@ module islark_dp_ring (
         state = 7'((8'd1 << p) - 8'd1);
       else
         state = 7'(7'h7f << (p - STAGES));
-      distance = 0;
-      for (int bit_index = 0; bit_index < STAGES; bit_index++)
-        if (flips[bit_index] != state[bit_index])
-          distance++;
+      mismatch = flips ^ state;
+      distance = int'(mismatch[0]) + int'(mismatch[1]) + int'(mismatch[2]) + int'(mismatch[3])
+               + int'(mismatch[4]) + int'(mismatch[5]) + int'(mismatch[6]);
       if (distance < best_distance) begin
         best_distance = distance;
         best          = 4'(p);
@@ -173,20 +180,29 @@ module islark_dp_ring (
 
   // Tap 0 counters
 
+  // The next Gray counts are plain expressions rather than function calls,
+  // because Icarus evaluates a function call on every tap edge of a long
+  // model run at several times the cost.
   logic [5:0] rise_count, fall_count;
+  logic [5:0] rise_binary, fall_binary;
+
+  assign rise_binary = {rise_count[5], ^rise_count[5:4], ^rise_count[5:3], ^rise_count[5:2],
+                        ^rise_count[5:1], ^rise_count[5:0]} + 6'd1;
+  assign fall_binary = {fall_count[5], ^fall_count[5:4], ^fall_count[5:3], ^fall_count[5:2],
+                        ^fall_count[5:1], ^fall_count[5:0]} + 6'd1;
 
   always_ff @(posedge clk_tap or negedge en) begin
     if (!en)
       rise_count <= '0;
     else
-      rise_count <= gray_increment(rise_count);
+      rise_count <= rise_binary ^ (rise_binary >> 1);
   end
 
   always_ff @(negedge clk_tap or negedge en) begin
     if (!en)
       fall_count <= '0;
     else
-      fall_count <= gray_increment(fall_count);
+      fall_count <= fall_binary ^ (fall_binary >> 1);
   end
 
   // Samples

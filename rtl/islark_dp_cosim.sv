@@ -6,6 +6,8 @@
 
 // vlnggen reorders separate ports, so every input shares one vector and every
 // output another. d_cosim lists vector bits from the most significant down.
+// The decimated output is left out, because no ngspice run is long enough to
+// fill its window.
 module islark_dp_cosim (
   input  logic [18:0] ins,
   output logic [10:0] outs
@@ -23,7 +25,9 @@ module islark_dp_cosim (
     .qa         (ins[11:5]),
     .qb         (ins[18:12]),
     .code       (code),
-    .code_valid (code_valid)
+    .code_valid (code_valid),
+    .dout       (),
+    .dout_valid ()
   );
 
   assign outs = {code_valid, code};

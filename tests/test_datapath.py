@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-RTL = ROOT / "rtl" / "islark_dp.sv"
+RTL = [ROOT / "rtl" / "islark_dp.sv", ROOT / "rtl" / "islark_sinc3.sv"]
 BENCH = CASES / "islark_dp_tb.sv"
 SMOKE_DECK = CASES / "dp_cosim_smoke.sp"
 
@@ -99,7 +99,7 @@ def bench(tmp_path_factory):
     need("iverilog")
     need("vvp")
     image = tmp_path_factory.mktemp("datapath") / "islark_dp_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL), str(BENCH)],
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, RTL), str(BENCH)],
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     return image
