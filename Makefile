@@ -9,12 +9,13 @@ RECORDED := runs/recorded.toml
 CORNER   ?= tt
 CONFIGS  := signoff/vco_core.toml $(filter-out signoff/vco_core.toml %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := gm_noise dc ramp supply startup idd
+LOGIC    := rtl reset
 RUNS     := saff overdrive lock
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .DEFAULT_GOAL := dc
-.PHONY: setup test pytest signoff record-dc clean $(BENCHES) $(RUNS)
+.PHONY: setup test pytest signoff record-dc clean $(BENCHES) $(LOGIC) $(RUNS)
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -43,6 +44,10 @@ dc: setup layout
 
 $(filter-out dc,$(BENCHES)): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# datapath benches on the model in Icarus, no transistor corner
+$(LOGIC): setup
+	signoff sim $(CONFIG) $@ --corner tt
 
 # recorded runs, outside sign-off
 $(RUNS): setup

@@ -9,12 +9,13 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [
+DESIGN = [
     ROOT / "model" / "islark_model.sv",
     ROOT / "rtl" / "islark_dp.sv",
     ROOT / "rtl" / "islark_sinc3.sv",
-    ROOT / "model" / "islark_model_tb.sv",
+    ROOT / "model" / "islark_system.sv",
 ]
+SOURCES = [*DESIGN, ROOT / "model" / "islark_model_tb.sv"]
 IMAGE = "islark_model_tb.vvp"
 DONE = "islark_model_tb: {clocks} codes written"
 

@@ -51,39 +51,16 @@ module islark_model_tb;
   logic               en;
   real                vinp;
   real                vinn;
-  logic               clk_a, clk_b;
-  logic        [6:0]  qa, qb;
   logic signed [9:0]  code;
   logic               code_valid;
   logic signed [24:0] dout;
   logic               dout_valid;
 
-  islark_model model (
-    .clk       (clk),
-    .en        (en),
-    .vinp      (vinp),
-    .vinn      (vinn),
+  islark_system system (
     .rate_mode (1'b0),
     .rate_a    (0.0),
     .rate_b    (0.0),
-    .clk_a     (clk_a),
-    .clk_b     (clk_b),
-    .qa        (qa),
-    .qb        (qb)
-  );
-
-  islark_dp datapath (
-    .clk        (clk),
-    .rst_n      (rst_n),
-    .en         (en),
-    .clk_a      (clk_a),
-    .clk_b      (clk_b),
-    .qa         (qa),
-    .qb         (qb),
-    .code       (code),
-    .code_valid (code_valid),
-    .dout       (dout),
-    .dout_valid (dout_valid)
+    .*
   );
 
   // Clock at the corner's own rate
@@ -92,7 +69,7 @@ module islark_model_tb;
 
   initial begin
     #0;
-    half_period = 0.5e9 / model.fclk_hz;
+    half_period = 0.5e9 / system.model.fclk_hz;
     forever #(half_period) clk = ~clk;
   end
 
@@ -106,18 +83,18 @@ module islark_model_tb;
   function automatic real differential(input int index);
     if (!sine)
       return vdiff;
-    return index < 0 ? 0.0 : amplitude * $sin(2.0 * PI * frequency * index / model.fclk_hz);
+    return index < 0 ? 0.0 : amplitude * $sin(2.0 * PI * frequency * index / system.model.fclk_hz);
   endfunction
 
   initial begin
     #0;
-    vinp = model.vcm_v + differential(-1) / 2.0;
-    vinn = model.vcm_v - differential(-1) / 2.0;
+    vinp = system.model.vcm_v + differential(-1) / 2.0;
+    vinn = system.model.vcm_v - differential(-1) / 2.0;
   end
 
   always @(negedge clk) begin
-    vinp = model.vcm_v + differential(edge_index + 1) / 2.0;
-    vinn = model.vcm_v - differential(edge_index + 1) / 2.0;
+    vinp = system.model.vcm_v + differential(edge_index + 1) / 2.0;
+    vinn = system.model.vcm_v - differential(edge_index + 1) / 2.0;
   end
 
   always @(posedge clk)

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from islark.reference import runs_of
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 RTL = [ROOT / "rtl" / "islark_dp.sv", ROOT / "rtl" / "islark_sinc3.sv"]
@@ -145,24 +147,11 @@ def true_difference(records, first, last):
     return ring_b - ring_a
 
 
-def segments(records):
-    runs, current = [], []
-    for edge, record in enumerate(records):
-        if record["valid"]:
-            current.append(edge)
-        elif current:
-            runs.append(current)
-            current = []
-    if current:
-        runs.append(current)
-    return runs
-
-
 def check(records):
     for edge, record in enumerate(records):
         assert record["valid"] == int(expected_valid(records, edge)), f"code_valid at edge {edge}"
 
-    runs = segments(records)
+    runs = runs_of([record["valid"] for record in records])
     assert len(runs) == 2
     for run in runs:
         assert len(run) == CLOCKS - 2
