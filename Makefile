@@ -14,7 +14,7 @@ RUNS     := saff overdrive lock
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .DEFAULT_GOAL := dc
-.PHONY: setup test pytest signoff record-dc clean $(BENCHES) $(RUNS)
+.PHONY: setup test pytest signoff record-dc clean flow $(BENCHES) $(RUNS)
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -43,6 +43,10 @@ dc: setup layout
 
 $(filter-out dc,$(BENCHES)): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The flow bench has no corners of its own and is run once.
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt
 
 # recorded runs, outside sign-off
 $(RUNS): setup

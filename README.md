@@ -15,7 +15,8 @@ This release holds the whole circuit at transistor level with the core
 and extracted. Every whole-circuit bench simulates the extracted core, with
 the bias cell, the SAFFs and the kit buffers from their schematics and the
 datapath co-simulated in ngspice through d_cosim and Verilator. The
-real-number model, the sinc3 decimator and the logic flow are later steps.
+real-number model and the sinc3 decimator are later steps. The datapath is
+also taken through the kit's stock OpenROAD flow on sky130_fd_sc_hd.
 
 ## 1 Block diagram
 
@@ -98,7 +99,8 @@ module. `.ci/run` calls `make test`.
 
 The project needs `signoff`, the sign-off tool installed on the machine, with
 ngspice 45, Verilator 5.046, Icarus Verilog, Magic, netgen and KLayout on
-PATH and the sky130A kit under `PDK_ROOT`. `make test` ends with signoff's
+PATH, the sky130A kit under `PDK_ROOT`, and OpenROAD-flow-scripts under
+`FLOW_HOME` with yosys, openroad and sta on PATH. `make test` ends with signoff's
 verdict for each configuration. Only a last line of SIGNOFF PASS is signed
 off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
@@ -107,6 +109,17 @@ BENCH is one of gm_noise, dc, ramp, supply, startup and idd. The recorded
 runs outside sign-off are `make saff`, `overdrive`, `lock`, `crossings` and
 `mismatch`; `make layout`, `layout-png` and `coupling` build the core's GDS,
 its picture and its tap-coupling figure.
+
+`make flow` runs the flow bench, `python3 flow/run.py`, which takes every
+source in `rtl/` but the d_cosim wrapper through OpenROAD-flow-scripts
+(`FLOW_HOME`) in `build/flow/`. It then times the routed datapath with
+OpenSTA at the slow (ss, 100 °C, 1.60 V) and the fast (ff, -40 °C, 1.95 V)
+Liberty corner, each with a 5 % derate, and prints both worst slacks at each
+corner and the count of detailed-route and antenna violations. The
+constraints are in `flow/constraint.sdc`. The ring clocks clk_a and clk_b
+are timed at 115.2 MHz, 1.25 times the 92.16 MHz that 1.6 times the ff_hot
+centre count of 315 transitions per clock gives, because no recorded run
+gives a ring count at ff_hot under overdrive.
 
 ## 4 Simulation cost
 
@@ -142,6 +155,7 @@ The table below lists the project's folders.
 |---|---|
 | `cells/` | SPICE subcircuits, one block a file: bias, gm, ring, vco_core, saff, and the analog top islark |
 | `rtl/` | the conversion datapath in SystemVerilog, and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow script of the datapath, its settings and its constraints |
 | `benches/` | ngspice decks that signoff runs, and the shared drive and datapath files |
 | `islark/` | code averaging, the level runner, the tap-coupling reader and the error budget in Python |
 | `layout/` | the klayout.db script that draws vco_core, and the one that draws its picture |
