@@ -121,6 +121,21 @@ are timed at 115.2 MHz, 1.25 times the 92.16 MHz that 1.6 times the ff_hot
 centre count of 315 transitions per clock gives, because no recorded run
 gives a ring count at ff_hot under overdrive.
 
+The figures below are those of `make flow` at commit 8c3931b, which took
+5 min 24 s of wall time and 530 s of CPU on two threads. The routed
+datapath holds 2716 standard cells in 21492 um² (22333 um² with tap cells,
+45 % utilization).
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| Worst setup slack, ns | 2.5506 | 6.7627 | at least 0 |
+| Worst hold slack, ns | 0.647 | 0.1972 | at least 0 |
+| Detailed-route and antenna violations | 0 | | 0 |
+
+The worst setup paths are the ring counters' Gray increments at 115.2 MHz.
+The decode from the SAFF word to the code, which has half a clk period,
+takes about 76 ns at the slow corner.
+
 ## 4 Simulation cost
 
 Whole-circuit runs set the run time. Each dc level and each part of the ramp
