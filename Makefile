@@ -15,7 +15,7 @@ RUNS     := saff overdrive lock
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .DEFAULT_GOAL := dc
-.PHONY: setup test pytest signoff record-dc clean $(BENCHES) $(LOGIC) $(RUNS)
+.PHONY: setup test pytest signoff record-dc clean flow $(BENCHES) $(LOGIC) $(RUNS)
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -48,6 +48,10 @@ $(filter-out dc,$(BENCHES)): setup layout
 # datapath benches on the model in Icarus, no transistor corner
 $(LOGIC): setup
 	signoff sim $(CONFIG) $@ --corner tt
+
+# The flow bench has no corners of its own and is run once.
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt
 
 # recorded runs, outside sign-off
 $(RUNS): setup

@@ -15,7 +15,8 @@ This release holds the whole circuit at transistor level with the core
 and extracted. Every whole-circuit bench simulates the extracted core, with
 the bias cell, the SAFFs and the kit buffers from their schematics and the
 datapath co-simulated in ngspice through d_cosim and Verilator. The
-real-number model, the sinc3 decimator and the logic flow are later steps.
+real-number model and the sinc3 decimator are later steps. The datapath is
+also taken through the kit's stock OpenROAD flow on sky130_fd_sc_hd.
 
 ## 1 Block diagram
 
@@ -98,7 +99,8 @@ module. `.ci/run` calls `make test`.
 
 The project needs `signoff`, the sign-off tool installed on the machine, with
 ngspice 45, Verilator 5.046, Icarus Verilog, Magic, netgen and KLayout on
-PATH and the sky130A kit under `PDK_ROOT`. `make test` ends with signoff's
+PATH, the sky130A kit under `PDK_ROOT`, and OpenROAD-flow-scripts under
+`FLOW_HOME` with yosys, openroad and sta on PATH. `make test` ends with signoff's
 verdict for each configuration. Only a last line of SIGNOFF PASS is signed
 off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
@@ -115,6 +117,32 @@ densities set the quantization, transconductor, ring phase noise and Kvco
 curvature shares. Clock jitter (50 ps rms) and delay-cell mismatch are not
 characterised, so both keep their assumed basis. The curvature share counts
 HD3 only, and HD2 from the fits is printed beside it.
+
+`make flow` runs the flow bench, `python3 flow/run.py`, which takes every
+source in `rtl/` but the d_cosim wrapper through OpenROAD-flow-scripts
+(`FLOW_HOME`) in `build/flow/`. It then times the routed datapath with
+OpenSTA at the slow (ss, 100 °C, 1.60 V) and the fast (ff, -40 °C, 1.95 V)
+Liberty corner, each with a 5 % derate, and prints both worst slacks at each
+corner and the count of detailed-route and antenna violations. The
+constraints are in `flow/constraint.sdc`. The ring clocks clk_a and clk_b
+are timed at 115.2 MHz, 1.25 times the 92.16 MHz that 1.6 times the ff_hot
+centre count of 315 transitions per clock gives, because no recorded run
+gives a ring count at ff_hot under overdrive.
+
+The figures below are those of `make flow` at commit 8c3931b, which took
+5 min 24 s of wall time and 530 s of CPU on two threads. The routed
+datapath holds 2716 standard cells in 21492 um² (22333 um² with tap cells,
+45 % utilization).
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| Worst setup slack, ns | 2.5506 | 6.7627 | at least 0 |
+| Worst hold slack, ns | 0.647 | 0.1972 | at least 0 |
+| Detailed-route and antenna violations | 0 | | 0 |
+
+The worst setup paths are the ring counters' Gray increments at 115.2 MHz.
+The decode from the SAFF word to the code, which has half a clk period,
+takes about 76 ns at the slow corner.
 
 ## 4 Simulation cost
 
@@ -150,6 +178,7 @@ The table below lists the project's folders.
 |---|---|
 | `cells/` | SPICE subcircuits, one block a file: bias, gm, ring, vco_core, saff, and the analog top islark |
 | `rtl/` | the conversion datapath in SystemVerilog, and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow script of the datapath, its settings and its constraints |
 | `benches/` | ngspice decks that signoff runs, and the shared drive and datapath files |
 | `islark/` | code averaging, the tone spectrum of the code stream, the level runner, the tap-coupling reader and the error budget in Python |
 | `layout/` | the klayout.db script that draws vco_core, and the one that draws its picture |
