@@ -1,6 +1,6 @@
 Islark dc level: whole circuit at one DC input
 * ----------------------------------------------------------------------------
-* dc_level.sp -- 40 clocks of code at one DC input, one level of dc
+* dc_level.sp -- clocks of code at one DC input, one job of dc
 * ----------------------------------------------------------------------------
 
 * islark.levels runs this deck once for each level, side by side, and adds
@@ -11,12 +11,15 @@ Islark dc level: whole circuit at one DC input
 * Parameters
 * ----------------------------------------------------------------------------
 
-* Clock k rises at (k + 0.5) tclk; codes 4 to 43 are taken.
+* Clock k rises at (k + 0.5) tclk; codes 4 to 3 + clocks are taken.
 .param tclk   = 390.625n
 .param trst   = 100n
 .param ten    = 250n
 .param vdiff  = 0.25
+.param clocks = 40
 .csparam tclk_cs = {tclk}
+.csparam last_cs = {4+clocks}
+.csparam stop_cs = {(4.3+clocks)*tclk}
 
 * ----------------------------------------------------------------------------
 * Force
@@ -33,11 +36,11 @@ Venu   en_u   0      pwl(0 0 {ten} 0 {ten+1n} 1)
 .control
 set num_threads=1
 save code valid vdiff
-tran 1n 17.3u
+tran 1n $&stop_cs
 echo "# islark code record" > codes.txt
 echo "# clock time_s vdiff_v valid code" >> codes.txt
 let clock = 4
-while clock < 44
+while clock < last_cs
   let t = (clock + 0.9)*tclk_cs
   meas tran c find v(code) at=$&t
   meas tran ok find v(valid) at=$&t

@@ -68,6 +68,17 @@ Vbota  vdda   bota   {vdd/2}
 Vtopb  topb   0      {vdd/2}
 Vbotb  vdda   botb   {vdd/2}
 
+* A third starving pair with its gates held at the operating point by
+* sources, whose current noise is the pair's own. The characterisation turns
+* it into ring phase noise, an estimate from .noise.
+Vown_n own_gn 0      0.7
+Vown_p own_gp 0      1.0
+Xown   vdda   0      own_gn own_gp owntop ownbot ring_starve
+Vown_t owntop 0      {vdd/2}
+Vown_b vdda   ownbot {vdd/2}
+Hown_n own_in 0      Vown_b 1
+Hown_p own_ip 0      Vown_t 1
+
 * The output is the ring's relative frequency change, the weighted sum of the
 * relative changes of its two starving currents.
 Bouta  outa   0      v = {kna}*v(xcore.vctl_na) - {kpa}*v(xcore.vctl_pa)
@@ -139,6 +150,8 @@ set ina = "$&i(vbota)"
 set ipa = "$&i(vtopa)"
 set inb = "$&i(vbotb)"
 set ipb = "$&i(vtopb)"
+set vnb = "$&v(xcore.vctl_nb)"
+set vpb = "$&v(xcore.vctl_pb)"
 ac lin 1 10 10
 let gna = mag(i(vbota))/mag(v(xcore.vctl_na))
 let gpa = mag(i(vtopa))/mag(v(xcore.vctl_pa))
@@ -251,6 +264,26 @@ alter vinn ac = 1
 noise v(outb) vinn dec 20 0.5 10k
 let vn_minus_uvrms = inoise_total*1e6
 echo "vn_minus_uvrms = $&vn_minus_uvrms"
+
+* spectra for the model: each side input-referred, then the starving pair's
+* own current noise at the operating point of side A
+* The characterisation reads these files and the current line; the bench's
+* figures above do not depend on them.
+setplot noise1
+wrdata gm_a_spectrum.txt inoise_spectrum
+setplot noise3
+wrdata gm_b_spectrum.txt inoise_spectrum
+alter vinn ac = 0
+alter vown_n dc = $vna
+alter vown_p dc = $vpa
+op
+echo "own_current $&i(vown_b) $&i(vown_t) weights $&weight_n $&weight_p" > own_current.txt
+noise v(own_in) vinp dec 10 0.5 1.28meg
+setplot noise5
+wrdata own_n_spectrum.txt onoise_spectrum
+noise v(own_ip) vinp dec 10 0.5 1.28meg
+setplot noise7
+wrdata own_p_spectrum.txt onoise_spectrum
 .endc
 
 .end

@@ -29,7 +29,7 @@ Venu   en_u   0      pwl(0 0 {ten} 0 {ten+1n} 1)
 * Control
 * ----------------------------------------------------------------------------
 
-* Each level counts 20 ring periods of tap 0 after half a clock of settling,
+* Each level counts 10 ring periods of tap 0 after half a clock of settling,
 * and turns the frequency difference into transitions per clock, which is
 * the code that the datapath would give.
 .control
@@ -69,11 +69,11 @@ foreach level $levels
   alter vinp dc = $&vp
   alter vinn dc = $&vn
 
-  * The run is extended once where either ring has not made 21 falls, which
-  * a slow mismatch sample at ss_cold nearly reached at 1.6 us. Fall 21 is
+  * The run is extended once where either ring has not made 11 falls, as the
+  * slowest levels at ss_cold need. Fall 11 is
   * only measured once the last fall shows that it exists, so no measure
   * fails. A failed meas keeps the value it had, so each starts at -1.
-  set window = 1.6u
+  set window = 0.9u
   set measured = 0
   foreach attempt 1 2
     if $measured = 0
@@ -96,15 +96,15 @@ foreach level $levels
       if a_first > 0 and a_second > a_first and b_first > 0 and b_second > b_first
         let periods_a = (a_end - a_first)/(a_second - a_first)
         let periods_b = (b_end - b_first)/(b_second - b_first)
-        if periods_a > 19.5 and periods_b > 19.5
+        if periods_a > 9.5 and periods_b > 9.5
           let a_last = -1
           let b_last = -1
-          meas tran a_last when v(xdut.tapa0)=$&half fall=21 td=$&t_start
-          meas tran b_last when v(xdut.tapb0)=$&half fall=21 td=$&t_start
+          meas tran a_last when v(xdut.tapa0)=$&half fall=11 td=$&t_start
+          meas tran b_last when v(xdut.tapb0)=$&half fall=11 td=$&t_start
           if a_last > 0 and b_last > 0
             set measured = 1
-            let f_a = 20/(a_last - a_first)
-            let f_b = 20/(b_last - b_first)
+            let f_a = 10/(a_last - a_first)
+            let f_b = 10/(b_last - b_first)
             let code = 14*(f_b - f_a)*tclk_cs
             let f_a_mhz = f_a*1e-6
             let f_b_mhz = f_b*1e-6
@@ -116,7 +116,7 @@ foreach level $levels
           if b_second - b_first > period
             let period = b_second - b_first
           end
-          let window = t_start + 22*period
+          let window = t_start + 12*period
           set window = "$&window"
         end
       end
@@ -124,7 +124,7 @@ foreach level $levels
     end
   end
   if $measured = 0
-    echo "level $level: fewer than 21 falls of a ring"
+    echo "level $level: fewer than 11 falls of a ring"
     set failed = 1
     set code_level = 0
   end

@@ -179,6 +179,60 @@ def measure_span(record, clocks=40, tolerance=1e-3):
                 mean_minus_codes=float(mean_minus))
 
 
+@dataclass(frozen=True)
+class Levels:
+    span_codes: float
+    max_dev_codes: float
+    offset_codes: float
+    offset_mv: float
+    means: tuple
+
+
+def measure_levels(record, levels_v, clocks=40, tolerance=1e-3):
+    """Mean code of every DC level, the span between +-250 mV and the largest departure."""
+    levels_v = tuple(float(level) for level in levels_v)
+    if LEVEL_V not in levels_v or -LEVEL_V not in levels_v:
+        raise ValueError(f"the levels must hold +-{LEVEL_V:g} V for the span")
+    if clocks < 1:
+        raise ValueError(f"clocks per level must be positive, not {clocks}")
+
+    nearest = np.abs(record.vdiff[:, None] - np.array(levels_v)[None, :])
+    stray = np.flatnonzero(nearest.min(axis=1) > tolerance)
+    if stray.size:
+        row = stray[0]
+        raise RecordError(f"{record.source}: clock {record.clock[row]} at {record.vdiff[row]:g} V is on no level")
+    member = nearest.argmin(axis=1)
+
+    means, max_dev = [], 0.0
+    for index, level in enumerate(levels_v):
+        codes = record.code[member == index].astype(float)
+        if codes.size != clocks:
+            raise RecordError(f"{record.source}: the {level * 1e3:+g} mV level holds {codes.size} clocks, "
+                              f"{clocks} required")
+        means.append(float(codes.mean()))
+        max_dev = max(max_dev, float(np.abs(codes - codes.mean()).max()))
+
+    plus, minus = means[levels_v.index(LEVEL_V)], means[levels_v.index(-LEVEL_V)]
+    span = plus - minus
+    if span == 0:
+        raise RecordError(f"{record.source}: the span is zero, so the offset has no input value")
+    offset = (plus + minus) / 2
+    return Levels(span_codes=span, max_dev_codes=max_dev, offset_codes=offset,
+                  offset_mv=offset * SWING_MV / span, means=tuple(means))
+
+
+def agreement_pct(transistor_means, model_means, span):
+    """Largest model-minus-transistor difference of a level's mean, in % of the transistor span."""
+    transistor_means, model_means = np.asarray(transistor_means, float), np.asarray(model_means, float)
+    if transistor_means.shape != model_means.shape or transistor_means.size == 0:
+        raise ValueError("the model and the transistors must give the same levels")
+    if not np.all(np.isfinite(model_means)) or not np.all(np.isfinite(transistor_means)):
+        raise ValueError("a level's mean is not finite")
+    if span <= 0:
+        raise ValueError(f"the span must be positive, not {span:g}")
+    return float(100 * np.abs(model_means - transistor_means).max() / span)
+
+
 def measure_level(record, vdiff, clocks=40, tolerance=1e-3):
     """Mean code of one DC level and the largest departure of a clock from it."""
     count = record.code.size

@@ -64,15 +64,19 @@ def level_vdiff(levels):
 # deck's includes, and the analog top is pasted in without its includes, so
 # every listed cell is the one that signoff hands over. The shared drive and datapath files are pasted
 # in too, so that $ROOT in them is filled in like the deck's own.
-def write_deck(template, folder, pairs):
+# A deck without the top (datapath None) keeps only its own body.
+def write_deck(template, folder, pairs, datapath=True, includes=()):
     lines = template.read_text().splitlines()
     title, body = lines[0], [line for line in lines[1:] if not INCLUDE.match(line)]
-    top = [line for line in TOP.read_text().splitlines() if not INCLUDE.match(line)]
-    drive = [line for name in ("islark_drive.inc", "islark_datapath.inc")
-             for line in (ROOT / "benches" / name).read_text().splitlines()]
+    top, drive = [], []
+    if datapath is not None:
+        top = [line for line in TOP.read_text().splitlines() if not INCLUDE.match(line)]
+        names = ("islark_drive.inc", "islark_datapath.inc") if datapath else ("islark_drive.inc",)
+        drive = [line for name in names for line in (ROOT / "benches" / name).read_text().splitlines()]
     deck = [title,
             f".include {environment('SIGNOFF_HEADER')}",
             f".include {environment('SIGNOFF_NETLIST')}",
+            *(f".include {path}" for path in includes),
             *top,
             *drive,
             *body]
@@ -84,6 +88,13 @@ def write_deck(template, folder, pairs):
 
 
 def run_level(folder):
+    output = run_deck(folder)
+    if not (folder / "codes.txt").is_file():
+        raise LevelError(f"{folder.name}: no code record was written")
+    return output
+
+
+def run_deck(folder):
     with open(folder / "run.log", "w") as log:
         process = subprocess.run(["ngspice", "-b", "level.sp"], cwd=folder, stdout=log,
                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -93,8 +104,6 @@ def run_level(folder):
     found = ERROR.search(output)
     if found:
         raise LevelError(f"{folder.name}: ngspice said {found.group(0).strip()!r}")
-    if not (folder / "codes.txt").is_file():
-        raise LevelError(f"{folder.name}: no code record was written")
     return output
 
 

@@ -87,17 +87,27 @@ module islark_dp (
 
   // en is released asynchronously to clk and is synchronised by running. The
   // first flagged code spans the first and second clk edges after en.
+  // Counts only share an origin when the rings start from rest, so no code
+  // is flagged until en has been seen low after reset.
   logic       start_n;
+  logic       armed;
   logic [1:0] running;
 
   assign start_n = rst_n & en;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      armed <= 1'b0;
+    else if (!en)
+      armed <= 1'b1;
+  end
 
   always_ff @(posedge clk or negedge start_n) begin
     if (!start_n) begin
       running    <= '0;
       code_valid <= 1'b0;
     end else begin
-      running    <= {running[0], 1'b1};
+      running    <= {running[0], armed};
       code_valid <= running[1];
     end
   end
@@ -191,15 +201,20 @@ module islark_dp_ring (
   assign fall_binary = {fall_count[5], ^fall_count[5:4], ^fall_count[5:3], ^fall_count[5:2],
                         ^fall_count[5:1], ^fall_count[5:0]} + 6'd1;
 
-  always_ff @(posedge clk_tap or negedge en) begin
-    if (!en)
+  // Reset clears the counters too, so no output is unknown after it.
+  logic clear_n;
+
+  assign clear_n = en & rst_n;
+
+  always_ff @(posedge clk_tap or negedge clear_n) begin
+    if (!clear_n)
       rise_count <= '0;
     else
       rise_count <= rise_binary ^ (rise_binary >> 1);
   end
 
-  always_ff @(negedge clk_tap or negedge en) begin
-    if (!en)
+  always_ff @(negedge clk_tap or negedge clear_n) begin
+    if (!clear_n)
       fall_count <= '0;
     else
       fall_count <= fall_binary ^ (fall_binary >> 1);

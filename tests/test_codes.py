@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from islark.codes import RecordError, measure_level, measure_ramp, measure_span, parse_record, read_record
+from islark.codes import (RecordError, agreement_pct, measure_level, measure_levels, measure_ramp, measure_span,
+                          parse_record, read_record)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -273,3 +274,84 @@ def test_level_off_its_input_fails():
 def test_garbled_level_record_fails():
     with pytest.raises(RecordError, match="span_garbled.txt:23: expected 5 fields"):
         measure_level(read_record(CASES / "span_garbled.txt"), 0.25, clocks=40)
+
+
+# ----------------------------------------------------------------------------
+# Five levels and the model's agreement
+# ----------------------------------------------------------------------------
+
+FIVE = (-0.25, -0.125, 0.0, 0.125, 0.25)
+
+
+def five_levels(codes_by_level, clocks=40):
+    rows, clock = [], 0
+    for vdiff, codes in zip(FIVE, codes_by_level):
+        for code in codes[:clocks]:
+            rows.append(f"{clock} {(clock + 1) / 2.56e6:.6E} {vdiff} 1 {code}\n")
+            clock += 1
+    return parse_record(HEADER + "".join(rows), "five levels")
+
+
+def steady(mean_low, mean_high, count=40):
+    return [mean_low if index % 2 == 0 else mean_high for index in range(count)]
+
+
+def test_five_levels_known():
+    record = five_levels([steady(-61, -60), steady(-31, -30), steady(0, 1), steady(30, 31), steady(60, 61)])
+    result = measure_levels(record, FIVE)
+
+    assert result.means == pytest.approx((-60.5, -30.5, 0.5, 30.5, 60.5))
+    assert result.span_codes == pytest.approx(121.0)
+    assert result.max_dev_codes == pytest.approx(0.5)
+    assert result.offset_codes == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("worst", [1, 3])
+def test_five_levels_worst_departure_in_either_level(worst):
+    levels = [[code] * 40 for code in (-60, -30, 0, 30, 60)]
+    levels[worst][7] += 3
+    levels[4 - worst][9] -= 2
+
+    result = measure_levels(five_levels(levels), FIVE)
+
+    assert result.max_dev_codes == pytest.approx(3 - 3 / 40)
+
+
+def test_five_levels_swapped_sign_shows():
+    record = five_levels([steady(60, 61), steady(30, 31), steady(0, 1), steady(-31, -30), steady(-61, -60)])
+    assert measure_levels(record, FIVE).span_codes == pytest.approx(-121.0)
+
+
+def test_five_levels_truncated_fails():
+    levels = [steady(-61, -60), steady(-31, -30), steady(0, 1), steady(30, 31), steady(60, 61)]
+    levels[2] = levels[2][:39]
+    with pytest.raises(RecordError, match="holds 39 clocks, 40 required"):
+        measure_levels(five_levels(levels), FIVE)
+
+
+def test_five_levels_stray_level_fails():
+    record = five_levels([steady(-61, -60), steady(-31, -30), steady(0, 1), steady(30, 31), steady(60, 61)])
+    record = replace(record, vdiff=record.vdiff + 0.01)
+    with pytest.raises(RecordError, match="on no level"):
+        measure_levels(record, FIVE)
+
+
+@pytest.mark.parametrize("model, expected", [
+    ((-60.0, -30.0, 0.0, 31.2, 60.0), 1.2),
+    ((-61.2, -30.0, 0.0, 30.0, 60.0), 1.2),
+    ((-60.0, -30.0, 0.6, 30.0, 60.0), 0.6),
+])
+def test_agreement_takes_the_worst_level(model, expected):
+    transistors = (-60.0, -30.0, 0.0, 30.0, 60.0)
+    assert agreement_pct(transistors, model, 120.0) == pytest.approx(100 * expected / 120.0)
+
+
+def test_agreement_in_percent_of_span_not_codes():
+    assert agreement_pct((0.0, 60.0), (0.0, 61.2), 120.0) == pytest.approx(1.0)
+    assert agreement_pct((0.0, 60.0), (0.0, 61.2), 60.0) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("model, span", [((0.0,), 120.0), ((0.0, float("nan")), 120.0), ((0.0, 1.0), 0.0)])
+def test_agreement_garbled_fails(model, span):
+    with pytest.raises(ValueError):
+        agreement_pct((0.0, 1.0), model, span)

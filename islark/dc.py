@@ -1,0 +1,90 @@
+# ----------------------------------------------------------------------------
+# dc.py -- five DC levels, characterisation and the model's agreement
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from islark.characterise import CharacteriseError, characterise, report
+from islark.codes import RecordError, agreement_pct, measure_levels, read_record
+from islark.levels import LevelError, environment, join_records, run_level, write_deck
+from islark.model import ModelError, run_model
+
+LEVELS_V = (-0.25, -0.125, 0.0, 0.125, 0.25)
+TCLK_S = 390.625e-9
+TEN_S = 250e-9
+MODEL_SEED = 1
+
+# The second job of a level starts its rings 0.37 of a clock later, so that
+# its codes sample other ring phases than the first job's.
+LATER_START = 0.37
+
+
+def level_name(level_v):
+    return f"{'m' if level_v < 0 else 'p'}{abs(level_v) * 1e3:03.0f}"
+
+
+def level_jobs(folder, template, clocks, jobs):
+    if clocks % jobs:
+        raise LevelError(f"{clocks} clocks do not split into {jobs} equal jobs")
+    entries = []
+    for level in LEVELS_V:
+        for job in range(jobs):
+            pairs = [("vdiff", f"{level:.6g}"), ("clocks", str(clocks // jobs)),
+                     ("ten", f"{(TEN_S + job * LATER_START * TCLK_S) * 1e9:.4f}n")]
+            entries.append((folder / f"{level_name(level)}_{job + 1}", pairs))
+    for job_folder, pairs in entries:
+        write_deck(template, job_folder, pairs)
+    return [job_folder for job_folder, _ in entries]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m islark.dc",
+                                     description="Five DC levels of the whole circuit against the model.")
+    parser.add_argument("template", type=Path)
+    parser.add_argument("--clocks", type=int, required=True, help="clocks taken at each level")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice jobs that share one level's clocks")
+    arguments = parser.parse_args(argv)
+
+    try:
+        out = Path(environment("SIGNOFF_DIR"))
+        supply = float(environment("SIGNOFF_VDD"))
+        folders = level_jobs(out, arguments.template, arguments.clocks, arguments.jobs)
+
+        # every transistor job at once, the characterisation's among them
+        with ThreadPoolExecutor(len(folders) + 1) as pool:
+            fitting = pool.submit(characterise, out / "characterisation", supply)
+            outputs = list(pool.map(run_level, folders))
+            params, table, summary, _ = fitting.result()
+
+        join_records(folders, out / "codes.txt")
+        levels = measure_levels(read_record(out / "codes.txt"), LEVELS_V, arguments.clocks)
+
+        model_means = []
+        for level in LEVELS_V:
+            codes = run_model(out / "characterisation" / "params.txt", out / "model",
+                              clocks=arguments.clocks, seed=MODEL_SEED, vdiff=level)
+            model_means.append(float(np.mean(codes)))
+        agree = agreement_pct(levels.means, model_means, levels.span_codes)
+    except (LevelError, RecordError, CharacteriseError, ModelError, OSError, ValueError) as error:
+        print(f"islark.dc: error: {error}", file=sys.stderr)
+        return 1
+
+    for output in outputs:
+        sys.stdout.write("".join(line + "\n" for line in output.splitlines() if line.startswith("clock ")))
+    report(table, summary)
+    for level, transistor, model in zip(LEVELS_V, levels.means, model_means):
+        print(f"level {level * 1e3:+6.0f} mV transistors {transistor:9.4f} model {model:9.4f} "
+              f"difference {model - transistor:+.4f}")
+    figures = {"span_codes": levels.span_codes, "max_dev_codes": levels.max_dev_codes,
+               "offset_codes": levels.offset_codes, "offset_mv": levels.offset_mv, "agree_error_pct": agree}
+    sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
