@@ -8,7 +8,7 @@ CONFIG   := signoff/islark.toml
 RECORDED := runs/recorded.toml
 CORNER   ?= tt
 CONFIGS  := signoff/vco_core.toml $(filter-out signoff/vco_core.toml %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := gm_noise dc ramp supply startup idd
+BENCHES  := gm_noise dc ramp supply startup idd model
 LOGIC    := rtl reset
 RUNS     := saff overdrive lock
 
@@ -35,12 +35,11 @@ include mk/runs.mk
 # Benches
 # ----------------------------------------------------------------------------
 
-# dc is the main job: the whole circuit converting, its codes, then its span.
-# signoff sim exits non-zero while model_agreement has no figure, so the
-# records that follow decide instead.
+# dc is the main job: the whole circuit converting at five levels, its codes,
+# its span and the model's agreement at one corner.
 dc: setup layout
-	-signoff sim $(CONFIG) dc --corner $(CORNER)
-	grep -h '^clock ' build/signoff/islark.sim.dc/spec/dc/$(CORNER)/command.log
+	signoff sim $(CONFIG) dc --corner $(CORNER)
+	grep -h '^clock \|^level ' build/signoff/islark.sim.dc/spec/dc/$(CORNER)/command.log
 
 $(filter-out dc,$(BENCHES)): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -60,7 +59,7 @@ $(RUNS): setup
 # The span equation test compares with this figure, so it is renewed from a
 # fresh dc run at tt whenever the circuit changes.
 record-dc: setup layout
-	-signoff sim $(CONFIG) dc --corner tt
+	signoff sim $(CONFIG) dc --corner tt
 	{ echo "# dc bench at tt, span from its command.log; make record-dc renews it"; \
 	  grep -h "^span_codes = " build/signoff/islark.sim.dc/spec/dc/tt/command.log; } \
 	  > tests/cases/dc_bench_tt.txt

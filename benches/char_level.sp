@@ -16,7 +16,9 @@ Islark characterisation level: both ring periods at one DC input
 .param ten    = 50n
 .param vdiff  = 0
 .param tight  = 0
+.param tstop  = 460n
 .csparam tight_cs = {tight}
+.csparam tstop_cs = {tstop}
 
 * ----------------------------------------------------------------------------
 * Force
@@ -39,7 +41,7 @@ if tight_cs > 0
   option reltol=1e-4
 end
 save xdut.tapa0 xdut.tapb0
-tran 1n 460n
+tran 0.1n $&tstop_cs
 wrdata taps.txt v(xdut.tapa0) v(xdut.tapb0)
 rusage all
 .endc

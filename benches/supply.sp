@@ -15,6 +15,14 @@ Islark supply shift and offset: zero-input code against the span
 .csparam tclk_cs  = {tclk}
 .csparam vdd_cs   = {vdd}
 
+* The offset run (make offset) sets offset_only and takes the zero-input
+* level at the corner's own supply alone. The gain run (make gain) sets
+* gain_only and takes both full-scale levels at 1.62 V and at 1.98 V.
+.param offset_only = 0
+.param gain_only   = 0
+.csparam offset_only_cs = {offset_only}
+.csparam gain_only_cs   = {gain_only}
+
 * ----------------------------------------------------------------------------
 * Force
 * ----------------------------------------------------------------------------
@@ -47,6 +55,12 @@ if abs(vdd_cs - 1.62) > 1e-6
     set levels = ( 0 1 2 3 4 )
   end
 end
+if offset_only_cs > 0
+  set levels = ( 4 )
+end
+if gain_only_cs > 0
+  set levels = ( 5 6 7 8 )
+end
 foreach level $levels
   let supply = vdd_cs
   let vd = 0
@@ -60,6 +74,22 @@ foreach level $levels
     let vd = 0.25
   end
   if $level = 3
+    let vd = -0.25
+  end
+  if $level = 5
+    let supply = 1.62
+    let vd = 0.25
+  end
+  if $level = 6
+    let supply = 1.62
+    let vd = -0.25
+  end
+  if $level = 7
+    let supply = 1.98
+    let vd = 0.25
+  end
+  if $level = 8
+    let supply = 1.98
     let vd = -0.25
   end
   let vp = 0.3 + vd/2
@@ -143,6 +173,39 @@ foreach level $levels
   if $level = 4
     set code_zero = "$code_level"
   end
+  if $level = 5
+    set code_plus_low = "$code_level"
+  end
+  if $level = 6
+    set code_minus_low = "$code_level"
+  end
+  if $level = 7
+    set code_plus_high = "$code_level"
+  end
+  if $level = 8
+    set code_minus_high = "$code_level"
+  end
+end
+if gain_only_cs > 0
+  if $failed = 1
+    echo "gain_change_pct = failed"
+    quit 1
+  end
+  let span_low = $code_plus_low - ($code_minus_low)
+  let span_high = $code_plus_high - ($code_minus_high)
+  let gain_change_pct = 100*(span_high/span_low - 1)
+  echo "span_low_codes = $&span_low"
+  echo "span_high_codes = $&span_high"
+  echo "gain_change_pct = $&gain_change_pct"
+  quit 0
+end
+if offset_only_cs > 0
+  if $failed = 1
+    echo "offset_codes = failed"
+    quit 1
+  end
+  echo "offset_codes = $code_zero"
+  quit 0
 end
 if abs(vdd_cs - 1.62) < 1e-6
   set code_zero = "$code_low"

@@ -37,8 +37,10 @@ runs/recorded.toml BENCH --corner CORNER``.
        is low
      - ``tests/test_datapath.py`` (every residue of the count modulo 14, counts
        20 to 450, en at each of the 14 ring states, overload, against an
-       independent ring model); function_tt and function_corners. The rtl
-       bench of the third step adds the model-driven run.
+       independent ring model); function_tt and function_corners; the rtl
+       bench (rows logic_bench and logic_compared), which drives the datapath
+       and sinc3 from the model's rate input against a reference written
+       apart from the RTL
    * - 3
      - SAFF word captured on the next rising edge races the next decision
      - high
@@ -49,7 +51,9 @@ runs/recorded.toml BENCH --corner CORNER``.
      - Model characterised on a lighter ring than the circuit
      - high
      - Characterisation on the analog top with every load
-     - model_agreement, third step (pending)
+     - model_agreement at every corner: the dc bench characterises the
+       analog top with tap buffers, wire loads and clocked SAFFs, and compares
+       the model with the whole circuit at five levels
    * - 5
      - Start-up at ss_cold has no margin
      - high
@@ -81,7 +85,11 @@ runs/recorded.toml BENCH --corner CORNER``.
      - medium
      - The model fault is a transconductor slip that keeps ring frequencies
        below double
-     - The model fault's rerun time, third step (pending)
+     - The model fault (``tests/faults/rdeg_interleave.patch``), one letter
+       of the degeneration interleave mistyped, so side A draws seven segments
+       and side B five; no ring reaches twice its nominal count, and the fault
+       must be caught as spec:sndr at every corner; its rerun time in the
+       README
 
 2 Second review
 ---------------
@@ -153,7 +161,8 @@ The findings and what covers each now are listed below.
      - KLU measured on a dc level at tt (22 % less CPU, means 0.025 code
        apart) and kept on the whole-circuit levels and the ring-lock bench;
        xtrtol stays 2; the configurations run one after another (sign-off
-       time-out note)
+       time-out note); the ngspice jobs of the bench commands share as many
+       slots as the machine has cores (oversubscribed jobs note)
      - CPU seconds per simulated clock at tt and ff_hot and the CI wall time
        in the README; solver note
    * - 13
@@ -168,7 +177,9 @@ The findings and what covers each now are listed below.
        parameters
      - medium
      - The model gets a rate input used by the rtl bench alone
-     - rtl.compared and rtl.failures, third step (pending)
+     - rtl.compared and rtl.failures (rtl bench, no corners): every residue
+       of the count modulo 14, counts from 20 to 450 transitions per clock, en
+       at each ring state and overload
 
 4 Recorded runs
 ---------------

@@ -27,6 +27,11 @@ TRANSITIONS = 14
 LEVELS_MV = (-275.0, -206.25, -137.5, -68.75, 0.0, 68.75, 137.5, 206.25, 275.0)
 FIT_ORDER = 4
 SETTLE_S = 200e-9
+
+# The slowest ring, at ss_cold and 275 mV, runs near 11 MHz, so the slow
+# process gets a longer run to hold four falls after settling.
+STOP_S = {"ss": 700e-9}
+DEFAULT_STOP_S = 460e-9
 MIN_FALLS = 4
 STARVING_PAIRS = 7
 
@@ -151,7 +156,9 @@ def characterise(folder, supply):
     for level_mv in LEVELS_MV:
         name = f"char_{'m' if level_mv < 0 else 'p'}{abs(level_mv):06.2f}".replace(".", "_")
         tight = "1" if level_mv == 0 else "0"
-        decks.append((folder / name, LEVEL_DECK, [("vdiff", f"{level_mv * 1e-3:.6g}"), ("tight", tight)], False))
+        stop = STOP_S.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STOP_S)
+        pairs = [("vdiff", f"{level_mv * 1e-3:.6g}"), ("tight", tight), ("tstop", f"{stop * 1e9:g}n")]
+        decks.append((folder / name, LEVEL_DECK, pairs, False))
     decks.append((folder / "char_noise", NOISE_DECK, [], None))
     for deck_folder, template, pairs, datapath in decks:
         includes = [RING] if datapath is None else []

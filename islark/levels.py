@@ -3,11 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 from islark.codes import HEADER, RecordError, measure_level, measure_ramp, measure_span, read_record
@@ -88,14 +92,69 @@ def write_deck(template, folder, pairs, datapath=True, includes=()):
 
 
 def run_level(folder):
-    output = run_deck(folder)
+    output = run_deck(folder, long_job=True)
     if not (folder / "codes.txt").is_file():
         raise LevelError(f"{folder.name}: no code record was written")
     return output
 
 
-def run_deck(folder):
-    with open(folder / "run.log", "w") as log:
+# Every ngspice job of every bench command takes one of as many slots as the
+# machine has cores, so that the sign-off run's many commands never hold more
+# jobs at once than cores. Oversubscribed, each job ran up to three times the
+# CPU time of the same job alone (doc/failures/oversubscribed_jobs.rst).
+# Whole-circuit levels are the longest jobs, so a short job leaves a free
+# slot to any level that is waiting.
+SLOTS = ROOT / "build" / "slots"
+SLOT_POLL_S = 0.5
+
+
+def take_slot(count):
+    for index in range(count):
+        handle = open(SLOTS / f"slot{index}", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+# A level killed while waiting leaves its marker behind, so markers of ended
+# processes are dropped.
+def level_waiting():
+    for marker in SLOTS.glob("waiting.*"):
+        if Path(f"/proc/{marker.name.split('.')[1]}").exists():
+            return True
+        marker.unlink(missing_ok=True)
+    return False
+
+
+@contextmanager
+def core_slot(long_job):
+    SLOTS.mkdir(parents=True, exist_ok=True)
+    count = os.cpu_count() or 1
+    waiting = SLOTS / f"waiting.{os.getpid()}.{threading.get_ident()}"
+    if long_job:
+        waiting.touch()
+    try:
+        while True:
+            if long_job or not level_waiting():
+                handle = take_slot(count)
+                if handle:
+                    break
+            time.sleep(SLOT_POLL_S)
+    finally:
+        waiting.unlink(missing_ok=True)
+    try:
+        yield
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+def run_deck(folder, long_job=False):
+    with core_slot(long_job), open(folder / "run.log", "w") as log:
         process = subprocess.run(["ngspice", "-b", "level.sp"], cwd=folder, stdout=log,
                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     output = (folder / "run.log").read_text()

@@ -551,10 +551,16 @@ class Core(Sheet):
         self.via2(trunk, y)
         self.trunks.setdefault((side, net), []).append(y)
 
+    # The control trunks carry text labels as well, so that the benches'
+    # probes of vctl find their nets even in a netlist that LVS could not
+    # name, as under a planted layout fault.
     def draw_trunks(self):
         for (side, net), points in self.trunks.items():
             x = side_x(side, TRUNK[net])
             self.wire("m3", [(x, min(points)), (x, max(points))], M3_W)
+            if net.startswith("vctl"):
+                self.cell.shapes(self.label_index["m3"]).insert(
+                    db.Text(f"{net}{side.lower()}", db.Trans(snap(x), snap(min(points)))))
 
 
 def draw_nmos(core):

@@ -26,11 +26,12 @@ crossings: setup layout
 # -----------------------------------------------------------------------------
 
 # With samples, signoff sim runs the dc bench nominal and then on its two
-# fixed-seed samples, one after the other, each as its two level jobs side
-# by side. The span of every sample must lie within SPAN_TOLERANCE % of the
+# fixed-seed samples, one after the other, each as its level jobs side by
+# side. The span of every sample must lie within SPAN_TOLERANCE % of the
 # nominal span and its largest departure at or under MISMATCH_DEV_MAX codes.
-# signoff sim exits non-zero while the dc bench prints no agree_error_pct,
-# so its status is ignored and the figures of all three logs are required.
+# The bound was set on the two full-scale levels, and the dc bench now holds
+# five. signoff sim's status also judges rows that the samples do not bear
+# on, so it is ignored and the figures of all three logs are required.
 mismatch: setup layout
 	-signoff sim $(CONFIG) dc --corner tt --samples 2 -j 1 --out $(MISMATCH_OUT)
 	@awk -v tolerance=$(SPAN_TOLERANCE) -v dev_max=$(MISMATCH_DEV_MAX) ' \
@@ -51,3 +52,40 @@ mismatch: setup layout
 	  $(MISMATCH_OUT)/spec/dc/tt/command.log \
 	  $(MISMATCH_OUT)/spec/dc/tt_sample_1/command.log \
 	  $(MISMATCH_OUT)/spec/dc/tt_sample_2/command.log
+
+# -----------------------------------------------------------------------------
+# Offset
+# -----------------------------------------------------------------------------
+
+# The supply bench's zero-input level alone, at tt, on 20 fixed-seed samples
+# of the extracted core, eight at a time.
+OFFSET     := runs/offset.toml
+OFFSET_OUT := build/signoff/offset
+
+.PHONY: offset
+offset: setup layout
+	signoff sim $(OFFSET) offset --corner tt --samples 20 -j 8 --out $(OFFSET_OUT)
+
+# -----------------------------------------------------------------------------
+# Datasheet curves
+# -----------------------------------------------------------------------------
+
+# The curves are drawn from a whole sign-off run of signoff/islark.toml,
+# whose folder RUN names.
+RUN ?= build/signoff/islark
+
+.PHONY: plots
+plots: $(PYTHON)
+	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	$(PYTHON) doc/plots.py $(RUN)
+
+# -----------------------------------------------------------------------------
+# Gain against supply
+# -----------------------------------------------------------------------------
+
+GAIN     := runs/gain.toml
+GAIN_OUT := build/signoff/gain
+
+.PHONY: gain
+gain: setup layout
+	signoff sim $(GAIN) gain --corner tt,ss_cold,ff_hot -j 3 --out $(GAIN_OUT)
