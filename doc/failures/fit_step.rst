@@ -7,7 +7,7 @@ transitions per clock of rms residual, against 0.02 at a 0.1 ns step. The
 two rings of the nominal, symmetric core then differed by up to 0.3
 transitions per clock at mirrored inputs, and the model read HD2 at
 -48.6 dBc and SNDR at 47.7 dB, where the same core characterised at 0.1 ns
-gave HD2 under -95 dBc and SNDR 57.7 dB.
+gave HD2 at -93.1 dBc and SNDR 57.7 dB.
 
 Cause
 -----

@@ -87,7 +87,7 @@ crossing, start-up and layout notes in `doc/` hold the recorded runs.
 Two commands do everything, from a clone:
 
 ```
-make dc      # main job: the whole circuit converting at tt, printing its codes and span
+make dc      # main job: the whole circuit converting at five DC levels at tt, its codes, span and the model's agreement
 make test    # the tests: pytest, then signoff run whole on each configuration in signoff/
 ```
 
@@ -100,15 +100,32 @@ module. `.ci/run` calls `make test`.
 The project needs `signoff`, the sign-off tool installed on the machine, with
 ngspice 45, Verilator 5.046, Icarus Verilog, Magic, netgen and KLayout on
 PATH, the sky130A kit under `PDK_ROOT`, and OpenROAD-flow-scripts under
-`FLOW_HOME` with yosys, openroad and sta on PATH. `make test` ends with signoff's
-verdict for each configuration. Only a last line of SIGNOFF PASS is signed
-off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+`FLOW_HOME` with yosys, openroad and sta on PATH. `make test` ends with
+signoff's verdict for each configuration. Only a last line of SIGNOFF PASS
+is signed off. While rows stand in `signoff/pending`, the verdict is
+SIGNOFF OPEN.
 
 Any bench runs alone at one corner with `make BENCH CORNER=ss_cold`, where
-BENCH is one of gm_noise, dc, ramp, supply, startup and idd. The recorded
-runs outside sign-off are `make saff`, `overdrive`, `lock`, `crossings` and
-`mismatch`; `make layout`, `layout-png` and `coupling` build the core's GDS,
-its picture and its tap-coupling figure.
+BENCH is one of gm_noise, dc, ramp, supply, startup, idd and model; `make
+rtl`, `reset` and `flow` run the benches without corners. The recorded runs
+outside sign-off are `make saff`, `overdrive`, `lock`, `crossings`,
+`mismatch`, `offset` (the zero-input code on 20 fixed-seed samples at tt)
+and `gain` (the span at 1.62 V and at 1.98 V at each corner); `make
+layout`, `layout-png` and `coupling` build the core's GDS, its picture and
+its tap-coupling figure, and `make plots RUN=FOLDER` draws the datasheet's
+curves from a sign-off run's folder.
+
+The dc and model benches characterise the analog top at their own corner
+before they use the model (`islark/characterise.py`). Nine single-thread
+ngspice jobs measure both rings' tap 0 frequency at differential inputs
+from -275 mV to +275 mV, and the transconductor noise deck gives each
+side's input-referred density and the starving pair's own current noise.
+The fit of each ring against its own input (fourth order), the gm noise and
+the ring noise (an estimate from .noise) go into one parameter file, which
+the real-number model `model/islark_model.sv` reads. The model drives the
+RTL datapath in Icarus. Every ngspice job of a bench command first takes one
+of as many core slots as the machine has, whole-circuit levels first, so a
+sign-off run never holds more of these jobs than cores.
 
 `python3 -m islark.budget` prints the SNDR error budget from the assumed
 shares of the allocation, and `python3 -m islark.budget --params FILE` prints
@@ -116,7 +133,8 @@ it from one corner's model parameter file, whose ring fits and noise
 densities set the quantization, transconductor, ring phase noise and Kvco
 curvature shares. Clock jitter (50 ps rms) and delay-cell mismatch are not
 characterised, so both keep their assumed basis. The curvature share counts
-HD3 only, and HD2 from the fits is printed beside it.
+HD3 only, and HD2 from the fits is printed beside it. The model bench prints
+the same budget for its own characterisation.
 
 `make flow` runs the flow bench, `python3 flow/run.py`, which takes every
 source in `rtl/` but the d_cosim wrapper through OpenROAD-flow-scripts
@@ -126,23 +144,9 @@ Liberty corner, each with a 5 % derate, and prints both worst slacks at each
 corner and the count of detailed-route and antenna violations. The
 constraints are in `flow/constraint.sdc`. The ring clocks clk_a and clk_b
 are timed at 115.2 MHz, 1.25 times the 92.16 MHz that 1.6 times the ff_hot
-centre count of 315 transitions per clock gives, because no recorded run
-gives a ring count at ff_hot under overdrive.
-
-The figures below are those of `make flow` at commit 8c3931b, which took
-5 min 24 s of wall time and 530 s of CPU on two threads. The routed
-datapath holds 2716 standard cells in 21492 um² (22333 um² with tap cells,
-45 % utilization).
-
-| Figure | Slow | Fast | Limit |
-|---|---|---|---|
-| Worst setup slack, ns | 2.5506 | 6.7627 | at least 0 |
-| Worst hold slack, ns | 0.647 | 0.1972 | at least 0 |
-| Detailed-route and antenna violations | 0 | | 0 |
-
-The worst setup paths are the ring counters' Gray increments at 115.2 MHz.
-The decode from the SAFF word to the code, which has half a clk period,
-takes about 76 ns at the slow corner.
+centre count of 315 transitions per clock gives. The characterisation at
+ff_hot measured at most 339 transitions per clock (61.9 MHz) at 275 mV, and
+no recorded run gives a ring count at ff_hot under overdrive.
 
 ## 4 Simulation cost
 
@@ -177,12 +181,13 @@ The table below lists the project's folders.
 | Folder | Content |
 |---|---|
 | `cells/` | SPICE subcircuits, one block a file: bias, gm, ring, vco_core, saff, and the analog top islark |
-| `rtl/` | the conversion datapath in SystemVerilog, and its d_cosim wrapper |
+| `rtl/` | the conversion datapath with its sinc3 decimator in SystemVerilog, and its d_cosim wrapper |
+| `model/` | the real-number model of the analog top and the testbench top that joins it to the datapath |
 | `flow/` | the OpenROAD flow script of the datapath, its settings and its constraints |
 | `benches/` | ngspice decks that signoff runs, and the shared drive and datapath files |
-| `islark/` | code averaging, the tone spectrum of the code stream, the level runner, the tap-coupling reader and the error budget in Python |
+| `islark/` | code averaging, the tone spectrum of the code stream, the level runner, the characterisation, the dc and model benches, the model runner, the rtl and reset benches with the datapath reference, the tap-coupling reader and the error budget in Python |
 | `layout/` | the klayout.db script that draws vco_core, and the one that draws its picture |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `runs/` | the configurations of the recorded runs outside sign-off |
+| `runs/` | the configurations of the recorded runs outside sign-off (crossings, SAFF, overdrive, lock, offset, gain) |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | the design review, the layout, start-up, mismatch, crossing, solver and SAFF notes, and the notes on design failures |
+| `doc/` | the datasheet and its curves with their generator, the design review, the layout, start-up, mismatch, crossing, solver and SAFF notes, and the notes on design failures |
