@@ -12,11 +12,14 @@ rings with supply and temperature cancel in the subtraction.
 
 This release holds the whole circuit at transistor level with the core
 (both transconductors and both rings, vco_core) drawn by a klayout.db script
-and extracted. Every whole-circuit bench simulates the extracted core, with
-the bias cell, the SAFFs and the kit buffers from their schematics and the
-datapath co-simulated in ngspice through d_cosim and Verilator. The
-real-number model and the sinc3 decimator are later steps. The datapath is
-also taken through the kit's stock OpenROAD flow on sky130_fd_sc_hd.
+and extracted, the real-number model that carries the long spectra, and the
+datapath with its sinc3 decimator. Every whole-circuit bench simulates the
+extracted core, with the bias cell, the SAFFs and the kit buffers from their
+schematics and the datapath co-simulated in ngspice through d_cosim and
+Verilator. The model takes its ring fits and noise densities from a
+characterisation of the analog top at the same corner, and drives the RTL
+datapath in Icarus. The datapath is also taken through the kit's stock
+OpenROAD flow on sky130_fd_sc_hd. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -35,52 +38,50 @@ with vinp - vinn.
 
 ## 2 Results
 
-The tables below give the figures of the CI run on a clean clone of commit
-b7a90c8 (`.ci/run`, which runs `make test`): `signoff run
-signoff/vco_core.toml` ended SIGNOFF PASS and `signoff run
-signoff/islark.toml` SIGNOFF OPEN, with only the rows of the next step open.
-tt is 1.8 V and 27 °C, ss_cold 1.62 V and 0 °C, ff_hot 1.98 V and 70 °C.
-Every transistor figure comes from the extracted core. signoff prints
-"met on the schematic" for the rows of signoff/islark.toml, because the bias
-cell and the SAFFs in those benches are schematic.
+The CI run on a clean clone of commit 34e7661 (`.ci/run`, which runs `make
+test`) ended SIGNOFF PASS on `signoff/vco_core.toml` and, on
+`signoff/islark.toml`, with 17 of the 18 gating rows met and the sndr row
+open at ff_hot. The model fault was caught at every corner, but signoff
+credits no catch while that row misses without it, so the run ended
+SIGNOFF FAIL on its faults check. Both items now stand in
+`signoff/pending`, as signoff's message asked, so a whole run of this
+configuration should end SIGNOFF OPEN; no whole run has yet been made with
+the second item listed. tt is 1.8 V and
+27 °C, ss_cold 1.62 V and 0 °C, ff_hot 1.98 V and 70 °C. Every transistor
+figure comes from the extracted core; signoff prints "met on the schematic"
+for the rows of signoff/islark.toml, because the bias cell and the SAFFs in
+those benches are schematic.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| gm_noise_plus and gm_noise_minus, uVrms | at most 30 | 17.27 | 17.34 | 19.00 | gm_noise (.noise) |
-| code_span, codes | at least 80 | 120.75 | 103.4 | 123.75 | dc |
-| function_corners, codes | at most 3 | 0.625 | 1.70 | 1.125 | dc |
-| function_tt, codes | at most 3 | 1.98 | | | ramp |
-| supply_shift, % of span, samples 1 and 2 | at most 3 | 0.27, 0.67 | 0.63, 0.66 | 0.24, 0.99 | supply |
-| startup, ns | at most 100 | 31.9 | 70.8 | 21.3 | startup |
-| supply_current, uA | at most 150 | 83.97 | | | idd |
-| startup on the core's own configuration, ns | at most 100 | 31.9 | 70.8 | 21.3 | startup (signoff/vco_core.toml) |
-| ring_lock, % | at least 90 | 99.60 | 96.69 | 97.02 | ring_lock (signoff/vco_core.toml) |
-| tap_coupling, fF | at most 0.002 | 0 | | | coupling (signoff/vco_core.toml) |
+| gm_noise_plus and gm_noise_minus, uVrms | at most 30 | 17.27 | 17.34 | 19.00 | gm_noise, extracted |
+| code_span, codes | at least 80 | 120.70 | 103.43 | 123.75 | dc, extracted |
+| function_corners, codes (five levels) | at most 3 | 2.43 | 2.05 | 1.65 | dc, extracted |
+| function_tt, codes | at most 3 | 1.98 | | | ramp, extracted |
+| supply_shift, % of span, samples 1 and 2 | at most 3 | 0.24, 0.80 | 0.68, 0.60 | 0.24, 0.90 | supply, extracted |
+| startup, ns | at most 100 | 31.9 | 70.8 | 21.3 | startup, extracted |
+| supply_current, uA | at most 150 | 83.97 | | | idd, extracted |
+| sndr, dB | at least 56 | 57.68 | 61.56 | **53.59** | model |
+| model_agreement, % of span | at most 1 | 0.041 | 0.459 | 0.061 | dc, model against extracted |
+| sndr_stretch, dB, samples 1 and 2 (stretch) | at least 62 | 57.83, 57.79 | | | model |
+| hd2_stretch, dBc, samples 1 and 2 (stretch) | at most -70 | -84.0, -75.7 | | | model |
+| logic_bench and logic_compared, words | 0 and at least 4096 | 0, 10908 | | | rtl |
+| logic_reset, bits | 0 | 0 | | | reset |
+| flow slack, setup and hold, slow corner, ns | at least 0 | 2.96, 0.68 | | | flow, routed |
+| flow slack, setup and hold, fast corner, ns | at least 0 | 6.82, 0.21 | | | flow, routed |
+| flow_violations | 0 | 0 | | | flow, routed |
+| ring_lock, % (core configuration) | at least 90 | 99.60 | 96.69 | 97.02 | ring_lock, extracted |
+| tap_coupling, fF (core configuration) | at most 0.002 | 0 | | | coupling, extracted |
 
-The core passes DRC in the kit's KLayout deck and in Magic, LVS in netgen
-and capacitance-only extraction (14789 um², 903 fF of wiring). The rows
-sndr, model_agreement, the stretch rows, the logic rows and the flow rows
-stand in `signoff/pending` until the model, the datapath benches and the
-flow are built.
-
-Other figures of the same run gate nothing.
-
-| Figure | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| Offset before any trim, samples 1 and 2, mV | -8.33, 0.52 | -7.12, -2.35 | -8.74, 3.91 | supply |
-| Gain over the ramp, codes per V | 242.0 | | | ramp |
-| Supply current with pd high, nA | 925 | | | idd |
-| Bias settled after the supply ramp starts, ns | 1020.7 | 1096.9 | 1024.2 | startup |
-| Bias settled after pd falls, ns | 310.1 | 311.9 | 282.5 | startup |
-| Noise weights of the NMOS and PMOS starving currents | 0.724, 0.166 | 0.745, 0.140 | 0.723, 0.197 | gm_noise |
-| Equal-frequency input, mV | 0.004 | 0.044 | -0.003 | ring_lock |
-| Ring gain, kHz per mV | 44.61 | 37.76 | 46.17 | ring_lock |
-
-The SAFF clk-to-q (0.39, 0.66 and 0.27 ns with a large input, 1.06, 2.58
-and 0.52 ns with taps 1 mV apart, `make saff CORNER=...`) and the overdrive
-run (75 to 78 codes with vinp at 0.6 V, 2 clocks to recover, `make
-overdrive`) come from the schematics of commit 1b4230b. The mismatch,
-crossing, start-up and layout notes in `doc/` hold the recorded runs.
+SNDR at ff_hot is set by HD3 (-53.9 dBc) from the curvature of the ring
+frequency against its starving current. It is recorded as the first
+attempt on that row in `doc/failures/sndr_curvature.rst`. With the model
+fault planted the model gave 41.6, 46.6 and 37.4 dB at tt, ss_cold and
+ff_hot. The core passes DRC in the kit's KLayout deck and in Magic, LVS in
+netgen and capacitance-only extraction (14789 um², 903 fF of wiring).
+Offset before any trim (20 samples at tt, `make offset`), the gain change
+from 1.62 V to 1.98 V (`make gain`), ring phase noise (an estimate from
+.noise) and the error budget against the model are in the datasheet.
 
 ## 3 Use
 
@@ -145,34 +146,39 @@ corner and the count of detailed-route and antenna violations. The
 constraints are in `flow/constraint.sdc`. The ring clocks clk_a and clk_b
 are timed at 115.2 MHz, 1.25 times the 92.16 MHz that 1.6 times the ff_hot
 centre count of 315 transitions per clock gives. The characterisation at
-ff_hot measured at most 339 transitions per clock (61.9 MHz) at 275 mV, and
+ff_hot measured at most 339 transitions per clock (62.0 MHz) at 275 mV, and
 no recorded run gives a ring count at ff_hot under overdrive.
 
 ## 4 Simulation cost
 
-Whole-circuit runs set the run time. Each dc level and each part of the ramp
-is its own single-thread ngspice job, started from its operating point. The
-CPU cost per simulated clock was measured with `/usr/bin/time` on the dc
-level deck of the CI run at +250 mV, run for 3 us and for 6 us and taken from
-the difference, four jobs at once on the otherwise idle machine.
+Whole-circuit runs set the run time. Each dc level runs as two
+single-thread ngspice jobs of 20 measured clocks and 4 lead clocks, and
+each part of the ramp as one job. Every ngspice job of a bench command
+first takes one of 8 core slots, whole-circuit levels ahead of
+characterisation levels. The CPU cost per simulated clock below is each
+corner's dc level analysis time over its 243 simulated clocks, as ngspice
+logged it in the CI run of commit 34e7661, with every slot busy and the
+decks that signoff runs itself beside them. Four jobs alone on the idle
+machine measured 22.2 s (tt) and 29.9 s (ff_hot) in an earlier run.
 
-| Corner | CPU seconds per simulated clock |
+| Corner | CPU seconds per simulated clock, under load |
 |---|---|
-| tt | 22.2 |
-| ff_hot | 29.9 |
+| tt | 39.1 |
+| ss_cold | 17.0 |
+| ff_hot | 31.5 |
 
-Under the load of the sign-off run, with more single-thread jobs than the 8
-cores, the same levels logged 2510 s (tt) and 2859 s (ff_hot) of analysis
-time for 44.3 clocks, 57 and 65 s per clock.
-
-The CI run took 68 min 52 s of wall time on 8 cores: 52 s of pytest,
-about 15 min for signoff/vco_core.toml (its ring_lock bench 13 to 14 min a
-corner, three corners side by side) and about 53 min for
-signoff/islark.toml, whose longest job was the dc bench at ff_hot (48 min).
-The configurations run one after another so that no time-out is met under
-the other's load. Each long bench's minutes are 1.5 times its slowest corner
-in that run. The ngspice runs of signoff/islark.toml that print their
-analysis time logged 310 minutes of it in all.
+The CI run took 81.6 minutes of wall time on 8 cores: about 2 minutes of
+set-up and pytest, 16 minutes for signoff/vco_core.toml (its ring_lock
+bench 13 to 14 minutes a corner) and 64 minutes for signoff/islark.toml,
+of which 60 minutes were its benches and 6 minutes its three planted
+faults. The dc bench commands took 54 to 60 minutes, mostly waiting for
+slots, and no ngspice job logged more than 20 minutes of analysis time.
+The ramp took 27 minutes, each model bench 26 to 36 minutes and each supply run 9 to 15
+minutes. A characterisation logged 4 to 6.5 minutes of analysis time in its
+nine levels, against the aim of about 5 CPU minutes, and the noise deck
+adds about 2 minutes. The ngspice runs of signoff/islark.toml that print
+their analysis time logged 446 minutes of it in all. Each long bench's
+minutes are 1.5 times its slowest corner in that run, rounded up.
 
 ## 5 Files
 
