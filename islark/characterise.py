@@ -28,7 +28,7 @@ LEVELS_MV = (-275.0, -206.25, -137.5, -68.75, 0.0, 68.75, 137.5, 206.25, 275.0)
 FIT_ORDER = 4
 SETTLE_S = 200e-9
 
-# The slowest ring, at ss_cold and 275 mV, runs near 11 MHz, so the slow
+# The slowest ring, at ss_cold and 275 mV, runs near 15 MHz, so the slow
 # process gets a longer run to hold four falls after settling.
 STOP_S = {"ss": 700e-9}
 DEFAULT_STOP_S = 460e-9
