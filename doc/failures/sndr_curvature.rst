@@ -37,3 +37,10 @@ the cost of span (ss_cold keeps 103 codes against 80), a ring whose
 frequency follows its current more linearly at high current, and the
 digital post-correction of Kvco that the specification names as later
 work. Each needs the core redrawn and extracted again.
+
+For the first candidate, HD3 falls with the square of each side's relative
+swing. A centre leg that takes enough of the ring current to cut that swing
+by 18 %, at the same centre count, would lower HD3 by about 3.4 dB
+(ff_hot near -57.3 dBc), and would take the span at ss_cold from 103 to
+about 85 codes against the limit of 80. This estimate is hand arithmetic on
+the fits above and has not been simulated.
