@@ -178,7 +178,9 @@ minutes. A characterisation logged 4 to 6.5 minutes of analysis time in its
 nine levels, against the aim of about 5 CPU minutes, and the noise deck
 adds about 2 minutes. The ngspice runs of signoff/islark.toml that print
 their analysis time logged 446 minutes of it in all. Each long bench's
-minutes are 1.5 times its slowest corner in that run, rounded up.
+minutes are 1.5 times its slowest corner in that run, rounded up, but the
+ramp's are the dc bench's: its jobs queue for slots with the dc levels, and
+at 45 minutes it timed out in the CI run of commit 02baaeb.
 
 ## 5 Files
 
