@@ -8,14 +8,16 @@
 * In series above R_deg, so pd high leaves M1 no path to vdda.
 XMsw   vdd_sw pd     vdda   vdda   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* degeneration, 41 kOhm, V_R near 0.58 V at 14 uA and tt
+* degeneration, 21 kOhm, V_R near 0.33 V at 15.5 uA and tt
 * Its length sets the ring current, short enough that with the drawn tap
 * wiring the slow ring at ss_cold and +250 mV still starts within 100 ns.
-XRdeg  vdd_sw src    vdda   sky130_fd_pr__res_high_po   w=0.69 l=88
+XRdeg  vdd_sw src    vdda   sky130_fd_pr__res_high_po   w=0.69 l=46
 
-* input device, lvt, narrow enough to keep 0.4 V of Vsd at ff_hot and low vin
+* input device, lvt, narrow so that its overdrive exceeds its saturation
+* voltage by enough to keep it saturated at ff_hot and low vin: at 10/4 it
+* entered triode there and bent the ring current (SNDR curvature note).
 * Own n-well tied to the source, so the 0.18 to 0.6 V input range sees no body effect.
-XM1    vctl_n vin    src    src    sky130_fd_pr__pfet_01v8_lvt w=10   l=4    ad=2.9   as=2.9   pd=20.58  ps=20.58
+XM1    vctl_n vin    src    src    sky130_fd_pr__pfet_01v8_lvt w=5    l=4    ad=1.45  as=1.45  pd=10.58  ps=10.58
 
 * centre leg, two bias units for 2 uA
 XMc1   cen1   vbp    vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=0.58  as=0.58  pd=4.58   ps=4.58
@@ -23,19 +25,20 @@ XMc2   cen2   vbp    vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=
 XMcc1  vctl_n vbpc   cen1   vdda   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMcc2  vctl_n vbpc   cen2   vdda   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
 
-* NMOS diode, lvt keeps vctl_n near 0.7 V under M1 source at low vin
-* Its flicker noise reaches the input amplified by gm_n (R_deg + 1/gm1), near
-* six, so the mirror gets 1300 um2 and source degeneration.
+* NMOS diode, lvt keeps vctl_n near 0.65 V, well under M1's drain limit at low vin
+* Its flicker noise reaches the input amplified by gm_n (R_deg + 1/gm1), so
+* the mirror gets 1300 um2 and source degeneration, kept short so that the
+* drop across it leaves M1 saturated at ff_hot.
 XMn0   vctl_n vctl_n sn0    vssa   sky130_fd_pr__nfet_01v8_lvt w=80   l=16   ad=23.2  as=23.2  pd=160.58 ps=160.58
-XRs0   sn0    vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=10
+XRs0   sn0    vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=3
 
 * pd clamp
 XMpdn  vctl_n pd     vssa   vssa   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * copy leg, half the diode with two degeneration units for 9 uA
 XMn1   vctl_p vctl_n sn1    vssa   sky130_fd_pr__nfet_01v8_lvt w=40   l=16   ad=11.6  as=11.6  pd=80.58  ps=80.58
-XRs1a  sn1    sn1b   vssa   sky130_fd_pr__res_high_po   w=0.69 l=10
-XRs1b  sn1b   vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=10
+XRs1a  sn1    sn1b   vssa   sky130_fd_pr__res_high_po   w=0.69 l=3
+XRs1b  sn1b   vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=3
 
 * PMOS diode, ring PMOS starving devices are 9/4 of it
 XMp0   vctl_p vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=16   l=8    ad=4.64  as=4.64  pd=32.58  ps=32.58

@@ -9,7 +9,7 @@
 * Short and narrow, so little drain charge is shared into the tap ahead of the starved current.
 XMps   top    vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=3.4  l=0.8  ad=0.99  as=0.99  pd=7.38   ps=7.38
 XMns   bot    vctl_n sn     vssa   sky130_fd_pr__nfet_01v8_lvt w=3.8  l=0.8  ad=1.1   as=1.1   pd=8.18   ps=8.18
-XRsn   sn     vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=10.5
+XRsn   sn     vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=3.15
 
 .ends ring_starve
 

@@ -180,6 +180,18 @@ The findings and what covers each now are listed below.
      - rtl.compared and rtl.failures (rtl bench, no corners): every residue
        of the count modulo 14, counts from 20 to 450 transitions per clock, en
        at each ring state and overload
+   * - 15
+     - The plan review found the transconductor's HD3 within its share at
+       gm R_deg of 10 and M1's headroom sufficient at the slow corner; at
+       ff_hot M1 came within its saturation voltage at the low end of the
+       input, and the model's SNDR was 53.6 dB
+     - high
+     - M1 at 5/4, the NMOS mirror degeneration at 3 um, R_deg at 46 um, so
+       that M1's drain sits lower and its overdrive exceeds its saturation
+       voltage (SNDR curvature failure note)
+     - sndr at every corner (model bench, characterised on the extracted
+       core); gm_noise, startup and code_span rows for what the change
+       costs
 
 4 Recorded runs
 ---------------

@@ -42,16 +42,16 @@ and B naming the side of each finger or unit.
 =================  =========================  ===============================  ===============================================
 Device             Schematic, per side        Drawn, per side                  Arrangement
 =================  =========================  ===============================  ===============================================
-M1                 pfet_01v8_lvt 10/4         4 fingers of 2.5/4               A B B A, three n-wells (A, B, A), one dummy at each end
-R_deg              res_high_po 0.69 x 88      6 segments of 14.665 um          ABBAABBAABBA in the vdda n-well
+M1                 pfet_01v8_lvt 5/4          4 fingers of 1.25/4              A B B A, three n-wells (A, B, A), one dummy at each end
+R_deg              res_high_po 0.69 x 46      6 segments of 7.665 um           ABBAABBAABBA in the vdda n-well
 Mn0                nfet_01v8_lvt 80/16        4 units of 20/16                 array rows 1 and 3, B A A B and A B B A
 Mn1                nfet_01v8_lvt 40/16        2 units of 20/16                 array row 2, A B B A
 Mp0                pfet_01v8_lvt 16/8         4 fingers of 4/8                 one diffusion, A A B B B B A A
 Mc1, Mc2           pfet_01v8_lvt 2/4 each     2 fingers of 1/4 each            one diffusion, Mc1A Mc1B Mc2B Mc2A
 Mcc1, Mcc2         pfet_01v8_lvt 2/1 each     2 fingers of 1/1 each            one island under each Mc drain, A B B A
 Msw                pfet_01v8 4/0.15           2 fingers of 2/0.15              under the first segment of its R_deg chain
-Rs0                res_high_po 0.69 x 10      1 segment                        beside the array, mirrored
-Rs1a, Rs1b         res_high_po 0.69 x 10      one segment of 20 um             beside the array, mirrored
+Rs0                res_high_po 0.69 x 3       1 segment                        beside the array, mirrored
+Rs1a, Rs1b         res_high_po 0.69 x 3       one segment of 6 um              beside the array, mirrored
 Mpdn               nfet_01v8 1/0.15           1 finger                         beside the guard ring, mirrored
 Ring               7 stages                   one 2.4 um column per stage      order 0 6 1 5 2 4 3, A the mirror image of B
 =================  =========================  ===============================  ===============================================
@@ -60,11 +60,11 @@ Each M1 n-well is tied to its own side's source through an n-tap, and the
 tap is joined to the source columns in m1 as well, because LVS treats a
 source fed only through a well as open. The dummies have gate, source, drain
 and body on the source of their well, so LVS drops them. The series pair
-Rs1a and Rs1b is drawn as a single 20 um segment, which LVS matches against
+Rs1a and Rs1b is drawn as a single 6 um segment, which LVS matches against
 their series merge, so their middle node sn1b does not exist in the layout.
 R_deg sits in the vdda n-well, which is its body in the schematic. The six
-segments of a side add up to 87.99 um, within the 1 % that LVS allows of the
-schematic's 88 um.
+segments of a side add up to 45.99 um, within the 1 % that LVS allows of the
+schematic's 46 um.
 
 In a ring, each stage is one column. The starving PMOS and the switch PMOS
 sit above a channel of 1.84 um, and the switch NMOS, the starving NMOS and

@@ -412,7 +412,7 @@ def draw_ring(layout):
         ring.via1(*heads[0])
         if stage != 0:
             ring.wire("m1", [(x["b"], MNS_Y + 3.6), (x["b"], MN_Y + 0.16)], M1_W)
-        bottom, top = ring.resistor(x["a"], RSN_Y, 10.5)
+        bottom, top = ring.resistor(x["a"], RSN_Y, 3.15)
         ring.wire("m1", [(x["a"], MNS_Y + 1.8), top], M1_W)
         ring.wire("m1", [bottom, (x["a"], 0.145)], M1_W)
 
@@ -509,6 +509,7 @@ NMOS_BUS = {
 }
 # rows above the array, um
 M1_Y       = 73.0
+M1_FINGER  = 1.25                      # four fingers per side make M1's 5 um
 VIN_BUS    = {"A": 70.8, "B": 70.2}
 SRC_BUS    = {"A": 77.6, "B": 78.2}
 PD_Y       = 80.68
@@ -516,7 +517,7 @@ MSW_Y      = 81.0
 RDEG_Y     = 86.0
 RDEG_PITCH = 2.2
 RDEG_SIDES = "ABBAABBAABBA"
-RDEG_SEGMENT = 14.665                  # six in series per side, 87.99 um against the schematic's 88
+RDEG_SEGMENT = 7.665                   # six in series per side, 45.99 um against the schematic's 46
 MCC_Y      = 105.8
 MCC_BUS    = {"A": 104.8, "B": 104.2}
 MC_Y       = 107.7
@@ -586,9 +587,10 @@ def draw_nmos(core):
     for x in (-17.78, 0.0, 17.78):
         core.tap("ptap", x - 0.145, GUARD[1] + 0.29, x + 0.145, 70.0, metal=False)
 
-    # degeneration beside the array, the 20 um one standing for Rs1a and Rs1b in series
+    # degeneration beside the array, the 6 um one standing for Rs1a and Rs1b in
+    # series; each is tied at its top terminal, at its own height
     for side in "AB":
-        for x, length, tie_y, net in ((40.2, 10.0, 13.0, "sn0"), (42.4, 20.0, NMOS_BUS[1]["down"][side], "sn1")):
+        for x, length, tie_y, net in ((40.2, 3.0, 6.0, "sn0"), (42.4, 6.0, 9.0, "sn1")):
             bottom, top = core.resistor(side_x(side, x), 2.0, length)
             core.wire("m1", [bottom, (bottom[0], GUARD[1] + 0.145)], M1_W)
             core.via1(top[0], tie_y)
@@ -606,13 +608,13 @@ def draw_inputs(core):
     reach = {side: [rdeg_x(rdeg_chain(side)[-1])] for side in "AB"}
     inputs = {"A": [-PORT_X], "B": [PORT_X]}
     for side, x, gates, heads, nets in rows:
-        columns, pads = core.fet("pfet_lvt", x, M1_Y, 2.5, 4.0, gates, heads=heads)
+        columns, pads = core.fet("pfet_lvt", x, M1_Y, M1_FINGER, 4.0, gates, heads=heads)
         right = columns[-1] + COLUMN / 2
         for column, net in zip(columns, nets):
             if net == "src":
-                core.wire("m1", [(column, M1_Y + 1.25), (column, tap_y + 0.145)], M1_W)
+                core.wire("m1", [(column, M1_Y + M1_FINGER / 2), (column, tap_y + 0.145)], M1_W)
             else:
-                core.riser(column, M1_Y + 1.25, NMOS_BUS[2]["up"][side])
+                core.riser(column, M1_Y + M1_FINGER / 2, NMOS_BUS[2]["up"][side])
         for (gate_x, head_y), gate in zip(pads, gates):
             core.gate_pad(gate_x, head_y)
             if gate == "src":

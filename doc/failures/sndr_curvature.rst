@@ -1,5 +1,8 @@
-SNDR short at ff_hot from ring curvature
-========================================
+SNDR short at ff_hot from a bent transconductor
+===============================================
+
+First attempt
+-------------
 
 The first model runs, each from a characterisation of the extracted core at
 its corner, gave the SNDR below for the coherent tone of 976.5625 Hz at
@@ -14,33 +17,79 @@ ss_cold      61.6       -62.2      107.3
 ff_hot       53.6       -53.9      307.4
 ===========  =========  =========  ===========================
 
-The row asks for at least 56 dB at every corner, so ff_hot misses it by
-2.4 dB. This is the first recorded attempt on the row.
+The row asks for at least 56 dB at every corner, so ff_hot missed it by
+2.4 dB.
 
-Cause
------
+The first reading of the cause was wrong. It took the transconductors to be
+linear to well under this level and put the third-order term on the rings'
+frequency against their starving current, and its candidate fix was a
+larger centre leg. The next section shows that the bend was in the
+transconductor itself.
 
-Even-order terms cancel between the sides and the transconductors are
-linear to well under this level (gm R_deg above 10), so the third-order
-term comes from the rings: the frequency of a current-starved ring bends
-against its starving current, and more so at the high currents of ff_hot.
-The error budget allotted 79 uVrms to Kvco curvature (HD3 near -64 dBc);
-the characterised fits give HD3 of -58 dBc at tt and -54 dBc at ff_hot.
+Second attempt: the input device's drain
+----------------------------------------
 
-Fix
----
+A DC sweep of one transconductor with its mirrors, on the schematic at each
+corner (a scratch deck outside the repository: the bias cell, the gm cell
+and one starving pair with its drains held at half the supply, whose two
+currents are taken in series as 1/(1/Ip + 1/In)), split the curvature
+between the transconductor and the ring. Per side, with the
+input in volts from the common mode, the ratio of the cubic to the linear
+term of a fourth-order fit was:
 
-Not made yet. The relative swing of each side is set by the drop across
-R_deg, not by its value, so a longer R_deg does not help. The candidates
-are a larger centre leg, which lowers the relative swing of each ring at
-the cost of span (ss_cold keeps 103 codes against 80), a ring whose
-frequency follows its current more linearly at high current, and the
-digital post-correction of Kvco that the specification names as later
-work. Each needs the core redrawn and extracted again.
+===========  ==================  =========================  ===================
+Corner       M1 current (1/V2)   starving current (1/V2)    ring count (1/V2)
+===========  ==================  =========================  ===================
+tt           -0.51               -0.56                      -0.64
+ss_cold      -0.18               -0.34                      -0.40
+ff_hot       -1.24               -1.25                      -1.04
+===========  ==================  =========================  ===================
 
-For the first candidate, HD3 falls with the square of each side's relative
-swing. A centre leg that takes enough of the ring current to cut that swing
-by 18 %, at the same centre count, would lower HD3 by about 3.4 dB
-(ff_hot near -57.3 dBc), and would take the span at ss_cold from 103 to
-about 85 codes against the limit of 80. This estimate is hand arithmetic on
-the fits above and has not been simulated.
+The ring counts are from the characterisation of the first attempt. So the
+bend is already in M1's own current, not in the ring. At ff_hot M1 (10/4,
+lvt) had 0.43 V across it at the low end of the input against a saturation
+voltage of 0.48 V: its drain, the NMOS diode at 0.72 V, sat too high for
+an input near 0.16 V and a threshold of 0.28 V. With M1 at 5/4 and R_deg
+at 52 um, its drain held by a source gave -0.07 per V2 at 0.2 V and -0.38
+at 0.65 V at ff_hot: the drain's height sets the bend.
+
+The fix lowers the diode's voltage and raises M1's overdrive above its
+saturation voltage: M1 goes to 5/4, the NMOS mirror degeneration to half
+(Rs0 5 um, Rs1a and Rs1b 5 um each, the ring's Rsn 5.25 um), and R_deg to
+52 um, which keeps the slow ring's current at ss_cold within 7 % of the
+first attempt. Characterised on the extracted core, the model gave
+(2^16 codes, seed 1; `signoff sim signoff/islark.toml model --corner C` on
+the uncommitted working tree of that step):
+
+===========  =========  =========
+Corner       SNDR (dB)  HD3 (dBc)
+===========  =========  =========
+tt           61.2       -62.3
+ss_cold      61.4       -62.1
+ff_hot       57.1       -57.7
+===========  =========  =========
+
+The row is met at every corner, by 1.1 dB at ff_hot. The startup bench at
+ss_cold gave 82.4 ns on the extracted core (first attempt 70.8 ns), since
+the slow ring's current at +250 mV is lower.
+
+A third step took the degeneration of the NMOS mirrors to 3 um (Rsn
+3.15 um) and R_deg to 46 um. In the same DC sweep at ff_hot the starving
+current's ratio fell from -0.65 to -0.57 per V2, the noise deck on the
+schematic gave 15.9, 15.5 and 17.4 uVrms at tt, ss_cold and ff_hot, and
+the startup deck on the schematic at ss_cold gave 73.6 ns (72.3 ns for the
+second attempt). Characterised on the extracted core, the model gave (the
+same command, on the working tree of the commit that brings this note):
+
+===========  =========  =========
+Corner       SNDR (dB)  HD3 (dBc)
+===========  =========  =========
+tt           61.4       -62.9
+ss_cold      61.9       -62.8
+ff_hot       58.1       -59.1
+===========  =========  =========
+
+This design, drawn and extracted, is the one the sign-off runs, with 2.1 dB
+to spare at ff_hot.
+
+The figures of the sign-off run of this design are in the datasheet.
