@@ -25,10 +25,10 @@ XMc2   cen2   vbp    vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=2    l=4    ad=
 XMcc1  vctl_n vbpc   cen1   vdda   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMcc2  vctl_n vbpc   cen2   vdda   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
 
-* NMOS diode, lvt keeps vctl_n near 0.65 V, well under M1's drain limit at low vin
+* NMOS diode, lvt, with its short degeneration holds vctl_n near 0.62 V at tt
+* and 0.64 V at ff_hot, low enough that M1 stays saturated at the low end of vin.
 * Its flicker noise reaches the input amplified by gm_n (R_deg + 1/gm1), so
-* the mirror gets 1300 um2 and source degeneration, kept short so that the
-* drop across it leaves M1 saturated at ff_hot.
+* the mirror gets 1300 um2 and source degeneration.
 XMn0   vctl_n vctl_n sn0    vssa   sky130_fd_pr__nfet_01v8_lvt w=80   l=16   ad=23.2  as=23.2  pd=160.58 ps=160.58
 XRs0   sn0    vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=3
 

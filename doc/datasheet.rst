@@ -86,7 +86,8 @@ counters of a ring only share an origin when the ring starts from rest.
 =============
 
 The figures in this section come from the whole sign-off run of commit
-34e7661 on a clean clone (``.ci/run``, 81.6 minutes on 8 cores), unless a row names another run.
+c86bd3e on a clean clone (``.ci/run``, 80.6 minutes on 8 cores), which ended
+SIGNOFF PASS on both configurations, unless a row names another run.
 Transistor figures are on the extracted core with the other blocks from
 their schematics, marked "extracted"; model figures come from the model,
 characterised at the same corner from the extracted core, marked "model".
@@ -98,42 +99,62 @@ next table, with their limits.
 =====================================  ==============  =========  =========  =========  =========
 Row                                    Limit           tt         ss_cold    ff_hot     Source
 =====================================  ==============  =========  =========  =========  =========
-gm noise, each side, 0.5 Hz-10 kHz     <= 30 uVrms     17.27      17.34      19.00      extracted
-Code span, +250 mV less -250 mV        >= 80 codes     120.70     103.43     123.75     extracted
-Function, five DC levels               <= 3 codes      2.43       2.05       1.65       extracted
-Function, full-scale ramp              <= 3 codes      1.98                             extracted
-Supply shift, sample 1                 <= 3 % of span  0.24       0.68       0.24       extracted
-Supply shift, sample 2                 <= 3 % of span  0.80       0.60       0.90       extracted
-Start-up after en                      <= 100 ns       31.9       70.8       21.3       extracted
-Supply current at 1.8 V, 27 °C         <= 150 uA       83.97                            extracted
-SNDR, 10 kHz band, -3 dBFS tone        >= 56 dB        57.7       61.6       53.6       model
-Model against transistors              <= 1 % of span  0.04       0.46       0.06       model
-SNDR, mismatch pair (stretch)          >= 62 dB        57.8                             model
-HD2, mismatch pair (stretch)           <= -70 dBc      -75.7                            model
+gm noise, each side, 0.5 Hz-10 kHz     <= 30 uVrms     17.18      16.85      18.72      extracted
+Code span, +250 mV less -250 mV        >= 80 codes     148.15     110.18     169.35     extracted
+Function, five DC levels               <= 3 codes      2.08       2.93       1.65       extracted
+Function, full-scale ramp              <= 3 codes      1.76                             extracted
+Supply shift, sample 1                 <= 3 % of span  0.24       0.66       0.12       extracted
+Supply shift, sample 2                 <= 3 % of span  1.19       1.04       1.02       extracted
+Start-up after en                      <= 100 ns       34.0       84.3       21.0       extracted
+Supply current at 1.8 V, 27 °C         <= 150 uA       89.25                            extracted
+SNDR, 10 kHz band, -3 dBFS tone        >= 56 dB        61.4       61.9       58.1       model
+Model against transistors              <= 1 % of span  0.10       0.50       0.09       model
+SNDR, mismatch pair (stretch)          >= 62 dB        61.3                             model
+HD2, mismatch pair (stretch)           <= -70 dBc      -78.6                            model
 Datapath words unlike the reference    0               0                                RTL
 Datapath words compared                >= 4096         10908                            RTL
 Unknown outputs after reset            0               0                                RTL
 Setup slack, slow and fast             >= 0 ns         2.96       6.82                  routed
 Hold slack, slow and fast              >= 0 ns         0.68       0.21                  routed
 Route and antenna violations           0               0                                routed
-Ring lock, 1 mV from equal frequency   >= 90 %         99.60      96.69      97.02      extracted
+Ring lock, 1 mV from equal frequency   >= 90 %         98.96      99.28      100.42     extracted
 Tap coupling, ring A to ring B         <= 0.002 fF     0                                extracted
 =====================================  ==============  =========  =========  =========  =========
 
 The stretch rows were run on two fixed-seed mismatch samples at tt, and the
-table gives the worse sample (SNDR 57.83 and 57.79 dB, HD2 -84.0 and
--75.7 dBc). The supply shift was run on the same two samples at each
+table gives the worse sample (SNDR 61.34 and 61.35 dB, HD2 -86.9 and
+-78.6 dBc). The supply shift was run on the same two samples at each
 corner. The setup and hold slacks are those of the routed datapath at the
 slow (ss, 100 °C, 1.60 V) and the fast (ff, -40 °C, 1.95 V) Liberty corner
 with a 5 % derate, printed under the slow and the fast column. The ring-lock
 and tap-coupling rows come from the drawn core's own configuration
 (signoff/vco_core.toml), which ended SIGNOFF PASS in the same run.
 
-SNDR misses its limit at ff_hot by 2.4 dB. The model's noise floor lies
-near -70 dB, and HD3 from the curvature of the ring frequency against the
-starving current sets the figure (-58.1 dBc at tt, -62.2 dBc at ss_cold,
--53.9 dBc at ff_hot). The SNDR curvature failure note records this first
-attempt and the candidate fixes, and the row stands in signoff/pending.
+SNDR meets its limit at every corner, with 2.1 dB to spare at ff_hot. The
+model's noise floor lies near -70 dB, and HD3 sets the figure (-62.9 dBc at
+tt, -62.8 dBc at ss_cold, -59.1 dBc at ff_hot). In the first drawn design
+M1 came within its saturation voltage at ff_hot and the SNDR there was
+53.6 dB; the SNDR curvature failure note records that and the two steps
+that fixed it.
+
+The function figure at ss_cold, 2.93 codes against 3, has the least margin
+of any row. At -250 mV there the codes of each 20-clock job lie between -54
+and -58 about a mean of -55.08, and the departure of 2.93 codes is one
+clock of -58 in each job (+250 mV gives the mirror image). The cause is the
+uneven spacing of the SAFF events (uneven event spacing failure note): the
+taps rise faster than they fall, so the 14 crossings of adjacent taps in a
+ring period alternate short and long steps, down to 0.43 and up to 1.58 of
+the mean step at ss_cold. Where the two rings' advances line up, one
+clock's code can then depart from the mean by up to 3.14 codes at tt, 3.32
+at ss_cold and 2.98 at ff_hot (``make steps``, recorded run on the circuit of commit
+c86bd3e), against 2 codes for even steps. The row is met at the five
+levels of every run so far, but at other inputs it is not assured at tt or
+ss_cold. The first drawn design gave 2.05 codes at ss_cold.
+
+``make mismatch`` (recorded run on commit c86bd3e, dc bench at tt, two
+fixed-seed samples of the extracted core) gave spans of 147.40 and 147.575
+codes against 148.15 nominal, largest departures of 2.35 and 2.30 codes,
+and model agreement within 0.17 % of span.
 
 The mean codes of the five DC levels, from the transistors and from the
 model characterised at the same corner, are given in the next table.
@@ -141,42 +162,49 @@ model characterised at the same corner, are given in the next table.
 =========  ===========  =================  =================  =================
 Corner     Source       -250 mV            0 mV               +250 mV
 =========  ===========  =================  =================  =================
-tt         transistors  -60.350            -0.025             60.350
-tt         model        -60.325            -0.025             60.300
-ss_cold    transistors  -51.725            -0.050             51.700
-ss_cold    model        -51.250            -0.025             51.225
-ff_hot     transistors  -61.875            0.000              61.875
-ff_hot     model        -61.850            -0.025             61.800
+tt         transistors  -74.075            0.000              74.075
+tt         model        -73.975            -0.025             73.925
+ss_cold    transistors  -55.075            -0.025             55.100
+ss_cold    model        -54.550            0.000              54.550
+ff_hot     transistors  -84.675            0.000              84.675
+ff_hot     model        -84.575            -0.050             84.525
 =========  ===========  =================  =================  =================
 
 6 Offset and gain against supply
 ================================
 
 Offset is reported before any trim and gates nothing. The supply bench's
-zero-input level alone (``make offset``, recorded run on commit 34e7661,
+zero-input level alone (``make offset``, recorded run on commit c86bd3e,
 extracted core, reltol 1e-4) gave the zero-input code below on 20
-fixed-seed mismatch samples at tt. A code is 4.16 mV at the input, from the
-span of 120.2 codes that the supply bench measured on the samples at tt.
+fixed-seed mismatch samples at tt. A code is 3.40 mV at the input, from the
+span of 147.2 codes that the supply bench measured on its two samples at tt
+in the run named in section 5.
 
 ===============================  ===========  ===========
 Figure                           codes        mV
 ===============================  ===========  ===========
-Mean over 20 samples             -1.43        -5.95
-Standard deviation               2.49         10.3
-Smallest and largest sample      -6.70, 2.12  -27.9, 8.8
+Mean over 20 samples             -1.96        -6.65
+Standard deviation               2.94         10.0
+Smallest and largest sample      -7.50, 2.29  -25.5, 7.78
 ===============================  ===========  ===========
 
 The span at 1.62 V and at 1.98 V at each corner's process and temperature
-(``make gain``, recorded run on commit 34e7661, extracted core) is given in
-the next table. The gain rises with the supply because V_R, the drop across
-R_deg, does not change with it while the ring current does.
+(``make gain``, recorded run on commit c86bd3e, extracted core) is given in
+the next table. The gain rises with the supply: the supply step adds to the
+drop across R_deg and so to M1's current, and M1's 1/gm, which falls as
+that current rises, is now close to R_deg (at tt, from the operating point
+of the schematic, 1/gm of 18.9 kOhm against 22.2 kOhm, so gm R_deg is near
+1.2). The first drawn design, with M1 at 10/4 and R_deg at 88 um, changed
+by +6.27, +10.87 and +1.40 %. The supply shift of the zero-input code, the
+row of the specification, stays within 1.2 % of span (section 5), because
+the two sides move together.
 
 =========  ======================  ======================  =============
 Corner     Span at 1.62 V (codes)  Span at 1.98 V (codes)  Change (%)
 =========  ======================  ======================  =============
-tt         115.04                  122.26                  +6.27
-ss_cold    102.89                  114.08                  +10.87
-ff_hot     122.00                  123.71                  +1.40
+tt         132.93                  156.51                  +17.74
+ss_cold    109.55                  139.74                  +27.56
+ff_hot     151.86                  169.22                  +11.43
 =========  ======================  ======================  =============
 
 7 Noise
@@ -190,9 +218,9 @@ the figures below (extracted core, dc bench of the run named in section 5).
 =========  =====================  =================  =================
 Corner     White (nV/sqrt(Hz))    Flicker corner     Fit within
 =========  =====================  =================  =================
-tt         105.9                  1.6 kHz            1.5 dB
-ss_cold    115.1                  1.3 kHz            0.6 dB
-ff_hot     104.6                  2.1 kHz            2.2 dB
+tt         88.4                   2.6 kHz            2.1 dB
+ss_cold    101.1                  1.8 kHz            1.3 dB
+ff_hot     80.7                   3.9 kHz            2.8 dB
 =========  =====================  =================  =================
 
 Ring phase noise is an estimate from .noise. Each starving pair's own
@@ -206,18 +234,18 @@ tap 0.
 =========  ============  ==========  ================  =================
 Corner     f0 (MHz)      K           L at 1 kHz        L at 10 kHz
 =========  ============  ==========  ================  =================
-tt         39.20         1.80e-10    -38.6 dBc/Hz      -68.6 dBc/Hz
-ss_cold    19.62         2.47e-10    -43.2 dBc/Hz      -73.2 dBc/Hz
-ff_hot     56.20         1.60e-10    -36.0 dBc/Hz      -66.0 dBc/Hz
+tt         38.26         3.71e-10    -35.7 dBc/Hz      -65.7 dBc/Hz
+ss_cold    17.41         4.84e-10    -41.3 dBc/Hz      -71.3 dBc/Hz
+ff_hot     58.94         3.27e-10    -32.5 dBc/Hz      -62.5 dBc/Hz
 =========  ============  ==========  ================  =================
 
 8 Supply current
 ================
 
-The analog supply current at 1.8 V and 27 °C, converting, is 83.97 uA
+The analog supply current at 1.8 V and 27 °C, converting, is 89.25 uA
 (idd bench, extracted core, tt). With pd high it falls to 925 nA. The bias
-settles 1020.7, 1096.9 and 1024.2 ns after the supply ramp starts and
-310.1, 311.9 and 282.5 ns after pd falls, at tt, ss_cold and ff_hot
+settles 1023.9, 1097.1 and 1024.6 ns after the supply ramp starts and
+313.1, 313.4 and 281.8 ns after pd falls, at tt, ss_cold and ff_hot
 (startup bench).
 
 9 Error budget and the model
@@ -232,16 +260,16 @@ characterisation does not measure them.
 =========  ====================  ======================  ==================
 Corner     Budget total (uVrms)  SNDR from the budget    SNDR of the model
 =========  ====================  ======================  ==================
-tt         167.9                 57.45 dB                57.68 dB
-ss_cold    108.5                 61.24 dB                61.56 dB
-ff_hot     266.7                 53.43 dB                53.59 dB
+tt         112.5                 60.93 dB                61.42 dB
+ss_cold    105.3                 61.50 dB                61.87 dB
+ff_hot     162.7                 57.72 dB                58.10 dB
 =========  ====================  ======================  ==================
 
-At tt the shares are 2.1 uVrms of quantization, 24.1 of transconductor
-noise, 52.5 of ring phase noise (estimate), 0.04 of clock jitter, 0.19 of
-delay-cell mismatch and 157.6 of Kvco curvature, against 98 uVrms in all
-in the first allocation. Curvature is the share that the characterisation
-moved most.
+At tt the shares are 1.7 uVrms of quantization, 23.6 of transconductor
+noise, 60.2 of ring phase noise (estimate), 0.04 of clock jitter, 0.16 of
+delay-cell mismatch and 92.0 of Kvco curvature, against 98 uVrms in all
+in the first allocation. Curvature is still the largest share, and the one
+that the characterisation moved most.
 
 10 Datapath timing
 ==================
@@ -250,8 +278,8 @@ The datapath (``rtl/islark_dp.sv`` with ``rtl/islark_sinc3.sv``) was taken
 through the kit's stock OpenROAD flow on sky130_fd_sc_hd by ``flow/run.py``.
 clk is timed at 2.56 MHz and the ring clocks clk_a and clk_b at 115.2 MHz,
 1.25 times 1.6 times the ff_hot centre count of the first circuit; the
-characterisation of this run measured at most 339 transitions per clock
-(62.0 MHz) at ff_hot and 275 mV. The SAFF inputs carry input delays from
+characterisation of this run measured at most 368.0 transitions per clock
+(67.3 MHz) at ff_hot and 275 mV. The SAFF inputs carry input delays from
 the SAFF clk-to-q at ss_cold (2.583 ns) and ff_hot (0.273 ns). The slacks
 are in section 5.
 
@@ -275,11 +303,16 @@ layout, is shown below (``make layout-png``).
 12 Open items
 =============
 
-The items below stand open after the run named in section 5.
+No row stands open after the run named in section 5, and signoff/pending
+is empty. The items below are printed or worth watching.
 
-- SNDR at ff_hot, 53.6 dB against 56 dB (first attempt, SNDR curvature
-  failure note).
+- The sndr_stretch row (62 dB, a stretch row that gates nothing) is missed
+  on both samples, at 61.34 and 61.35 dB.
+- The function figure at ss_cold, 2.93 codes against 3, has the least
+  margin of any row. The uneven spacing of the SAFF events allows up to
+  3.14 codes at tt and 3.32 at ss_cold at other inputs (section 5). Even
+  spacing needs matched rise and fall slews in the rings, a change to the
+  core's gain, current and layout that is not made.
 - The model fault, a mistyped degeneration interleave, pulls the model's
-  SNDR to 41.6, 46.6 and 37.4 dB at tt, ss_cold and ff_hot, but signoff
-  credits no catch while the row already misses at ff_hot.
-- The sndr_stretch row (62 dB) is missed on both samples, at 57.8 dB.
+  SNDR to 55.1, 46.3 and 47.0 dB at tt, ss_cold and ff_hot and is caught
+  at every corner, by 0.9 dB at tt.

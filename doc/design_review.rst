@@ -191,7 +191,8 @@ The findings and what covers each now are listed below.
        voltage (SNDR curvature failure note)
      - sndr at every corner (model bench, characterised on the extracted
        core); gm_noise, startup and code_span rows for what the change
-       costs
+       costs; ``make gain`` for the gain against supply, since gm R_deg is
+       now near 1.2 at tt
 
 4 Recorded runs
 ---------------
@@ -216,8 +217,16 @@ The runs outside sign-off are listed below with the note that records each.
      - each block's shortest bench at the four crossings of the ranges
      - crossings note
    * - ``make mismatch``
-     - the dc bench's two levels on two fixed-seed samples at tt
+     - the dc bench's five levels on two fixed-seed samples at tt
      - mismatch note
+   * - ``make offset``, ``make gain``
+     - the zero-input code on 20 fixed-seed samples at tt; the span at
+       1.62 V and 1.98 V at each corner
+     - datasheet, section 6
+   * - ``make steps``
+     - the spacing of both rings' SAFF events at the full-scale levels, and
+       the code departure that it allows, at each corner
+     - uneven event spacing failure note
 
 5 Where matching matters
 ------------------------
@@ -235,17 +244,16 @@ with its worst figure on the extracted core.
      - Worst figure and run
    * - Zero-input offset (before trim, gates nothing)
      - R_deg, M1, the mirrors and the starving pairs of each side
-     - -8.74 mV, ff_hot sample 1, supply bench of the CI run of b7a90c8
+     - -25.5 mV, the lowest of 20 samples at tt, ``make offset`` on commit
+       c86bd3e (datasheet, section 6)
    * - supply_shift
      - the same, through unequal rise of the two rings with the supply
-     - 0.99 % of span, ff_hot sample 2, same run
+     - 1.19 % of span, tt sample 2, supply bench of the CI run of c86bd3e
    * - code_span and function under mismatch
      - unequal gains and stage delays of the two sides
-     - span -0.33 % of nominal, largest departure 1.775 codes, ``make
-       mismatch`` at tt (mismatch note)
+     - span -0.51 % of nominal, largest departure 2.35 codes, ``make
+       mismatch`` at tt on commit c86bd3e (mismatch note)
    * - ring_lock
      - layout symmetry of the two rings, which moves the equal-frequency
        input
-     - equal frequency at 0.044 mV and 96.69 %, ss_cold, ring_lock bench of
-       the same run
-
+     - 98.96 %, tt, ring_lock bench of the CI run of c86bd3e

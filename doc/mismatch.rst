@@ -70,6 +70,11 @@ ff_hot    2       123.534     1.226        0.992           3.910
 ========  ======  ==========  ===========  ==============  ===========
 
 The largest shift is 0.99 % of span (ff_hot, sample 2), within the limit.
+The CI run of commit c86bd3e, after the transconductor change of the SNDR
+curvature failure note, gave shifts of 0.24 and 1.19 % of span at tt, 0.66
+and 1.04 % at ss_cold and 0.12 and 1.02 % at ff_hot (samples 1 and 2); its
+spans and offsets were not copied here, and the datasheet gives the offset
+over 20 samples of that commit.
 The nominal offset is 0 mV at every corner (dc bench), so the offset is set
 by mismatch alone. It is reported before any trim and gates nothing.
 
@@ -81,11 +86,34 @@ not the same draws as the schematic's.
 4 Span and function
 ===================
 
-``make mismatch`` ran the dc bench at tt, with +250 mV and -250 mV over 40
-clocks each, nominal and on the two fixed-seed samples, at commit 7635fdf:
-the drawn core extracted, R_deg at 88 um and KLU on the levels. A sample
-must hold its span within 2 % of the nominal span and its largest
-departure of one clock's code from its level's mean at or under 2.5 codes.
+``make mismatch`` ran the dc bench at tt, nominal and on the two fixed-seed
+samples, at commit c86bd3e: the drawn core extracted after the
+transconductor change of the SNDR curvature failure note (M1 5/4, R_deg
+46 um), five levels from -250 mV to +250 mV over 40 clocks each as two jobs
+of 20, and KLU on the levels. A sample must hold its span within 2 % of the
+nominal span and its largest departure of one clock's code from its level's
+mean at or under 2.5 codes; the bound was set when the bench held only the
+two full-scale levels.
+
+==========  ==========  ==============  ==================  ===========  ======
+Run         Span        Span against    Largest departure   Offset       Met
+            (codes)     nominal (%)     (codes)             (mV)
+==========  ==========  ==============  ==================  ===========  ======
+nominal     148.15                      2.075               0.000
+sample 1    147.40      -0.51           2.35                -6.61        yes
+sample 2    147.575     -0.39           2.30                1.74         yes
+==========  ==========  ==============  ==================  ===========  ======
+
+Both samples meet both bounds. The model, characterised on each sample,
+agreed with its transistor means within 0.17 % of span (sample 1) and
+0.15 % (sample 2), against 0.10 % nominal. The nominal figures repeat those
+of the sign-off run of the same commit exactly. The largest departure is
+the figure with least room: the uneven spacing of the SAFF events lets one
+clock's code depart by up to 3.14 codes at tt (uneven event spacing failure
+note), so the bound of 2.5 codes is not assured on other samples.
+
+The same command at commit 7635fdf, on the first drawn core (R_deg 88 um),
+with +250 mV and -250 mV only, gave the figures below.
 
 ==========  ==========  ==============  ==================  ===========  ======
 Run         Span        Span against    Largest departure   Offset       Met
@@ -96,12 +124,12 @@ sample 1    120.35      -0.33           1.20                -8.205       yes
 sample 2    120.45      -0.25           1.775               0.000        yes
 ==========  ==========  ==============  ==================  ===========  ======
 
-Both samples meet both bounds. The extracted core splits every wide device
-into fingers, each with its own mismatch draw, so a sample of the extracted
-core is not the same draw as the sample of the same seed on the schematic.
-Sample 1 reads -8.2 mV, against about 1 mV for the schematic samples below.
-The supply bench on the extracted core at tt gave -8.33 mV and 0.52 mV for
-the same two seeds.
+In that run sample 1 read -8.2 mV, against about 1 mV for the schematic
+samples below, and the supply bench on the extracted core at tt gave
+-8.33 mV and 0.52 mV for the same two seeds. The extracted core splits every
+wide device into fingers, each with its own mismatch draw, so a sample of
+the extracted core is not the same draw as the sample of the same seed on
+the schematic.
 
 An earlier run of the same command on the schematics of commit c20d7ee,
 with R_deg at 102 um and the default solver, gave the figures below.

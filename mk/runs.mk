@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# runs.mk -- recorded runs outside sign-off: crossings and mismatch
+# runs.mk -- recorded runs outside sign-off: crossings, mismatch, offset, gain, phase steps
 # -----------------------------------------------------------------------------
 
 .PHONY: crossings mismatch
@@ -89,3 +89,16 @@ GAIN_OUT := build/signoff/gain
 .PHONY: gain
 gain: setup layout
 	signoff sim $(GAIN) gain --corner tt,ss_cold,ff_hot -j 3 --out $(GAIN_OUT)
+
+# -----------------------------------------------------------------------------
+# Phase steps
+# -----------------------------------------------------------------------------
+
+# Both rings' 14 taps at -250 mV and +250 mV, two jobs at each corner, and
+# the spacing of the SAFF events that they give (doc/failures/phase_steps.rst).
+STEPS     := runs/steps.toml
+STEPS_OUT := build/signoff/steps
+
+.PHONY: steps
+steps: setup layout
+	signoff sim $(STEPS) steps --corner tt,ss_cold,ff_hot -j 3 --out $(STEPS_OUT)

@@ -1,5 +1,5 @@
-SNDR short at ff_hot from a bent transconductor
-===============================================
+SNDR curvature at ff_hot
+========================
 
 First attempt
 -------------
@@ -92,4 +92,26 @@ ff_hot       58.1       -59.1
 This design, drawn and extracted, is the one the sign-off runs, with 2.1 dB
 to spare at ff_hot.
 
-The figures of the sign-off run of this design are in the datasheet.
+The whole sign-off run of commit c86bd3e on a clean clone ended SIGNOFF
+PASS with this design: SNDR 61.4, 61.9 and 58.1 dB at tt, ss_cold and
+ff_hot. The change has costs, all within their rows in that run:
+
+- the span rose from 120.7, 103.4 and 123.8 codes to 148.2, 110.2 and
+  169.4 codes, so the ring at ff_hot reaches 368 transitions per clock;
+- the estimated ring phase-noise coefficient at tt doubled (1.8e-10 to
+  3.7e-10), and the error budget's ring share rose from 52.5 to
+  60.2 uVrms there; the shorter degeneration of the rings' starving NMOS,
+  which lets more of their flicker noise through, is the likely cause, not
+  separated by a run;
+- start-up at ss_cold rose from 70.8 to 84.3 ns against 100 ns;
+- the gain now follows the supply more: from 1.62 to 1.98 V the span
+  changed by +17.7, +27.6 and +11.4 % at tt, ss_cold and ff_hot (``make
+  gain`` on commit c86bd3e), against +6.3, +10.9 and +1.4 % before,
+  because M1's 1/gm (18.9 kOhm at tt) is now close to R_deg (22.2 kOhm);
+  the zero-input shift, the row of the specification, stays within 1.2 %
+  of span;
+- the function figure at ss_cold rose from 2.05 to 2.93 codes against 3,
+  with one clock in each 20-clock job at +-250 mV a code further from the
+  mean than the rest; its cause has not been traced.
+
+The figures of that run are in the datasheet.

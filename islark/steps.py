@@ -1,0 +1,135 @@
+# ----------------------------------------------------------------------------
+# steps.py -- spacing of each ring's SAFF events, and the code bound it sets
+# ----------------------------------------------------------------------------
+
+# SAFF k decides on tap k against tap k + 1, so a ring's phase is read as the
+# count of the crossings of those pairs, 14 in a ring period. Where rising and
+# falling edges have unequal slews the crossings do not fall evenly in time,
+# and a ring's reading error is wider than one transition. One ring's error
+# spans W transitions, W being 1 plus the spread of the events about an even
+# grid. A code is the advance of ring B less that of ring A over one clock,
+# each advance read with an error between -W and W, so one clock's code lies
+# within W_a + W_b of the mean code: 2 codes for even events.
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from islark.dc import level_name
+from islark.levels import LevelError, environment, run_deck, write_deck
+
+LEVELS_V = (-0.25, 0.25)
+STAGES = 7
+TCLK_S = 390.625e-9
+SETTLE_S = 200e-9
+MIN_PERIODS = 4
+
+
+class StepsError(RuntimeError):
+    """Tap data that give no usable event spacing."""
+
+
+@dataclass(frozen=True)
+class Steps:
+    short: float
+    long: float
+    width: float
+    mean_s: float
+
+    @property
+    def per_clock(self):
+        return TCLK_S / self.mean_s
+
+
+# ----------------------------------------------------------------------------
+# Events
+# ----------------------------------------------------------------------------
+
+# Times at which first - second changes sign, either way, interpolated.
+def pair_crossings(time, first, second):
+    difference = np.asarray(first) - np.asarray(second)
+    above = difference >= 0
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    fraction = difference[index] / (difference[index] - difference[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def ring_events(time, taps):
+    if len(taps) != STAGES:
+        raise StepsError(f"a ring has {STAGES} taps, not {len(taps)}")
+    return np.sort(np.concatenate([pair_crossings(time, taps[k], taps[(k + 1) % STAGES])
+                                   for k in range(STAGES)]))
+
+
+# Steps and width in units of the mean step, from a straight line through
+# the event times against their count.
+def measure_steps(events, name):
+    events = np.asarray(events)
+    events = events[events > SETTLE_S]
+    if len(events) < MIN_PERIODS * 2 * STAGES:
+        raise StepsError(f"{name}: {len(events)} events after {SETTLE_S * 1e9:.0f} ns, "
+                         f"at least {MIN_PERIODS * 2 * STAGES} needed")
+    count = np.arange(len(events))
+    slope, intercept = np.polyfit(count, events, 1)
+    if slope <= 0:
+        raise StepsError(f"{name}: the events do not advance")
+    steps = np.diff(events) / slope
+    place = (events - intercept) / slope - count
+    return Steps(short=float(steps.min()), long=float(steps.max()),
+                 width=float(1 + place.max() - place.min()), mean_s=float(slope))
+
+
+def read_taps(path):
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise StepsError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 4 * STAGES or len(data) < 100:
+        raise StepsError(f"{path}: expected {4 * STAGES} columns of tap data, got shape {data.shape}")
+    time = data[:, 0]
+    values = [data[:, 2 * index + 1] for index in range(2 * STAGES)]
+    return (measure_steps(ring_events(time, values[:STAGES]), f"{path.parent.name} ring A"),
+            measure_steps(ring_events(time, values[STAGES:]), f"{path.parent.name} ring B"))
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m islark.steps",
+                                     description="Spacing of both rings' SAFF events at the full-scale levels.")
+    parser.add_argument("template", type=Path)
+    arguments = parser.parse_args(argv)
+    try:
+        out = Path(environment("SIGNOFF_DIR"))
+        folders = []
+        for level in LEVELS_V:
+            folder = out / level_name(level)
+            write_deck(arguments.template, folder, [("vdiff", f"{level:.6g}")], datapath=False)
+            folders.append(folder)
+        with ThreadPoolExecutor(len(folders)) as pool:
+            list(pool.map(run_deck, folders))
+        results = [read_taps(folder / "taps.txt") for folder in folders]
+    except (LevelError, StepsError, OSError, ValueError) as error:
+        print(f"islark.steps: error: {error}", file=sys.stderr)
+        return 1
+
+    for level, rings in zip(LEVELS_V, results):
+        text = " ".join(f"ring_{side} per_clock {steps.per_clock:.2f} short {steps.short:.3f} "
+                        f"long {steps.long:.3f} width {steps.width:.3f}" for side, steps in zip("ab", rings))
+        print(f"level {level * 1e3:+6.0f} mV {text} bound {rings[0].width + rings[1].width:.3f}")
+    every = [steps for rings in results for steps in rings]
+    figures = {"short_step": min(steps.short for steps in every),
+               "long_step": max(steps.long for steps in every),
+               "bound_codes": max(ring_a.width + ring_b.width for ring_a, ring_b in results)}
+    sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

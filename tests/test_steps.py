@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------------
+# test_steps.py -- spacing of the SAFF events and the code bound
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from islark.steps import STAGES, StepsError, measure_steps, pair_crossings, read_taps, ring_events
+
+SUPPLY = 1.8
+STEP_S = 5e-12
+
+
+# A ring of seven inverters whose outputs ramp linearly through half supply.
+# A stage's output crosses rise_s or fall_s after its input did, as it rises
+# or falls, and its ramp lasts ramp_rise_s or ramp_fall_s.
+def ring(rise_s, fall_s, ramp_rise_s, ramp_fall_s, periods=12):
+    period_s = STAGES * (rise_s + fall_s)
+    start_s = 200e-9 - 2 * period_s
+    centres = [[] for _ in range(STAGES)]
+    centres[0].append((start_s, 1))
+    now, tap, direction = start_s, 0, 1
+    for _ in range(periods * 2 * STAGES):
+        tap, direction = (tap + 1) % STAGES, 1 - direction
+        now += rise_s if direction else fall_s
+        centres[tap].append((now, direction))
+    time = np.arange(0.0, now - period_s / 2, STEP_S)
+    waves = []
+    for edges in centres:
+        points_t, points_v = [0.0], [SUPPLY * (1 - edges[0][1])]
+        for centre, rising in edges:
+            ramp = ramp_rise_s if rising else ramp_fall_s
+            points_t += [centre - ramp / 2, centre + ramp / 2]
+            points_v += [0.0, SUPPLY] if rising else [SUPPLY, 0.0]
+        waves.append(np.interp(time, points_t, points_v))
+    return time, waves
+
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+def test_pair_crossings_both_ways():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    first = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    second = np.array([0.5, 0.5, 0.5, 0.5, 0.5])
+    assert pair_crossings(time, first, second) == pytest.approx([0.5, 2.5])
+
+
+def test_a_ring_needs_seven_taps():
+    time = np.arange(10.0)
+    with pytest.raises(StepsError, match="7 taps"):
+        ring_events(time, [time] * 6)
+
+
+# ----------------------------------------------------------------------------
+# Steps
+# ----------------------------------------------------------------------------
+
+def test_even_events_give_a_width_of_one():
+    steps = measure_steps(300e-9 + np.arange(100) * 2e-9, "even")
+    assert steps.short == pytest.approx(1.0)
+    assert steps.long == pytest.approx(1.0)
+    assert steps.width == pytest.approx(1.0)
+
+
+def test_alternating_steps_widen_the_error():
+    events = 300e-9 + np.cumsum(np.tile([0.5, 1.5], 50)) * 2e-9
+    steps = measure_steps(events, "uneven")
+    assert steps.short == pytest.approx(0.5, abs=1e-3)
+    assert steps.long == pytest.approx(1.5, abs=1e-3)
+    assert steps.width == pytest.approx(1.5, abs=0.02)
+    assert steps.mean_s == pytest.approx(2e-9, rel=1e-3)
+
+
+def test_steps_in_either_order_give_the_same_figures():
+    first = measure_steps(300e-9 + np.cumsum(np.tile([0.6, 1.4], 50)) * 2e-9, "short first")
+    second = measure_steps(300e-9 + np.cumsum(np.tile([1.4, 0.6], 50)) * 2e-9, "long first")
+    assert first.long == pytest.approx(second.long, abs=1e-3)
+    assert first.width == pytest.approx(second.width, abs=0.02)
+
+
+def test_too_few_events_fail():
+    with pytest.raises(StepsError, match="events after"):
+        measure_steps(300e-9 + np.arange(20) * 2e-9, "short")
+
+
+def test_events_before_settling_are_left_out():
+    early = np.cumsum(np.tile([0.2, 1.8], 20)) * 2e-9
+    late = 300e-9 + np.arange(100) * 2e-9
+    assert measure_steps(np.concatenate([early, late]), "settling").width == pytest.approx(1.0)
+
+
+def test_symmetric_ring_has_even_events():
+    time, taps = ring(1e-9, 1e-9, 2e-9, 2e-9)
+    steps = measure_steps(ring_events(time, taps), "symmetric")
+    assert steps.width == pytest.approx(1.0, abs=0.02)
+
+
+def test_slow_falls_bunch_the_events_round_the_rising_edges():
+    time, taps = ring(0.5e-9, 1.5e-9, 1e-9, 3e-9)
+    steps = measure_steps(ring_events(time, taps), "slow falls")
+    assert steps.long > 1.2
+    assert steps.short < 0.8
+    assert steps.width > 1.2
+
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+
+def test_read_taps_takes_both_rings(tmp_path):
+    time, even = ring(1e-9, 1e-9, 2e-9, 2e-9)
+    _, uneven = ring(0.5e-9, 1.5e-9, 1e-9, 3e-9)
+    columns = [column for wave in even + uneven for column in (time, wave)]
+    np.savetxt(tmp_path / "taps.txt", np.column_stack(columns))
+    ring_a, ring_b = read_taps(tmp_path / "taps.txt")
+    assert ring_a.width == pytest.approx(1.0, abs=0.02)
+    assert ring_b.width > 1.2
+
+
+def test_read_taps_wrong_columns_fail(tmp_path):
+    np.savetxt(tmp_path / "taps.txt", np.zeros((200, 4)))
+    with pytest.raises(StepsError, match="28 columns"):
+        read_taps(tmp_path / "taps.txt")

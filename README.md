@@ -38,50 +38,49 @@ with vinp - vinn.
 
 ## 2 Results
 
-The CI run on a clean clone of commit 34e7661 (`.ci/run`, which runs `make
-test`) ended SIGNOFF PASS on `signoff/vco_core.toml` and, on
-`signoff/islark.toml`, with 17 of the 18 gating rows met and the sndr row
-open at ff_hot. The model fault was caught at every corner, but signoff
-credits no catch while that row misses without it, so the run ended
-SIGNOFF FAIL on its faults check. Both items now stand in
-`signoff/pending`, as signoff's message asked, so a whole run of this
-configuration should end SIGNOFF OPEN; no whole run has yet been made with
-the second item listed. tt is 1.8 V and
-27 °C, ss_cold 1.62 V and 0 °C, ff_hot 1.98 V and 70 °C. Every transistor
-figure comes from the extracted core; signoff prints "met on the schematic"
-for the rows of signoff/islark.toml, because the bias cell and the SAFFs in
-those benches are schematic.
+The CI run on a clean clone of commit c86bd3e (`.ci/run`, which runs `make
+test`) ended SIGNOFF PASS on both `signoff/vco_core.toml` and
+`signoff/islark.toml`, with every gating row met, every planted fault
+caught and `signoff/pending` empty. tt is 1.8 V and 27 °C, ss_cold 1.62 V
+and 0 °C, ff_hot 1.98 V and 70 °C. Every transistor figure comes from the
+extracted core; signoff prints "met on the schematic" for the rows of
+signoff/islark.toml, because the bias cell and the SAFFs in those benches
+are schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| gm_noise_plus and gm_noise_minus, uVrms | at most 30 | 17.27 | 17.34 | 19.00 | gm_noise, extracted |
-| code_span, codes | at least 80 | 120.70 | 103.43 | 123.75 | dc, extracted |
-| function_corners, codes (five levels) | at most 3 | 2.43 | 2.05 | 1.65 | dc, extracted |
-| function_tt, codes | at most 3 | 1.98 | | | ramp, extracted |
-| supply_shift, % of span, samples 1 and 2 | at most 3 | 0.24, 0.80 | 0.68, 0.60 | 0.24, 0.90 | supply, extracted |
-| startup, ns | at most 100 | 31.9 | 70.8 | 21.3 | startup, extracted |
-| supply_current, uA | at most 150 | 83.97 | | | idd, extracted |
-| sndr, dB | at least 56 | 57.68 | 61.56 | **53.59** | model |
-| model_agreement, % of span | at most 1 | 0.041 | 0.459 | 0.061 | dc, model against extracted |
-| sndr_stretch, dB, samples 1 and 2 (stretch) | at least 62 | 57.83, 57.79 | | | model |
-| hd2_stretch, dBc, samples 1 and 2 (stretch) | at most -70 | -84.0, -75.7 | | | model |
+| gm_noise_plus and gm_noise_minus, uVrms | at most 30 | 17.18 | 16.85 | 18.72 | gm_noise, extracted |
+| code_span, codes | at least 80 | 148.15 | 110.18 | 169.35 | dc, extracted |
+| function_corners, codes (five levels) | at most 3 | 2.08 | 2.93 | 1.65 | dc, extracted |
+| function_tt, codes | at most 3 | 1.76 | | | ramp, extracted |
+| supply_shift, % of span, samples 1 and 2 | at most 3 | 0.24, 1.19 | 0.66, 1.04 | 0.12, 1.02 | supply, extracted |
+| startup, ns | at most 100 | 34.0 | 84.3 | 21.0 | startup, extracted |
+| supply_current, uA | at most 150 | 89.25 | | | idd, extracted |
+| sndr, dB | at least 56 | 61.42 | 61.87 | 58.10 | model |
+| model_agreement, % of span | at most 1 | 0.101 | 0.499 | 0.089 | dc, model against extracted |
+| sndr_stretch, dB, samples 1 and 2 (stretch) | at least 62 | 61.34, 61.35 | | | model |
+| hd2_stretch, dBc, samples 1 and 2 (stretch) | at most -70 | -86.9, -78.6 | | | model |
 | logic_bench and logic_compared, words | 0 and at least 4096 | 0, 10908 | | | rtl |
 | logic_reset, bits | 0 | 0 | | | reset |
 | flow slack, setup and hold, slow corner, ns | at least 0 | 2.96, 0.68 | | | flow, routed |
 | flow slack, setup and hold, fast corner, ns | at least 0 | 6.82, 0.21 | | | flow, routed |
 | flow_violations | 0 | 0 | | | flow, routed |
-| ring_lock, % (core configuration) | at least 90 | 99.60 | 96.69 | 97.02 | ring_lock, extracted |
+| ring_lock, % (core configuration) | at least 90 | 98.96 | 99.28 | 100.42 | ring_lock, extracted |
 | tap_coupling, fF (core configuration) | at most 0.002 | 0 | | | coupling, extracted |
 
-SNDR at ff_hot is set by HD3 (-53.9 dBc) from the curvature of the ring
-frequency against its starving current. It is recorded as the first
-attempt on that row in `doc/failures/sndr_curvature.rst`. With the model
-fault planted the model gave 41.6, 46.6 and 37.4 dB at tt, ss_cold and
-ff_hot. The core passes DRC in the kit's KLayout deck and in Magic, LVS in
-netgen and capacitance-only extraction (14789 um², 903 fF of wiring).
-Offset before any trim (20 samples at tt, `make offset`), the gain change
-from 1.62 V to 1.98 V (`make gain`), ring phase noise (an estimate from
-.noise) and the error budget against the model are in the datasheet.
+HD3 sets the SNDR (-59.1 dBc at ff_hot). The first drawn design gave
+53.6 dB at ff_hot, because M1 came within its saturation voltage there;
+`doc/failures/sndr_curvature.rst` records the cause and the two steps that
+fixed it. The function figure at ss_cold (2.93 codes against 3) has the
+least margin: the SAFF events of a ring are unevenly spaced, so at other
+inputs one clock's code can depart by up to 3.14 codes at tt and 3.32 at
+ss_cold (`make steps`; `doc/failures/phase_steps.rst`). With the model fault
+planted the model gave 55.1, 46.3 and 47.0 dB at tt, ss_cold and ff_hot.
+The core passes DRC in the kit's KLayout deck and in Magic, LVS in netgen
+and capacitance-only extraction (14789 um², 912 fF of wiring). Offset
+before any trim (20 samples at tt, `make offset`), the gain change from
+1.62 V to 1.98 V (`make gain`), ring phase noise (an estimate from .noise)
+and the error budget against the model are in the datasheet.
 
 ## 3 Use
 
@@ -110,8 +109,10 @@ Any bench runs alone at one corner with `make BENCH CORNER=ss_cold`, where
 BENCH is one of gm_noise, dc, ramp, supply, startup, idd and model; `make
 rtl`, `reset` and `flow` run the benches without corners. The recorded runs
 outside sign-off are `make saff`, `overdrive`, `lock`, `crossings`,
-`mismatch`, `offset` (the zero-input code on 20 fixed-seed samples at tt)
-and `gain` (the span at 1.62 V and at 1.98 V at each corner); `make
+`mismatch`, `offset` (the zero-input code on 20 fixed-seed samples at tt),
+`gain` (the span at 1.62 V and at 1.98 V at each corner) and `steps` (the
+spacing of both rings' SAFF events at the full-scale levels, and the
+largest code departure that it allows, at each corner); `make
 layout`, `layout-png` and `coupling` build the core's GDS, its picture and
 its tap-coupling figure, and `make plots RUN=FOLDER` draws the datasheet's
 curves from a sign-off run's folder.
@@ -157,30 +158,35 @@ each part of the ramp as one job. Every ngspice job of a bench command
 first takes one of 8 core slots, whole-circuit levels ahead of
 characterisation levels. The CPU cost per simulated clock below is each
 corner's dc level analysis time over its 243 simulated clocks, as ngspice
-logged it in the CI run of commit 34e7661, with every slot busy and the
+logged it in the CI run of commit c86bd3e, with every slot busy and the
 decks that signoff runs itself beside them. Four jobs alone on the idle
-machine measured 22.2 s (tt) and 29.9 s (ff_hot) in an earlier run.
+machine measured 22.2 s (tt) and 29.9 s (ff_hot) in an earlier run, of an
+earlier circuit.
 
 | Corner | CPU seconds per simulated clock, under load |
 |---|---|
-| tt | 39.1 |
-| ss_cold | 17.0 |
-| ff_hot | 31.5 |
+| tt | 30.0 |
+| ss_cold | 19.1 |
+| ff_hot | 37.3 |
 
-The CI run took 81.6 minutes of wall time on 8 cores: about 2 minutes of
-set-up and pytest, 16 minutes for signoff/vco_core.toml (its ring_lock
-bench 13 to 14 minutes a corner) and 64 minutes for signoff/islark.toml,
-of which 60 minutes were its benches and 6 minutes its three planted
-faults. The dc bench commands took 54 to 60 minutes, mostly waiting for
-slots, and no ngspice job logged more than 20 minutes of analysis time.
-The ramp took 27 minutes, each model bench 26 to 36 minutes and each supply run 9 to 15
-minutes. A characterisation logged 4 to 6.5 minutes of analysis time in its
-nine levels, against the aim of about 5 CPU minutes, and the noise deck
-adds about 2 minutes. The ngspice runs of signoff/islark.toml that print
-their analysis time logged 446 minutes of it in all. Each long bench's
-minutes are 1.5 times its slowest corner in that run, rounded up, but the
-ramp's are the dc bench's: its jobs queue for slots with the dc levels, and
-at 45 minutes it timed out in the CI run of commit 02baaeb.
+The CI run took 80.6 minutes of wall time on 8 cores: about 13 minutes for
+set-up, pytest and signoff/vco_core.toml (its spec check 11.8 minutes) and
+68 minutes for signoff/islark.toml, of which 61 minutes were its benches
+and 7 minutes its three planted faults. The dc bench commands took 56 to 58
+minutes, mostly waiting for slots, and no dc job logged more than 18.2
+minutes of analysis time; the longest job, the low part of the ramp, logged
+27.5. The ramp took 27.5 minutes, each model bench 27 to 35 minutes and
+each supply run 11 to 17 minutes. A characterisation logged 4.4 to 6.4
+minutes of analysis time in its nine levels, against the aim of about 5 CPU
+minutes. ngspice logs no analysis time for the noise deck; the gm_noise
+bench, which runs the same transient and noise analyses, took 3.1 to 4.8
+minutes of wall time a corner. The ngspice runs of
+signoff/islark.toml that print their analysis time logged 460 minutes of it
+in all, 442 of them in the benches and the rest in the faults' reruns. Each
+long bench's minutes are 1.5 times its slowest corner in the CI run of
+commit 34e7661, rounded up, but the ramp's are the dc bench's: its jobs
+queue for slots with the dc levels, and at 45 minutes it timed out in the
+CI run of commit 02baaeb.
 
 ## 5 Files
 
@@ -193,9 +199,9 @@ The table below lists the project's folders.
 | `model/` | the real-number model of the analog top and the testbench top that joins it to the datapath |
 | `flow/` | the OpenROAD flow script of the datapath, its settings and its constraints |
 | `benches/` | ngspice decks that signoff runs, and the shared drive and datapath files |
-| `islark/` | code averaging, the tone spectrum of the code stream, the level runner, the characterisation, the dc and model benches, the model runner, the rtl and reset benches with the datapath reference, the tap-coupling reader and the error budget in Python |
+| `islark/` | code averaging, the tone spectrum of the code stream, the level runner, the characterisation, the dc and model benches, the model runner, the rtl and reset benches with the datapath reference, the tap-coupling reader, the SAFF event spacing and the error budget in Python |
 | `layout/` | the klayout.db script that draws vco_core, and the one that draws its picture |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `runs/` | the configurations of the recorded runs outside sign-off (crossings, SAFF, overdrive, lock, offset, gain) |
+| `runs/` | the configurations of the recorded runs outside sign-off (crossings, SAFF, overdrive, lock, offset, gain, phase steps) |
 | `tests/` | pytest tests, their cases and the planted faults |
 | `doc/` | the datasheet and its curves with their generator, the design review, the layout, start-up, mismatch, crossing, solver and SAFF notes, and the notes on design failures |
