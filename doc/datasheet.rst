@@ -87,7 +87,9 @@ counters of a ring only share an origin when the ring starts from rest.
 
 The figures in this section come from the whole sign-off run of commit
 c86bd3e on a clean clone (``.ci/run``, 80.6 minutes on 8 cores), which ended
-SIGNOFF PASS on both configurations, unless a row names another run.
+SIGNOFF PASS on both configurations, unless a row names another run. The CI
+run of commit 1271d53, on the same circuit, repeated every figure of the
+report exactly and also ended SIGNOFF PASS (86.5 minutes).
 Transistor figures are on the extracted core with the other blocks from
 their schematics, marked "extracted"; model figures come from the model,
 characterised at the same corner from the extracted core, marked "model".

@@ -38,9 +38,9 @@ with vinp - vinn.
 
 ## 2 Results
 
-The CI run on a clean clone of commit c86bd3e (`.ci/run`, which runs `make
-test`) ended SIGNOFF PASS on both `signoff/vco_core.toml` and
-`signoff/islark.toml`, with every gating row met, every planted fault
+The CI run on a clean clone of commit 1271d53 (`.ci/run`, which runs `make
+test`), with the locked limits beside it so that signoff compared the lock,
+ended SIGNOFF PASS on both `signoff/vco_core.toml` and `signoff/islark.toml`, with every gating row met, every planted fault
 caught and `signoff/pending` empty. tt is 1.8 V and 27 °C, ss_cold 1.62 V
 and 0 °C, ff_hot 1.98 V and 70 °C. Every transistor figure comes from the
 extracted core; signoff prints "met on the schematic" for the rows of
@@ -158,32 +158,35 @@ each part of the ramp as one job. Every ngspice job of a bench command
 first takes one of 8 core slots, whole-circuit levels ahead of
 characterisation levels. The CPU cost per simulated clock below is each
 corner's dc level analysis time over its 243 simulated clocks, as ngspice
-logged it in the CI run of commit c86bd3e, with every slot busy and the
+logged it in the CI run of commit 1271d53, with every slot busy and the
 decks that signoff runs itself beside them. Four jobs alone on the idle
 machine measured 22.2 s (tt) and 29.9 s (ff_hot) in an earlier run, of an
 earlier circuit.
 
 | Corner | CPU seconds per simulated clock, under load |
 |---|---|
-| tt | 30.0 |
-| ss_cold | 19.1 |
-| ff_hot | 37.3 |
+| tt | 33.3 |
+| ss_cold | 15.6 |
+| ff_hot | 48.7 |
 
-The CI run took 80.6 minutes of wall time on 8 cores: about 13 minutes for
-set-up, pytest and signoff/vco_core.toml (its spec check 11.8 minutes) and
-68 minutes for signoff/islark.toml, of which 61 minutes were its benches
-and 7 minutes its three planted faults. The dc bench commands took 56 to 58
-minutes, mostly waiting for slots, and no dc job logged more than 18.2
-minutes of analysis time; the longest job, the low part of the ramp, logged
-27.5. The ramp took 27.5 minutes, each model bench 27 to 35 minutes and
-each supply run 11 to 17 minutes. A characterisation logged 4.4 to 6.4
-minutes of analysis time in its nine levels, against the aim of about 5 CPU
-minutes. ngspice logs no analysis time for the noise deck; the gm_noise
-bench, which runs the same transient and noise analyses, took 3.1 to 4.8
-minutes of wall time a corner. The ngspice runs of
-signoff/islark.toml that print their analysis time logged 460 minutes of it
-in all, 442 of them in the benches and the rest in the faults' reruns. Each
-long bench's minutes are 1.5 times its slowest corner in the CI run of
+The CI run took 86.5 minutes of wall time on 8 cores: about 13 minutes for
+set-up, pytest and signoff/vco_core.toml (its spec check 11.7 minutes) and
+77 minutes for signoff/islark.toml, of which 68 minutes were its benches
+and 6 minutes its three planted faults. The dc bench commands took 63 to 68
+minutes, mostly waiting for slots, and no dc job logged more than 29.1
+minutes of analysis time (ff_hot); the longest job, the low part of the
+ramp, logged 30.0. The ramp took 30 minutes, each model bench 26 to 36
+minutes and each supply run 13 to 21 minutes. A characterisation logged 4.6
+to 6.3 minutes of analysis time in its nine levels, against the aim of
+about 5 CPU minutes. ngspice logs no analysis time for the noise deck; the
+gm_noise bench, which runs the same transient and noise analyses, took 3.1
+to 4.9 minutes of wall time a corner. The ngspice runs of
+signoff/islark.toml that print their analysis time logged 519 minutes of
+it in all, 508 of them in the benches and the rest in the faults' reruns.
+The run of commit c86bd3e (80.6 minutes), with the same circuit, gave the
+same figures; most bench and job times here are 9 to 17 % above its, the
+cost per clock 31 % above at ff_hot and 18 % below at ss_cold, as the
+jobs met the slots in another order. Each long bench's minutes are 1.5 times its slowest corner in the CI run of
 commit 34e7661, rounded up, but the ramp's are the dc bench's: its jobs
 queue for slots with the dc levels, and at 45 minutes it timed out in the
 CI run of commit 02baaeb.
