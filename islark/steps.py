@@ -24,6 +24,7 @@ from islark.levels import LevelError, environment, run_deck, write_deck
 
 LEVELS_V = (-0.25, 0.25)
 STAGES = 7
+EVENTS = 2 * STAGES
 TCLK_S = 390.625e-9
 SETTLE_S = 200e-9
 MIN_PERIODS = 4
@@ -39,6 +40,7 @@ class Steps:
     long: float
     width: float
     mean_s: float
+    pattern: tuple
 
     @property
     def per_clock(self):
@@ -79,8 +81,44 @@ def measure_steps(events, name):
         raise StepsError(f"{name}: the events do not advance")
     steps = np.diff(events) / slope
     place = (events - intercept) / slope - count
+    pattern = tuple(float(place[position::EVENTS].mean()) for position in range(EVENTS))
     return Steps(short=float(steps.min()), long=float(steps.max()),
-                 width=float(1 + place.max() - place.min()), mean_s=float(slope))
+                 width=float(1 + place.max() - place.min()), mean_s=float(slope), pattern=pattern)
+
+
+# ----------------------------------------------------------------------------
+# Reach
+# ----------------------------------------------------------------------------
+
+# Fewest and most events in one clock over every start phase, for a ring
+# whose events repeat its pattern at its measured rate. The pattern is in
+# mean steps, so a clock spans per_clock of them.
+def clock_counts(steps):
+    pattern = np.asarray(steps.pattern, dtype=float)
+    if pattern.shape != (EVENTS,) or not np.all(np.isfinite(pattern)):
+        raise StepsError(f"an event pattern holds {EVENTS} finite offsets, not {steps.pattern!r}")
+    if not np.isfinite(steps.mean_s) or steps.mean_s <= 0:
+        raise StepsError(f"a ring's mean step is {steps.mean_s!r} s")
+    if np.ptp(pattern) >= EVENTS / 2:
+        raise StepsError(f"an event pattern spreads over {np.ptp(pattern):.3g} steps")
+
+    per_clock = steps.per_clock
+    periods = int(np.ceil(per_clock / EVENTS)) + 2
+    place = np.sort(np.arange(periods * EVENTS) + np.tile(pattern, periods))
+    first = np.arange(EVENTS)
+    ends = place[first] + per_clock
+    most = np.searchsorted(place, ends, "left") - first
+    fewest = np.searchsorted(place, ends, "right") - first - 1
+    return int(fewest.min()), int(most.max())
+
+
+# Largest departure of one clock's code from its mean. The rings' phases are
+# independent, so either ring's count can take its extreme at once.
+def reach_codes(ring_a, ring_b):
+    fewest_a, most_a = clock_counts(ring_a)
+    fewest_b, most_b = clock_counts(ring_b)
+    mean = ring_b.per_clock - ring_a.per_clock
+    return max(most_b - fewest_a - mean, mean - (fewest_b - most_a))
 
 
 def read_taps(path):
@@ -115,18 +153,21 @@ def main(argv=None):
         with ThreadPoolExecutor(len(folders)) as pool:
             list(pool.map(run_deck, folders))
         results = [read_taps(folder / "taps.txt") for folder in folders]
+        reaches = [reach_codes(*rings) for rings in results]
     except (LevelError, StepsError, OSError, ValueError) as error:
         print(f"islark.steps: error: {error}", file=sys.stderr)
         return 1
 
-    for level, rings in zip(LEVELS_V, results):
+    for level, rings, reach in zip(LEVELS_V, results, reaches):
         text = " ".join(f"ring_{side} per_clock {steps.per_clock:.2f} short {steps.short:.3f} "
                         f"long {steps.long:.3f} width {steps.width:.3f}" for side, steps in zip("ab", rings))
-        print(f"level {level * 1e3:+6.0f} mV {text} bound {rings[0].width + rings[1].width:.3f}")
+        print(f"level {level * 1e3:+6.0f} mV {text} bound {rings[0].width + rings[1].width:.3f} "
+              f"reach {reach:.3f}")
     every = [steps for rings in results for steps in rings]
     figures = {"short_step": min(steps.short for steps in every),
                "long_step": max(steps.long for steps in every),
-               "bound_codes": max(ring_a.width + ring_b.width for ring_a, ring_b in results)}
+               "bound_codes": max(ring_a.width + ring_b.width for ring_a, ring_b in results),
+               "reach_codes": max(reaches)}
     sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
     return 0
 

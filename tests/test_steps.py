@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from islark.steps import STAGES, StepsError, measure_steps, pair_crossings, read_taps, ring_events
+from islark.steps import (EVENTS, STAGES, TCLK_S, Steps, StepsError, clock_counts, measure_steps, pair_crossings,
+                          reach_codes, read_taps, ring_events)
 
 SUPPLY = 1.8
 STEP_S = 5e-12
@@ -106,6 +107,56 @@ def test_slow_falls_bunch_the_events_round_the_rising_edges():
 
 
 # ----------------------------------------------------------------------------
+# Reach
+# ----------------------------------------------------------------------------
+
+def even(per_clock):
+    return Steps(short=1.0, long=1.0, width=1.0, mean_s=TCLK_S / per_clock, pattern=(0.0,) * EVENTS)
+
+
+def test_even_counts_straddle_the_advance():
+    assert clock_counts(even(10.5)) == (10, 11)
+    assert clock_counts(even(20.25)) == (20, 21)
+
+
+def test_reach_known_answer():
+    assert reach_codes(even(10.5), even(20.25)) == pytest.approx(1.25, abs=1e-9)
+
+
+# 10.1 and 20.3: 21 - 10 - 10.2 = 0.8 above the mean, 10.2 - (20 - 11) = 1.2 below
+@pytest.mark.parametrize("ring_a, ring_b", [(10.1, 20.3), (20.3, 10.1)])
+def test_reach_takes_the_worst_side(ring_a, ring_b):
+    assert reach_codes(even(ring_a), even(ring_b)) == pytest.approx(1.2, abs=1e-9)
+
+
+# The pattern stands in for the event list, so both must give the same counts.
+def test_counts_match_a_window_slid_along_the_events():
+    per_clock = 23.3
+    step_s = TCLK_S / per_clock
+    events = 300e-9 + np.cumsum(np.tile([0.55, 1.45], 200)) * step_s
+    steps = measure_steps(events, "uneven")
+
+    starts = np.linspace(events[0], events[-1] - 2 * TCLK_S, 20011)
+    counts = np.searchsorted(events, starts + TCLK_S) - np.searchsorted(events, starts)
+    assert clock_counts(steps) == (counts.min(), counts.max())
+    assert reach_codes(steps, even(30.0)) > reach_codes(even(per_clock), even(30.0))
+
+
+@pytest.mark.parametrize("pattern, mean_s, message", [
+    ((0.0,) * (EVENTS - 1), 1e-9, "finite offsets"),
+    ((), 1e-9, "finite offsets"),
+    ((float("nan"),) * EVENTS, 1e-9, "finite offsets"),
+    ((0.0,) * EVENTS, 0.0, "mean step"),
+    ((0.0,) * EVENTS, float("nan"), "mean step"),
+    ((0.0,) * (EVENTS - 1) + (9.0,), 1e-9, "spreads over"),
+])
+def test_garbled_pattern_fails(pattern, mean_s, message):
+    ring = Steps(short=1.0, long=1.0, width=1.0, mean_s=mean_s, pattern=pattern)
+    with pytest.raises(StepsError, match=message):
+        reach_codes(ring, even(20.25))
+
+
+# ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------
 
@@ -122,4 +173,9 @@ def test_read_taps_takes_both_rings(tmp_path):
 def test_read_taps_wrong_columns_fail(tmp_path):
     np.savetxt(tmp_path / "taps.txt", np.zeros((200, 4)))
     with pytest.raises(StepsError, match="28 columns"):
+        read_taps(tmp_path / "taps.txt")
+
+
+def test_read_taps_missing_file_fails(tmp_path):
+    with pytest.raises(StepsError, match="taps.txt"):
         read_taps(tmp_path / "taps.txt")
