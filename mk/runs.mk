@@ -96,7 +96,7 @@ gain: setup layout
 
 # Both rings' 14 taps at -250 mV and +250 mV, two jobs at each corner, and
 # the spacing of the SAFF events that they give (doc/failures/phase_steps.rst).
-STEPS     := runs/steps.toml
+STEPS     := $(CONFIG)
 STEPS_OUT := build/signoff/steps
 
 .PHONY: steps

@@ -81,12 +81,37 @@ agreement. Both -250 mV jobs held one clock of -58 about a mean of -55.075,
 and each +250 mV job one of +58. The scratch copy, whose deck differs only
 in its saved vectors, gave -54 to -56 in the same job. Which clock meets
 the worst alignment, and how close it comes, thus moves with differences as
-small as the solver's. A scratch calculation outside the repository, from
-the event pattern of the steps run at ss_cold and -250 mV, gave the largest
-departure over all start phases for given advances of the two rings:
-2.97 codes at 124.55 and 69.52 transitions per clock, within 0.01 of the
-advances that the scratch copy's taps gave (124.54 and 69.52), 2.44 codes at the steps run's own 124.04 and 69.48, and 2.00
-codes at 124.5 and 69.5.
+small as the solver's.
+
+The steps bench also prints the reach, the largest departure of one
+clock's code from its mean over every start phase of the two rings at their
+measured advances. Each ring's events are taken as its measured pattern of
+14 offsets repeating at its mean step, and the fewest and the most events
+that one clock (390.625 ns) can hold are counted at every start phase. The
+two rings' phases are independent, so with the mean code mu the reach is
+the larger of most_B - fewest_A - mu and mu - (fewest_B - most_A). The run
+``signoff sim signoff/islark.toml steps --corner tt,ss_cold,ff_hot -j 3
+--out build/signoff/steps`` on the circuit of commit 114440b repeated the
+advances and bounds of the table above and gave the reach below. The two
+levels of each corner agree within 0.001 code.
+
+=========  ====================  ========  ========
+Corner     Advances              Bound     Reach
+           (transitions per      (codes)   (codes)
+           clock)
+=========  ====================  ========  ========
+tt         172.77, 246.82        3.14      2.05
+ss_cold    69.48, 124.04         3.32      2.44
+ff_hot     279.52, 364.19        2.98      1.33
+=========  ====================  ========  ========
+
+The reach is under 3 codes at every corner, but it depends on the
+fractional parts of the two advances, which move with the input and with
+differences as small as the solver's. The dc bench's worst clock at ss_cold
+departed by 2.925 codes, more than the steps run's reach there. Its mean
+code at -250 mV was -55.075 against the steps run's -54.56, and its rings
+ran at other advances. The bound holds for every advance, and the
+phase_steps row judges the bound.
 
 Fix, not made
 -------------
@@ -99,5 +124,7 @@ current falls, and with it the gain: by about a third, as an estimate from
 the slews above, which would take the span at ss_cold under its 80 codes unless the
 ring currents rise too. The change therefore moves the core's gain, supply
 current, noise, curvature, start-up and ring lock, and its layout, and it
-was not attempted in this step. The row was met in every run so far, and
-the datasheet lists the margin as an open item.
+was not attempted in this step. The function rows were met in every run
+so far, and the datasheet lists the margin as an open item. The phase_steps
+row holds the bound to 3 codes at every corner, and stands in the pending
+list until the core revision evens the edges.
