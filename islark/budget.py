@@ -284,6 +284,12 @@ def characterised_corner(params, point=DesignPoint()):
                   hd2_dbc=_dbc(second / first), hd3_dbc=_dbc(third / first))
 
 
+def ring_noise_vrms(params, corner, point=DesignPoint()):
+    """Ring phase-noise share of one corner, both rings at their centre counts."""
+    ring = band_power(params["ring_white"], params["ring_flicker"], point)
+    return math.sqrt((corner.centre_a ** 2 + corner.centre_b ** 2) * ring) / corner.gain
+
+
 def corner_shares(params, point=DesignPoint()):
     """Shares of one corner, from its ring fits and noise densities.
 
@@ -298,10 +304,9 @@ def corner_shares(params, point=DesignPoint()):
     weights = {side: -params[f"fit_{side}_1"] / corner.gain for side in ("a", "b")}
     sides = {side: band_power(params[f"gm_white_{side}"], params[f"gm_flicker_{side}"], point)
              for side in ("a", "b")}
-    ring = band_power(params["ring_white"], params["ring_flicker"], point)
 
     gm = math.sqrt(sum(weights[side] ** 2 * sides[side] for side in sides))
-    phase = math.sqrt((corner.centre_a ** 2 + corner.centre_b ** 2) * ring) / corner.gain
+    phase = ring_noise_vrms(params, corner, point)
     curvature = tone_vrms(point) * 10 ** (corner.hd3_dbc / 20)
 
     step_mv = 1e3 / corner.gain

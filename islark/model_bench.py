@@ -7,7 +7,8 @@ import os
 import sys
 from pathlib import Path
 
-from islark.budget import BudgetError, DesignPoint, corner_shares, format_table, sndr_db, tone_vrms, total_vrms
+from islark.budget import (BudgetError, DesignPoint, corner_shares, format_table, ring_noise_vrms, sndr_db, tone_vrms,
+                           total_vrms)
 from islark.characterise import CharacteriseError, characterise, report
 from islark.levels import LevelError, environment
 from islark.model import ModelError, run_model
@@ -35,19 +36,21 @@ def main(argv=None):
                           amplitude=AMPLITUDE_V, frequency=tone_hz)
         tone = measure_tone(codes, tone_hz, length=arguments.clocks)
 
-        point_table = corner_shares(read_params(params_path))
+        params = read_params(params_path)
+        corner, shares = corner_shares(params)
+        ring_vrms = ring_noise_vrms(params, corner)
     except (CharacteriseError, LevelError, ModelError, ParamsError, BudgetError, OSError, ValueError) as error:
         print(f"islark.model_bench: error: {error}", file=sys.stderr)
         return 1
 
     report(table, summary)
-    corner, shares = point_table
     print(format_table(shares))
     budget_db = sndr_db(tone_vrms(DesignPoint()), total_vrms(shares))
     print(f"budget from this characterisation: {budget_db:.2f} dB SNDR")
     print(f"tone {tone.tone_hz:.4f} Hz, {tone.cycles} cycles in {arguments.clocks} codes, seed {seed}")
     figures = {"sndr_db": tone.sndr_db, "hd2_dbc": tone.hd2_dbc, "hd3_dbc": tone.hd3_dbc,
-               "gain_codes_per_v": tone.gain_codes_per_v, "budget_sndr_db": budget_db}
+               "gain_codes_per_v": tone.gain_codes_per_v, "budget_sndr_db": budget_db,
+               "ring_noise_uvrms": ring_vrms * 1e6}
     sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
     return 0
 

@@ -14,8 +14,8 @@ import pytest
 from islark.budget import (
     BudgetError, DesignPoint, characterised_corner, clock_jitter_share, corner_shares,
     curvature_share, fitted_code, mismatch_share, parse_operating_point, phase_noise_from_jitter,
-    quantization_share, read_operating_point, ring_frequency_hz, ring_phase_noise_share,
-    shares, sndr_db, span_codes, tone_vrms, total_vrms, transconductor_share)
+    quantization_share, read_operating_point, ring_frequency_hz, ring_noise_vrms,
+    ring_phase_noise_share, shares, sndr_db, span_codes, tone_vrms, total_vrms, transconductor_share)
 from islark.params import ParamsError, read_params
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -339,9 +339,11 @@ def test_corner_ring_share_by_hand():
     # frequency error
     relative = 2.5e-14 * BAND + 1e-12 * DECADES
     by_hand = math.sqrt((220 ** 2 + 226 ** 2) * relative) / 250
+    params = read_params(SYNTHETIC)
 
-    assert corner_table(read_params(SYNTHETIC))["Ring phase noise, white and flicker FM"] == \
+    assert corner_table(params)["Ring phase noise, white and flicker FM"] == \
         pytest.approx(by_hand, rel=1e-12)
+    assert ring_noise_vrms(params, characterised_corner(params)) == pytest.approx(by_hand, rel=1e-12)
 
 
 def test_corner_keeps_assumed_jitter_and_mismatch():
