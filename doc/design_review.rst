@@ -122,7 +122,9 @@ then simulated.
 
 After the whole circuit first converted, the plan for the drawn core and the
 model was reviewed again against the built circuit and its measured cost.
-The findings and what covers each now are listed below.
+The findings and what covers each now are listed below. The last row was
+not a reviewer's finding. The first model runs contradicted the plan
+review's reading of the transconductor, and the row records that case.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +182,7 @@ The findings and what covers each now are listed below.
      - rtl.compared and rtl.failures (rtl bench, no corners): every residue
        of the count modulo 14, counts from 20 to 450 transitions per clock, en
        at each ring state and overload
-   * - 15
+   * -
      - The plan review found the transconductor's HD3 within its share at
        gm R_deg of 10 and M1's headroom sufficient at the slow corner; at
        ff_hot M1 came within its saturation voltage at the low end of the
@@ -194,7 +196,85 @@ The findings and what covers each now are listed below.
        costs; ``make gain`` for the gain against supply, since gm R_deg is
        now near 1.2 at tt
 
-4 Recorded runs
+4 Review of the margin revision and the post-correction mode
+------------------------------------------------------------
+
+With the specification met, the plan went beyond it: a revision of vco_core
+for margin, a post-correction mode fitted at start-up, and the whole analog
+top drawn (Islark architecture, section 8). One reviewer read that plan, the
+limits and the released circuit, and recomputed its figures by hand. No
+requirement was eased. The post-correction mode is not built yet, so
+findings 15 to 18 are covered by parts of that step, listed here until it
+is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The cubic fit takes the outer calibration level to be exactly twice
+       the inner one. A ratio error e moves beta by e / (3 (b/a) d^2), so
+       0.2 % puts beta 53 to 73 % off, and the corrected output near
+       60.5 dB at ff_hot
+     - high
+     - Ratio error held near 0.03 % by ladder units sized and interleaved
+       for it, with the ratio of a fixed-seed mismatch sample carried into
+       the model. A fit on one constant step added at each level is the
+       alternative where that area is too large
+     - Post-correction step: the calibration-levels bench prints the level
+       ratio at every corner, and the corrected HD3 row runs on both
+       mismatch samples
+   * - 16
+     - A corrected SNDR of 68 dB lies above the noise floor. Without HD3 the
+       released model sits at -66.7 dB (tt) and -65.0 dB (ff_hot), and ring
+       phase noise is the largest share at 60 uVrms (estimate)
+     - high
+     - Corrected rows of HD3 of dout_c at most -72 dBc and SNDR of dout_c at
+       least 66 dB. The core revision gets a ring phase-noise share of at
+       most 40 uVrms, which puts the floor near 68.5 dB
+     - Post-correction step: the corrected HD3 and SNDR rows at every
+       corner. The ring phase-noise share is the ring_noise stretch row at
+       every corner now, from each characterisation of the model bench
+   * - 17
+     - At ss_cold the calibration ladder's top tap sits at 0.467 V, 42 mV
+       above the input range and 29 mV above the highest characterised
+       level, and at ff_hot its bottom tap is at 0.167 V. The corrected row
+       would rest on an extrapolated fit
+     - medium
+     - The ladder's current enters at the top and leaves at the bottom, and
+       its centre tap is held at the pins' common mode through equal
+       resistors between vinp and vinn, so every tap stays within
+       0.3 V +- 117 mV
+     - Post-correction step: the calibration-levels bench prints the centre
+       tap against the pins' common mode at every corner
+   * - 18
+     - In the order 0, +d, -d, +2d, -2d, 0 a linear drift leaves its whole
+       step in Y2 - 2 Y1, and the zero-input slots never enter the fit. About
+       110 uV of drift at the input over the sequence moves beta by 10 %
+     - medium
+     - Time-symmetric order +d, -d, +2d, -2d, -2d, +2d, -d, +d, in which
+       every level has the same mean time
+     - Post-correction step: an rtl bench case adds a linear drift and holds
+       beta within one step of its drift-free value
+   * - 19
+     - The revision's targets loosened rows although no row may lose margin.
+       The span at ss_cold could fall from 110 to 95 codes, raw SNDR to
+       60 dB at tt and ss_cold, and the supply current rise to 90 uA, which
+       the calibration reference's 1 uA during conversion would then exceed
+     - medium
+     - The targets are the new floors of their rows: raw SNDR at least 62 dB
+       at every corner, the span at ss_cold at least 100 codes as an explicit
+       trade, and a calibration reference that conducts only while cal is
+       high
+     - Every row at every corner on the revised core; the idd bench, with
+       cal low once the calibration reference exists
+
+5 Recorded runs
 ---------------
 
 The runs outside sign-off are listed below with the note that records each.
@@ -223,12 +303,8 @@ The runs outside sign-off are listed below with the note that records each.
      - the zero-input code on 20 fixed-seed samples at tt; the span at
        1.62 V and 1.98 V at each corner
      - datasheet, section 6
-   * - ``make steps``
-     - the spacing of both rings' SAFF events at the full-scale levels, and
-       the code departure that it allows, at each corner
-     - uneven event spacing failure note
 
-5 Where matching matters
+6 Where matching matters
 ------------------------
 
 The code is the difference of two rings' counts, so only what differs
