@@ -1,4 +1,4 @@
-Islark supply shift and offset: zero-input code against the span
+Islark supply shift, gain change and offset: codes at both supply ends
 * ----------------------------------------------------------------------------
 * supply.sp -- ring frequency difference at each level, no datapath
 * ----------------------------------------------------------------------------

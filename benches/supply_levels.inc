@@ -45,13 +45,17 @@ set num_threads=1
 option reltol=1e-4
 set failed = 0
 
-* A fifth level takes the zero-input code at the corner's own supply, unless
-* that supply is one of the first two levels.
-set levels = ( 0 1 2 3 )
-if abs(vdd_cs - 1.62) > 1e-6
-  if abs(vdd_cs - 1.98) > 1e-6
-    set levels = ( 0 1 2 3 4 )
-  end
+* Levels 0 and 1 take the zero-input code at 1.62 V and 1.98 V, 2 and 3 the
+* full-scale levels at the corner's own supply, and 4 the zero-input code
+* there. The gain change needs +250 mV at both supply ends, so 5 (1.62 V)
+* and 7 (1.98 V) run where the corner's own supply is not that end. At a
+* corner whose own supply is an end, levels 2 and 0 or 1 serve that end.
+set levels = ( 0 1 2 3 4 5 7 )
+if abs(vdd_cs - 1.62) < 1e-6
+  set levels = ( 0 1 2 3 7 )
+end
+if abs(vdd_cs - 1.98) < 1e-6
+  set levels = ( 0 1 2 3 5 )
 end
 if offset_only_cs > 0
   set levels = ( 4 )
@@ -207,15 +211,18 @@ if offset_only_cs > 0
 end
 if abs(vdd_cs - 1.62) < 1e-6
   set code_zero = "$code_low"
+  set code_plus_low = "$code_plus"
 end
 if abs(vdd_cs - 1.98) < 1e-6
   set code_zero = "$code_high"
+  set code_plus_high = "$code_plus"
 end
 if $failed = 1
   echo "span_codes = failed"
   echo "shift_codes = failed"
   echo "shift_pct = failed"
   echo "offset_mv = failed"
+  echo "gain_change_pct = failed"
   quit 1
 end
 let span_codes = $code_plus - ($code_minus)
@@ -226,4 +233,12 @@ echo "span_codes = $&span_codes"
 echo "shift_codes = $&shift_codes"
 echo "shift_pct = $&shift_pct"
 echo "offset_mv = $&offset_mv"
+
+* differential gain over the upper half of the range at each supply end
+let gain_low = $code_plus_low - ($code_low)
+let gain_high = $code_plus_high - ($code_high)
+let gain_change_pct = 100*(gain_high/gain_low - 1)
+echo "gain_low_codes = $&gain_low"
+echo "gain_high_codes = $&gain_high"
+echo "gain_change_pct = $&gain_change_pct"
 .endc
