@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# runs.mk -- recorded runs outside sign-off: crossings, mismatch, offset, gain, phase steps
+# runs.mk -- recorded runs outside sign-off: crossings, mismatch, offset, gain
 # -----------------------------------------------------------------------------
 
 .PHONY: crossings mismatch
@@ -94,8 +94,8 @@ gain: setup layout
 # Phase steps
 # -----------------------------------------------------------------------------
 
-# Both rings' 14 taps at -250 mV and +250 mV, two jobs at each corner, and
-# the spacing of the SAFF events that they give (doc/failures/phase_steps.rst).
+# The sign-off steps bench alone at every corner: both rings' 14 taps at
+# -250 mV and +250 mV, and the SAFF event spacing that they give.
 STEPS     := $(CONFIG)
 STEPS_OUT := build/signoff/steps
 
