@@ -271,8 +271,10 @@ is built.
        at every corner, the span at ss_cold at least 100 codes as an explicit
        trade, and a calibration reference that conducts only while cal is
        high
-     - Every row at every corner on the revised core; the idd bench, with
-       cal low once the calibration reference exists
+     - Every row at every corner on the revised core, which is not built
+       yet (core revision failure note), and until then on the released
+       core; the idd bench, with cal low once the calibration reference
+       exists
 
 5 Recorded runs
 ---------------
