@@ -148,10 +148,14 @@ taps rise faster than they fall, so the 14 crossings of adjacent taps in a
 ring period alternate short and long steps, down to 0.43 and up to 1.58 of
 the mean step at ss_cold. Where the two rings' advances line up, one
 clock's code can then depart from the mean by up to 3.14 codes at tt, 3.32
-at ss_cold and 2.98 at ff_hot (``make steps``, recorded run on the circuit of commit
-c86bd3e), against 2 codes for even steps. The row is met at the five
-levels of every run so far, but at other inputs it is not assured at tt or
-ss_cold. The first drawn design gave 2.05 codes at ss_cold.
+at ss_cold and 2.98 at ff_hot, against 2 codes for even steps. That bound is
+the project's phase_steps row (steps bench, CI run of commit d874f03), which
+is open at tt and ss_cold. The same bench gives the reach, the largest
+departure over every start phase at the measured ring advances: 2.05, 2.44
+and 1.33 codes. The row is met at the five levels of every run so far, but
+at other inputs it is not assured at tt or ss_cold. The first drawn design
+gave 2.05 codes at ss_cold. The core revision that would even the edges was
+explored on the schematic and not built (core revision failure note).
 
 ``make mismatch`` (recorded run on commit c86bd3e, dc bench at tt, two
 fixed-seed samples of the extracted core) gave spans of 147.40 and 147.575
@@ -208,6 +212,16 @@ tt         132.93                  156.51                  +17.74
 ss_cold    109.55                  139.74                  +27.56
 ff_hot     151.86                  169.22                  +11.43
 =========  ======================  ======================  =============
+
+The sign-off supply bench gives the same trend as the gain_supply stretch
+row, whose figure is the change of the code at +250 mV less the code at
+zero input, on its two fixed-seed samples (CI run of commit d874f03):
++17.63 and +17.50 % at tt, +26.97 and +27.72 % at ss_cold, and +11.29 and
++11.56 % at ff_hot, against a target of +-10 %. The ring phase-noise share
+of the error budget (ring_noise stretch row, an estimate from .noise, same
+run) is 60.2, 42.5 and 76.0 uVrms at tt, ss_cold and ff_hot, against a
+target of 40 uVrms, and HD3 (hd3 stretch row) is -62.9, -62.8 and
+-59.1 dBc against -65 dBc.
 
 7 Noise
 =======

@@ -38,14 +38,19 @@ with vinp - vinn.
 
 ## 2 Results
 
-The CI run on a clean clone of commit 1271d53 (`.ci/run`, which runs `make
+The CI run on a clean clone of commit d874f03 (`.ci/run`, which runs `make
 test`), with the locked limits beside it so that signoff compared the lock,
-ended SIGNOFF PASS on both `signoff/vco_core.toml` and `signoff/islark.toml`, with every gating row met, every planted fault
-caught and `signoff/pending` empty. tt is 1.8 V and 27 °C, ss_cold 1.62 V
-and 0 °C, ff_hot 1.98 V and 70 °C. Every transistor figure comes from the
-extracted core; signoff prints "met on the schematic" for the rows of
-signoff/islark.toml, because the bias cell and the SAFFs in those benches
-are schematic.
+ended SIGNOFF PASS on `signoff/vco_core.toml` and SIGNOFF OPEN on
+`signoff/islark.toml`. Every gating row of the specification is met and
+every planted fault is caught. The one open row is the project's own
+phase_steps row, which the released core misses at tt and ss_cold and which
+stands in `signoff/pending`, so the whole IP is not signed off. tt is 1.8 V
+and 27 °C, ss_cold 1.62 V and 0 °C, ff_hot 1.98 V and 70 °C. Every
+transistor figure comes from the extracted core; signoff prints "met on the
+schematic" for the rows of signoff/islark.toml, because the bias cell and
+the SAFFs in those benches are schematic. The core in this run is the
+released core of commit 114440b; its figures repeat those of the run of
+commit 1271d53.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -67,20 +72,32 @@ are schematic.
 | flow_violations | 0 | 0 | | | flow, routed |
 | ring_lock, % (core configuration) | at least 90 | 98.96 | 99.28 | 100.42 | ring_lock, extracted |
 | tap_coupling, fF (core configuration) | at most 0.002 | 0 | | | coupling, extracted |
+| phase_steps, codes (project row, open) | at most 3 | 3.14 (missed) | 3.32 (missed) | 2.98 | steps, extracted |
+| phase-step reach, codes (printed beside the bound) | | 2.05 | 2.44 | 1.33 | steps, extracted |
+| gain_supply, %, samples 1 and 2 (stretch) | within +-10 | 17.63, 17.50 | 26.97, 27.72 | 11.29, 11.56 | supply, extracted |
+| hd3, dBc (stretch) | at most -65 | -62.91 | -62.77 | -59.10 | model |
+| ring_noise, uVrms, estimate from .noise (stretch) | at most 40 | 60.24 | 42.47 | 76.05 | model |
 
 HD3 sets the SNDR (-59.1 dBc at ff_hot). The first drawn design gave
 53.6 dB at ff_hot, because M1 came within its saturation voltage there;
 `doc/failures/sndr_curvature.rst` records the cause and the two steps that
 fixed it. The function figure at ss_cold (2.93 codes against 3) has the
-least margin: the SAFF events of a ring are unevenly spaced, so at other
-inputs one clock's code can depart by up to 3.14 codes at tt and 3.32 at
-ss_cold (`make steps`; `doc/failures/phase_steps.rst`). With the model fault
-planted the model gave 55.1, 46.3 and 47.0 dB at tt, ss_cold and ff_hot.
+least margin: the SAFF events of a ring are unevenly spaced, so the
+phase-step bound, the largest departure of one clock's code that the
+spacing allows at any input, is 3.14 codes at tt and 3.32 at ss_cold
+(`doc/failures/phase_steps.rst`). The phase_steps row holds that bound to
+the function limit and is open. The revision of the core that evens the
+ring edges, keeps M1 saturated with stronger degeneration and flattens the
+gain against supply was explored on the schematic and not built
+(`doc/failures/core_revision.rst`, first attempt); the stretch rows
+gain_supply, hd3 and ring_noise above give the released core's figures
+against its targets. With the model fault planted the model gave 55.1,
+46.3 and 47.0 dB at tt, ss_cold and ff_hot in the run of commit 1271d53.
 The core passes DRC in the kit's KLayout deck and in Magic, LVS in netgen
 and capacitance-only extraction (14789 um², 912 fF of wiring). Offset
-before any trim (20 samples at tt, `make offset`), the gain change from
-1.62 V to 1.98 V (`make gain`), ring phase noise (an estimate from .noise)
-and the error budget against the model are in the datasheet.
+before any trim (20 samples at tt, `make offset`), the span change from
+1.62 V to 1.98 V (`make gain`) and the error budget against the model are
+in the datasheet.
 
 ## 3 Use
 
@@ -107,12 +124,13 @@ SIGNOFF OPEN.
 
 Any bench runs alone at one corner with `make BENCH CORNER=ss_cold`, where
 BENCH is one of gm_noise, dc, ramp, supply, startup, idd and model; `make
-rtl`, `reset` and `flow` run the benches without corners. The recorded runs
-outside sign-off are `make saff`, `overdrive`, `lock`, `crossings`,
-`mismatch`, `offset` (the zero-input code on 20 fixed-seed samples at tt),
-`gain` (the span at 1.62 V and at 1.98 V at each corner) and `steps` (the
-spacing of both rings' SAFF events at the full-scale levels, and the
-largest code departure that it allows, at each corner); `make
+rtl`, `reset` and `flow` run the benches without corners, and `make steps`
+runs the sign-off steps bench (the spacing of both rings' SAFF events at
+the full-scale levels, the code bound and the reach that it gives) at every
+corner. The recorded runs outside sign-off are `make saff`, `overdrive`,
+`lock`, `crossings`, `mismatch`, `offset` (the zero-input code on 20
+fixed-seed samples at tt) and `gain` (the span at 1.62 V and at 1.98 V at
+each corner); `make
 layout`, `layout-png` and `coupling` build the core's GDS, its picture and
 its tap-coupling figure, and `make plots RUN=FOLDER` draws the datasheet's
 curves from a sign-off run's folder.
@@ -158,38 +176,29 @@ each part of the ramp as one job. Every ngspice job of a bench command
 first takes one of 8 core slots, whole-circuit levels ahead of
 characterisation levels. The CPU cost per simulated clock below is each
 corner's dc level analysis time over its 243 simulated clocks, as ngspice
-logged it in the CI run of commit 1271d53, with every slot busy and the
-decks that signoff runs itself beside them. Four jobs alone on the idle
-machine measured 22.2 s (tt) and 29.9 s (ff_hot) in an earlier run, of an
-earlier circuit.
+logged it in the CI run of commit d874f03, with every slot busy and the
+decks that signoff runs itself beside them. The figures move with the order
+in which jobs meet the slots: the run of commit 1271d53, with the same
+circuit, logged 33.3, 15.6 and 48.7 s.
 
 | Corner | CPU seconds per simulated clock, under load |
 |---|---|
-| tt | 33.3 |
-| ss_cold | 15.6 |
-| ff_hot | 48.7 |
+| tt | 34.5 |
+| ss_cold | 17.8 |
+| ff_hot | 34.8 |
 
-The CI run took 86.5 minutes of wall time on 8 cores: about 13 minutes for
-set-up, pytest and signoff/vco_core.toml (its spec check 11.7 minutes) and
-77 minutes for signoff/islark.toml, of which 68 minutes were its benches
-and 6 minutes its three planted faults. The dc bench commands took 63 to 68
-minutes, mostly waiting for slots, and no dc job logged more than 29.1
-minutes of analysis time (ff_hot); the longest job, the low part of the
-ramp, logged 30.0. The ramp took 30 minutes, each model bench 26 to 36
-minutes and each supply run 13 to 21 minutes. A characterisation logged 4.6
-to 6.3 minutes of analysis time in its nine levels, against the aim of
-about 5 CPU minutes. ngspice logs no analysis time for the noise deck; the
-gm_noise bench, which runs the same transient and noise analyses, took 3.1
-to 4.9 minutes of wall time a corner. The ngspice runs of
-signoff/islark.toml that print their analysis time logged 519 minutes of
-it in all, 508 of them in the benches and the rest in the faults' reruns.
-The run of commit c86bd3e (80.6 minutes), with the same circuit, gave the
-same figures; most bench and job times here are 9 to 17 % above its, the
-cost per clock 31 % above at ff_hot and 18 % below at ss_cold, as the
-jobs met the slots in another order. Each long bench's minutes are 1.5 times its slowest corner in the CI run of
-commit 34e7661, rounded up, but the ramp's are the dc bench's: its jobs
-queue for slots with the dc levels, and at 45 minutes it timed out in the
-CI run of commit 02baaeb.
+The CI run took 77.9 minutes of wall time on 8 cores: about 14 minutes for
+set-up, pytest and signoff/vco_core.toml (its spec check 11.1 minutes) and
+64 minutes for signoff/islark.toml, of which 59.5 minutes were its benches
+and 6.3 minutes its three planted faults. No dc job logged more than 19.1
+minutes of analysis time; the longest job, the low part of the ramp,
+logged 20.5. The steps bench's six jobs logged 1.6 to 3.3 minutes each, and
+each supply run, now with one or two more levels, ended within 31 minutes
+of the start of the bench. The benches of signoff/islark.toml logged 447
+minutes of analysis time in all. Each long bench's minutes are 1.5 times its
+slowest corner in an earlier whole run, rounded up, but the ramp's and the
+steps bench's are the dc bench's, because their jobs queue for slots behind
+the dc levels.
 
 ## 5 Files
 
@@ -205,6 +214,6 @@ The table below lists the project's folders.
 | `islark/` | code averaging, the tone spectrum of the code stream, the level runner, the characterisation, the dc and model benches, the model runner, the rtl and reset benches with the datapath reference, the tap-coupling reader, the SAFF event spacing and the error budget in Python |
 | `layout/` | the klayout.db script that draws vco_core, and the one that draws its picture |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `runs/` | the configurations of the recorded runs outside sign-off (crossings, SAFF, overdrive, lock, offset, gain, phase steps) |
+| `runs/` | the configurations of the recorded runs outside sign-off (crossings, SAFF, overdrive, lock, offset, gain) |
 | `tests/` | pytest tests, their cases and the planted faults |
 | `doc/` | the datasheet and its curves with their generator, the design review, the layout, start-up, mismatch, crossing, solver and SAFF notes, and the notes on design failures |
