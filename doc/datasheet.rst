@@ -89,7 +89,11 @@ The figures in this section come from the whole sign-off run of commit
 c86bd3e on a clean clone (``.ci/run``, 80.6 minutes on 8 cores), which ended
 SIGNOFF PASS on both configurations, unless a row names another run. The CI
 run of commit 1271d53, on the same circuit, repeated every figure of the
-report exactly and also ended SIGNOFF PASS (86.5 minutes).
+report exactly and also ended SIGNOFF PASS (86.5 minutes). The CI run of
+commit d874f03 (77.9 minutes), on the same circuit with the project's
+phase_steps row and three stretch rows added, repeated every figure of the
+specification's rows; it ended SIGNOFF PASS on signoff/vco_core.toml and
+SIGNOFF OPEN on signoff/islark.toml, where the phase_steps row is open.
 Transistor figures are on the extracted core with the other blocks from
 their schematics, marked "extracted"; model figures come from the model,
 characterised at the same corner from the extracted core, marked "model".
