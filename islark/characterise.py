@@ -150,7 +150,7 @@ def fit_ring(inputs, counts, name):
     return coefficients, rms
 
 
-def characterise(folder, supply):
+def characterise(folder, supply, ring=RING):
     folder = Path(folder)
     decks = []
     for level_mv in LEVELS_MV:
@@ -161,7 +161,7 @@ def characterise(folder, supply):
         decks.append((folder / name, LEVEL_DECK, pairs, False))
     decks.append((folder / "char_noise", NOISE_DECK, [], None))
     for deck_folder, template, pairs, datapath in decks:
-        includes = [RING] if datapath is None else []
+        includes = [ring] if datapath is None else []
         write_deck(template, deck_folder, pairs, datapath=datapath, includes=includes)
     with ThreadPoolExecutor(len(decks)) as pool:
         outputs = list(pool.map(lambda item: run_deck(item[0]), decks))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from islark.budget import (BudgetError, DesignPoint, corner_shares, format_table, ring_noise_vrms, sndr_db, tone_vrms,
                            total_vrms)
-from islark.characterise import CharacteriseError, characterise, report
+from islark.characterise import RING, CharacteriseError, characterise, report
 from islark.levels import LevelError, environment
 from islark.model import ModelError, run_model
 from islark.params import ParamsError, read_params
@@ -22,13 +22,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m islark.model_bench",
                                      description="Characterise this corner and measure the model's tone.")
     parser.add_argument("--clocks", type=int, default=MIN_LENGTH, help="codes in the spectrum")
+    parser.add_argument("--ring", type=Path, default=RING,
+                        help="schematic of the ring cells that the noise deck's probes copy")
     arguments = parser.parse_args(argv)
 
     try:
         out = Path(environment("SIGNOFF_DIR"))
         supply = float(environment("SIGNOFF_VDD"))
         seed = int(os.environ.get("SIGNOFF_SEED") or NOMINAL_SEED)
-        _, table, summary, _ = characterise(out / "characterisation", supply)
+        _, table, summary, _ = characterise(out / "characterisation", supply, ring=arguments.ring.resolve())
         params_path = out / "characterisation" / "params.txt"
 
         tone_hz = coherent_tone_hz(arguments.clocks)

@@ -87,6 +87,42 @@ def measure_steps(events, name):
 
 
 # ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+# Rise and fall time of one tap, 20 to 80 % of the supply, each the mean
+# over its edges after settling. Each edge is timed from its crossing of the
+# first level to the next crossing of the second.
+def level_crossings(time, voltage, level, rising):
+    voltage = np.asarray(voltage)
+    above = voltage >= level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edge_time(time, voltage, start, stop, rising, name):
+    starts = level_crossings(time, voltage, start, rising)
+    stops = level_crossings(time, voltage, stop, rising)
+    starts = starts[starts > SETTLE_S]
+    spans = [stops[stops > moment][0] - moment for moment in starts if np.any(stops > moment)]
+    if len(spans) < MIN_PERIODS:
+        raise StepsError(f"{name}: {len(spans)} {'rising' if rising else 'falling'} edges after "
+                         f"{SETTLE_S * 1e9:.0f} ns, at least {MIN_PERIODS} needed")
+    return float(np.mean(spans))
+
+
+# A ring's rise over fall time: its taps' mean rise over their mean fall.
+def edge_ratio(time, taps, supply, name):
+    if supply <= 0:
+        raise StepsError(f"{name}: the supply is {supply!r} V")
+    low, high = 0.2 * supply, 0.8 * supply
+    rises = [edge_time(time, tap, low, high, True, f"{name} tap {index}") for index, tap in enumerate(taps)]
+    falls = [edge_time(time, tap, high, low, False, f"{name} tap {index}") for index, tap in enumerate(taps)]
+    return float(np.mean(rises) / np.mean(falls))
+
+
+# ----------------------------------------------------------------------------
 # Reach
 # ----------------------------------------------------------------------------
 
@@ -121,7 +157,7 @@ def reach_codes(ring_a, ring_b):
     return max(most_b - fewest_a - mean, mean - (fewest_b - most_a))
 
 
-def read_taps(path):
+def read_taps(path, supply=None):
     try:
         data = np.loadtxt(path)
     except (OSError, ValueError) as error:
@@ -130,8 +166,13 @@ def read_taps(path):
         raise StepsError(f"{path}: expected {4 * STAGES} columns of tap data, got shape {data.shape}")
     time = data[:, 0]
     values = [data[:, 2 * index + 1] for index in range(2 * STAGES)]
-    return (measure_steps(ring_events(time, values[:STAGES]), f"{path.parent.name} ring A"),
-            measure_steps(ring_events(time, values[STAGES:]), f"{path.parent.name} ring B"))
+    rings = (measure_steps(ring_events(time, values[:STAGES]), f"{path.parent.name} ring A"),
+             measure_steps(ring_events(time, values[STAGES:]), f"{path.parent.name} ring B"))
+    if supply is None:
+        return rings
+    ratios = (edge_ratio(time, values[:STAGES], supply, f"{path.parent.name} ring A"),
+              edge_ratio(time, values[STAGES:], supply, f"{path.parent.name} ring B"))
+    return rings, ratios
 
 
 # ----------------------------------------------------------------------------
@@ -145,6 +186,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         out = Path(environment("SIGNOFF_DIR"))
+        supply = float(environment("SIGNOFF_VDD"))
         folders = []
         for level in LEVELS_V:
             folder = out / level_name(level)
@@ -152,22 +194,27 @@ def main(argv=None):
             folders.append(folder)
         with ThreadPoolExecutor(len(folders)) as pool:
             list(pool.map(run_deck, folders))
-        results = [read_taps(folder / "taps.txt") for folder in folders]
+        records = [read_taps(folder / "taps.txt", supply) for folder in folders]
+        results = [rings for rings, _ in records]
+        ratios = [pair for _, pair in records]
         reaches = [reach_codes(*rings) for rings in results]
     except (LevelError, StepsError, OSError, ValueError) as error:
         print(f"islark.steps: error: {error}", file=sys.stderr)
         return 1
 
-    for level, rings, reach in zip(LEVELS_V, results, reaches):
+    for level, rings, pair, reach in zip(LEVELS_V, results, ratios, reaches):
         text = " ".join(f"ring_{side} per_clock {steps.per_clock:.2f} short {steps.short:.3f} "
-                        f"long {steps.long:.3f} width {steps.width:.3f}" for side, steps in zip("ab", rings))
+                        f"long {steps.long:.3f} width {steps.width:.3f} rise_over_fall {ratio:.3f}"
+                        for side, steps, ratio in zip("ab", rings, pair))
         print(f"level {level * 1e3:+6.0f} mV {text} bound {rings[0].width + rings[1].width:.3f} "
               f"reach {reach:.3f}")
     every = [steps for rings in results for steps in rings]
     figures = {"short_step": min(steps.short for steps in every),
                "long_step": max(steps.long for steps in every),
                "bound_codes": max(ring_a.width + ring_b.width for ring_a, ring_b in results),
-               "reach_codes": max(reaches)}
+               "reach_codes": max(reaches),
+               "edge_ratio_min": min(min(pair) for pair in ratios),
+               "edge_ratio_max": max(max(pair) for pair in ratios)}
     sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
     return 0
 

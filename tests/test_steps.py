@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from islark.steps import (EVENTS, STAGES, TCLK_S, Steps, StepsError, clock_counts, measure_steps, pair_crossings,
-                          reach_codes, read_taps, ring_events)
+from islark.steps import (EVENTS, STAGES, TCLK_S, Steps, StepsError, clock_counts, edge_ratio, level_crossings,
+                          measure_steps, pair_crossings, reach_codes, read_taps, ring_events)
 
 SUPPLY = 1.8
 STEP_S = 5e-12
@@ -107,6 +107,35 @@ def test_slow_falls_bunch_the_events_round_the_rising_edges():
 
 
 # ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+def test_level_crossings_one_way():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    voltage = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert level_crossings(time, voltage, 0.5, True) == pytest.approx([0.5])
+    assert level_crossings(time, voltage, 0.5, False) == pytest.approx([2.5])
+
+
+def test_equal_ramps_give_a_ratio_of_one():
+    time, taps = ring(1e-9, 1e-9, 2e-9, 2e-9)
+    assert edge_ratio(time, taps, SUPPLY, "even") == pytest.approx(1.0, abs=0.01)
+
+
+# A linear ramp spends 60 % of its length between 20 and 80 %, so the ratio
+# of the times is that of the ramps.
+def test_slow_falls_give_their_ramp_ratio():
+    time, taps = ring(0.5e-9, 1.5e-9, 1e-9, 3e-9)
+    assert edge_ratio(time, taps, SUPPLY, "slow falls") == pytest.approx(1 / 3, abs=0.01)
+
+
+def test_taps_that_never_swing_fail():
+    time = np.arange(0.0, 400e-9, 1e-10)
+    with pytest.raises(StepsError, match="edges after"):
+        edge_ratio(time, [np.full_like(time, 0.9)] * STAGES, SUPPLY, "stuck")
+
+
+# ----------------------------------------------------------------------------
 # Reach
 # ----------------------------------------------------------------------------
 
@@ -168,6 +197,10 @@ def test_read_taps_takes_both_rings(tmp_path):
     ring_a, ring_b = read_taps(tmp_path / "taps.txt")
     assert ring_a.width == pytest.approx(1.0, abs=0.02)
     assert ring_b.width > 1.2
+    (_, again_b), (ratio_a, ratio_b) = read_taps(tmp_path / "taps.txt", SUPPLY)
+    assert again_b.width == pytest.approx(ring_b.width)
+    assert ratio_a == pytest.approx(1.0, abs=0.01)
+    assert ratio_b == pytest.approx(1 / 3, abs=0.01)
 
 
 def test_read_taps_wrong_columns_fail(tmp_path):

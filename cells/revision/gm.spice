@@ -1,0 +1,53 @@
+* ----------------------------------------------------------------------------
+* gm.spice -- revised transconductor: linear degenerated PMOS, level-shifted
+* drain and degenerated mirrors (core revision candidate, not drawn)
+* ----------------------------------------------------------------------------
+
+.subckt gm vdda vssa vin vbp vbpc pd vctl_n vctl_p
+
+* power-down switch, Ron near 1 kOhm against R_deg
+* In series above R_deg, so pd high leaves M1 no path to vdda.
+XMsw   vdd_sw pd     vdda   vdda   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* degeneration, 37 kOhm: V_R near 0.64 V at 17 uA and tt, gm R_deg 2.5 or
+* more at the common mode at every corner and supply, so the square law of
+* M1 leaves the cubic term of the side current under the HD3 target
+XRdeg  vdd_sw src    vdda   sky130_fd_pr__res_high_po   w=0.69 l=80
+
+* input device, lvt, 14/4: wide enough for I/gm near 0.2 V, narrow enough
+* that its Vsg, near 0.9 V at tt, holds the current spread over the corners
+* within the simulation budget at ff_hot. Own n-well tied to the source.
+XM1    xd     vin    src    src    sky130_fd_pr__pfet_01v8_lvt w=14   l=4    ad=4.06  as=4.06  pd=28.58  ps=28.58
+
+* centre leg, two bias units for 2 uA, at four times the released area
+* each: with R_deg at 37 kOhm their flicker is the largest share of the
+* side's input noise
+XMc1   cen1   vbp    vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=8    l=16   ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMc2   cen2   vbp    vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=8    l=16   ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMcc1  vctl_n vbpc   cen1   vdda   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMcc2  vctl_n vbpc   cen2   vdda   sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* level shift, 185 kOhm carrying the centre leg's 2 uA from the diode's gate
+* to its drain, so M1's drain sits about 0.37 V under vctl_n and M1 keeps
+* 0.1 V over its saturation voltage at vin = 0.175 V and 1.98 V at ff_hot.
+* No larger: the diode's drain must stay above its own saturation voltage.
+XRls   vctl_n xd     vssa   sky130_fd_pr__res_high_po   w=0.69 l=400
+
+* NMOS diode, lvt, 80/16 for the mirror's flicker, with 5.6 kOhm of
+* degeneration (four times the released) so the ring current follows the
+* resistor ratio over the corners and the diode's own noise is halved
+XMn0   xd     vctl_n sn0    vssa   sky130_fd_pr__nfet_01v8_lvt w=80   l=16   ad=23.2  as=23.2  pd=160.58 ps=160.58
+XRs0   sn0    vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=12
+
+* pd clamp
+XMpdn  vctl_n pd     vssa   vssa   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* copy leg, half the diode with twice its degeneration
+XMn1   vctl_p vctl_n sn1    vssa   sky130_fd_pr__nfet_01v8_lvt w=40   l=16   ad=11.6  as=11.6  pd=80.58  ps=80.58
+XRs1a  sn1    sn1b   vssa   sky130_fd_pr__res_high_po   w=0.69 l=12
+XRs1b  sn1b   vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=12
+
+* PMOS diode, as released
+XMp0   vctl_p vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=16   l=8    ad=4.64  as=4.64  pd=32.58  ps=32.58
+
+.ends gm
