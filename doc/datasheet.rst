@@ -158,8 +158,12 @@ is open at tt and ss_cold. The same bench gives the reach, the largest
 departure over every start phase at the measured ring advances: 2.05, 2.44
 and 1.33 codes. The row is met at the five levels of every run so far, but
 at other inputs it is not assured at tt or ss_cold. The first drawn design
-gave 2.05 codes at ss_cold. The core revision that would even the edges was
-explored on the schematic and not built (core revision failure note).
+gave 2.05 codes at ss_cold. The core revision that would even the edges has had
+three recorded attempts on the schematic (core revision failure note). The
+third attempt's candidate (``make revision`` on the files of commit
+baf7078, schematic) bounds the phase steps at 2.30, 2.35 and 2.40 codes,
+but its rings start 409 ns after en at tt and it misses four other
+targets of the revision, so it is not drawn and the released core stays.
 
 ``make mismatch`` (recorded run on commit c86bd3e, dc bench at tt, two
 fixed-seed samples of the extracted core) gave spans of 147.40 and 147.575

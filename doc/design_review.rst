@@ -305,6 +305,12 @@ The runs outside sign-off are listed below with the note that records each.
      - the zero-input code on 20 fixed-seed samples at tt; the span at
        1.62 V and 1.98 V at each corner
      - datasheet, section 6
+   * - ``make revision``
+     - the core revision candidate's schematic at every corner: M1's
+       operating points, gm noise, supply current, start-up, the span at
+       both supply ends, the model and the phase steps, against the
+       revision's targets
+     - core revision failure note, third attempt
 
 6 Where matching matters
 ------------------------

@@ -88,10 +88,19 @@ spacing allows at any input, is 3.14 codes at tt and 3.32 at ss_cold
 (`doc/failures/phase_steps.rst`). The phase_steps row holds that bound to
 the function limit and is open. The revision of the core that evens the
 ring edges, keeps M1 saturated with stronger degeneration and flattens the
-gain against supply was explored on the schematic and not built
-(`doc/failures/core_revision.rst`, first attempt); the stretch rows
-gain_supply, hd3 and ring_noise above give the released core's figures
-against its targets. With the model fault planted the model gave 55.1,
+gain against supply has had three recorded attempts on the schematic
+(`doc/failures/core_revision.rst`). The third attempt's candidate is in
+`cells/revision`, and `make revision` runs its schematic at every corner
+against the revision's targets (runs/revision.toml, 19.8 minutes on 8
+cores on the files of commit baf7078). It meets the phase-step target
+(2.30, 2.35 and 2.40 codes), the gain against supply (+1.3 to +5.0 %), the
+ring-noise and SNDR targets and the span, but its rings start 409 ns after
+en at tt against the 100 ns limit, it draws 103.7 uA at tt against the
+90 uA target, and its edges (rise over fall up to 1.61), HD3 at ss_cold
+(-64.4 dBc) and M1's margin at ff_hot (0.0998 V) miss their targets. It is
+therefore not drawn, and the released core stays in the sign-off; the
+stretch rows gain_supply, hd3 and ring_noise above give the released
+core's figures against its targets. With the model fault planted the model gave 55.1,
 46.3 and 47.0 dB at tt, ss_cold and ff_hot in the run of commit 1271d53.
 The core passes DRC in the kit's KLayout deck and in Magic, LVS in netgen
 and capacitance-only extraction (14789 um², 912 fF of wiring). Offset
@@ -127,10 +136,14 @@ BENCH is one of gm_noise, dc, ramp, supply, startup, idd and model; `make
 rtl`, `reset` and `flow` run the benches without corners, and `make steps`
 runs the sign-off steps bench (the spacing of both rings' SAFF events at
 the full-scale levels, the code bound and the reach that it gives) at every
-corner. The recorded runs outside sign-off are `make saff`, `overdrive`,
+corner; the steps bench also prints the least and greatest rise over fall
+time of a ring's taps (20 to 80 %, `edge_ratio_min` and `edge_ratio_max`),
+which gate nothing. The recorded runs outside sign-off are `make saff`, `overdrive`,
 `lock`, `crossings`, `mismatch`, `offset` (the zero-input code on 20
 fixed-seed samples at tt) and `gain` (the span at 1.62 V and at 1.98 V at
-each corner); `make
+each corner), and `make revision` runs the core revision candidate's
+schematic against the revision's targets (it ends with an error while the
+candidate misses the start-up row); `make
 layout`, `layout-png` and `coupling` build the core's GDS, its picture and
 its tap-coupling figure, and `make plots RUN=FOLDER` draws the datasheet's
 curves from a sign-off run's folder.
