@@ -10,8 +10,8 @@
 * current bring the taps' rise near their fall (SAFF events evenly spaced)
 XMps   top    vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=2.3  l=0.8  ad=0.667 as=0.667 pd=5.18   ps=5.18
 * NMOS 5.7/0.8, 1.4 times the diode's W/L, widened from 3.8 to hold the
-* centre count with the lower transconductor current; its flicker is the
-* ring's phase noise, so its degeneration carries the diode's I R drop
+* centre count with the lower transconductor current; its flicker is most
+* of the ring's phase noise, so its degeneration carries the diode's I R drop
 XMns   bot    vctl_n sn     vssa   sky130_fd_pr__nfet_01v8_lvt w=5.7  l=0.8  ad=1.653 as=1.653 pd=11.98  ps=11.98
 XRsn   sn     vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=8.4
 

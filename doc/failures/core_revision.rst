@@ -148,15 +148,16 @@ What was seen
 
 The transconductor met its own targets: M1's margin at vin = 0.175 V was at
 least 0.11 V over the supply range at every corner, gm R_deg at the common
-mode at least 2.2, HD3 from the fits -65.0 to -72.3 dBc, and the change of
-the code at +250 mV from 1.62 V to 1.98 V +3.5 to +9.9 % at 20/4 (+5.1 to
+mode at least 2.2, HD3 from the fits -64.5 to -72.3 dBc, and the change of
+the code at +250 mV from 1.62 V to 1.98 V +3.5 to +8.8 % at 20/4 (+3.8 to
 +13.9 % at 10/4). Four targets were missed. The transconductor noise of a
 side rose from 15.5 to 20.6 uVrms at tt (characterisation's noise deck),
 because the mirror's and the centre leg's noise reach the input through
 R_deg + 1/gm, now 52 kOhm against 40 kOhm. The ring phase noise stayed near
 55 to 66 uVrms at tt and ff_hot, because the centre count per unit of gain
 rose with V_R + I/gm. The rise over fall time of tap 3 spread from 0.58 at
-ss_cold to 1.20 at ff_hot. The 10/4 device gave 109 codes of span at
+ss_cold to 1.20 at ff_hot with 2.3 um PMOS starving devices, and from
+0.67 to 1.52 with 1.7 um. The 10/4 device gave 109 codes of span at
 ss_cold on the schematic, about 89 extracted at the released ratio.
 
 Cause
@@ -176,7 +177,7 @@ What was tried
 Degenerated mirrors and a larger centre leg on the second attempt's
 transconductor. The NMOS diode, the copy leg and the starving NMOS devices
 carry four times the released I R drop (12, 2 x 12 and 8.4 um), which
-halves the diode's noise current and the ring's flicker share; the
+lowers the diode's and the starving devices' noise currents by 1 + gm R_s; the
 centre-leg bias devices grow to 8/16 from 2/4; R_deg falls to 80 um and M1
 to 14/4 to hold the current at ff_hot; the level-shift resistor grows to
 400 um for M1's margin. Scratch variants (same decks as the second attempt)
@@ -190,10 +191,11 @@ bounded two limits of this route:
   share M1's margin: six times the released drop (18 um) took vctl_n to
   0.85 V and left no room for a level shift within that limit.
 - Starving NMOS devices of 8.5/1.2 at the same W/L raised the centre count
-  by a fifth and moved the edges further apart (rise over fall up to 2.1).
+  at tt by more than a quarter and moved the edges further apart (rise over fall up to 2.1).
 - A PMOS starving width of 2.65 um evened the edges at tt but raised the
-  phase-step bound at ss_cold to 2.60 codes; a wider NMOS switch (2.5 um)
-  or wider PMOS switch did not move the ratio at ss_cold.
+  phase-step bound at ss_cold to 2.60 codes; wider switches (NMOS 2.5 um,
+  PMOS 4 um) lowered the ratio at ss_cold further, to 0.60, and the
+  bound there to 2.63 codes.
 
 The sizes kept are in cells/revision (gm.spice and ring.spice, each size
 with its reason), and ``make revision`` (runs/revision.toml) runs that
