@@ -38,7 +38,7 @@ with vinp - vinn.
 
 ## 2 Results
 
-The CI run on a clean clone of commit d874f03 (`.ci/run`, which runs `make
+The CI run on a clean clone of commit bbcf2d1 (`.ci/run`, which runs `make
 test`), with the locked limits beside it so that signoff compared the lock,
 ended SIGNOFF PASS on `signoff/vco_core.toml` and SIGNOFF OPEN on
 `signoff/islark.toml`. Every gating row of the specification is met and
@@ -49,8 +49,12 @@ and 27 °C, ss_cold 1.62 V and 0 °C, ff_hot 1.98 V and 70 °C. Every
 transistor figure comes from the extracted core; signoff prints "met on the
 schematic" for the rows of signoff/islark.toml, because the bias cell and
 the SAFFs in those benches are schematic. The core in this run is the
-released core of commit 114440b; its figures repeat those of the run of
-commit 1271d53.
+released core of commit 114440b; its figures repeat those of the runs of
+commits d874f03 and 1271d53. The steps bench of this run also gives the
+released core's rise over fall time of the taps (20 to 80 %, least and
+greatest over both rings and both full-scale levels): 0.41 and 0.49 at tt,
+0.30 and 0.39 at ss_cold, and 0.50 and 0.57 at ff_hot, against the core
+revision's target of 0.8 to 1.25.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -189,29 +193,31 @@ each part of the ramp as one job. Every ngspice job of a bench command
 first takes one of 8 core slots, whole-circuit levels ahead of
 characterisation levels. The CPU cost per simulated clock below is each
 corner's dc level analysis time over its 243 simulated clocks, as ngspice
-logged it in the CI run of commit d874f03, with every slot busy and the
+logged it in the CI run of commit bbcf2d1, with every slot busy and the
 decks that signoff runs itself beside them. The figures move with the order
-in which jobs meet the slots: the run of commit 1271d53, with the same
-circuit, logged 33.3, 15.6 and 48.7 s.
+in which jobs meet the slots: the runs of commits d874f03 and 1271d53, with
+the same circuit, logged 34.5, 17.8 and 34.8 s and 33.3, 15.6 and 48.7 s.
 
 | Corner | CPU seconds per simulated clock, under load |
 |---|---|
-| tt | 34.5 |
-| ss_cold | 17.8 |
-| ff_hot | 34.8 |
+| tt | 34.7 |
+| ss_cold | 15.5 |
+| ff_hot | 47.8 |
 
-The CI run took 77.9 minutes of wall time on 8 cores: about 14 minutes for
-set-up, pytest and signoff/vco_core.toml (its spec check 11.1 minutes) and
-64 minutes for signoff/islark.toml, of which 59.5 minutes were its benches
-and 6.3 minutes its three planted faults. No dc job logged more than 19.1
-minutes of analysis time; the longest job, the low part of the ramp,
-logged 20.5. The steps bench's six jobs logged 1.6 to 3.3 minutes each, and
-each supply run, now with one or two more levels, ended within 31 minutes
-of the start of the bench. The benches of signoff/islark.toml logged 447
-minutes of analysis time in all. Each long bench's minutes are 1.5 times its
-slowest corner in an earlier whole run, rounded up, but the ramp's and the
-steps bench's are the dc bench's, because their jobs queue for slots behind
-the dc levels.
+The CI run of commit bbcf2d1 took 88.0 minutes of wall time on 8 cores,
+against 77.9 minutes for the same circuit at commit d874f03: about 14
+minutes for set-up, pytest and signoff/vco_core.toml, and 74 minutes for
+signoff/islark.toml, of which 68.3 minutes were its benches and 5.5 minutes
+its three planted faults. The longest job, the low part of the ramp, logged
+28.8 minutes of analysis time, and no dc job logged more than 28.4 (ff_hot).
+The steps bench's six jobs logged 2.1 to 3.4 minutes each, and each supply
+run ended within 37 minutes of the start of signoff/islark.toml. The ngspice logs
+under signoff/islark.toml's spec folder hold 511 minutes of analysis time
+in all. With the jobs meeting the slots as they did in this run, the whole
+run came within 2 minutes of the 90-minute budget. Each long bench's minutes are
+1.5 times its slowest corner in an earlier whole run, rounded up, but the
+ramp's and the steps bench's are the dc bench's, because their jobs queue
+for slots behind the dc levels.
 
 ## 5 Files
 
