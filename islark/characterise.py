@@ -65,13 +65,19 @@ def transitions_per_clock(falls, name):
     return TRANSITIONS * frequency / FCLK_HZ
 
 
-def read_taps(path, supply):
+# One level's tap file: time and tap 0 of ring A, time and tap 0 of ring B.
+def load_tap_file(path):
     try:
         data = np.loadtxt(path)
     except (OSError, ValueError) as error:
         raise CharacteriseError(f"{path}: {error}") from None
     if data.ndim != 2 or data.shape[1] != 4 or len(data) < 100:
         raise CharacteriseError(f"{path}: expected four columns of tap data, got shape {data.shape}")
+    return data
+
+
+def read_taps(path, supply):
+    data = load_tap_file(path)
     time = data[:, 0]
     return (transitions_per_clock(falling_crossings(time, data[:, 1], supply / 2), f"{path.parent.name} ring A"),
             transitions_per_clock(falling_crossings(time, data[:, 3], supply / 2), f"{path.parent.name} ring B"))

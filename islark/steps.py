@@ -157,22 +157,28 @@ def reach_codes(ring_a, ring_b):
     return max(most_b - fewest_a - mean, mean - (fewest_b - most_a))
 
 
-def read_taps(path, supply=None):
+def load_taps(path):
     try:
         data = np.loadtxt(path)
     except (OSError, ValueError) as error:
         raise StepsError(f"{path}: {error}") from None
     if data.ndim != 2 or data.shape[1] != 4 * STAGES or len(data) < 100:
         raise StepsError(f"{path}: expected {4 * STAGES} columns of tap data, got shape {data.shape}")
-    time = data[:, 0]
-    values = [data[:, 2 * index + 1] for index in range(2 * STAGES)]
-    rings = (measure_steps(ring_events(time, values[:STAGES]), f"{path.parent.name} ring A"),
-             measure_steps(ring_events(time, values[STAGES:]), f"{path.parent.name} ring B"))
-    if supply is None:
-        return rings
-    ratios = (edge_ratio(time, values[:STAGES], supply, f"{path.parent.name} ring A"),
-              edge_ratio(time, values[STAGES:], supply, f"{path.parent.name} ring B"))
-    return rings, ratios
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(2 * STAGES)]
+
+
+# Event spacing of ring A and ring B from one level's tap file.
+def read_taps(path):
+    time, values = load_taps(path)
+    return (measure_steps(ring_events(time, values[:STAGES]), f"{path.parent.name} ring A"),
+            measure_steps(ring_events(time, values[STAGES:]), f"{path.parent.name} ring B"))
+
+
+# Rise over fall time of ring A and ring B from the same file.
+def read_edge_ratios(path, supply):
+    time, values = load_taps(path)
+    return (edge_ratio(time, values[:STAGES], supply, f"{path.parent.name} ring A"),
+            edge_ratio(time, values[STAGES:], supply, f"{path.parent.name} ring B"))
 
 
 # ----------------------------------------------------------------------------
@@ -194,9 +200,8 @@ def main(argv=None):
             folders.append(folder)
         with ThreadPoolExecutor(len(folders)) as pool:
             list(pool.map(run_deck, folders))
-        records = [read_taps(folder / "taps.txt", supply) for folder in folders]
-        results = [rings for rings, _ in records]
-        ratios = [pair for _, pair in records]
+        results = [read_taps(folder / "taps.txt") for folder in folders]
+        ratios = [read_edge_ratios(folder / "taps.txt", supply) for folder in folders]
         reaches = [reach_codes(*rings) for rings in results]
     except (LevelError, StepsError, OSError, ValueError) as error:
         print(f"islark.steps: error: {error}", file=sys.stderr)

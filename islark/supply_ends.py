@@ -7,7 +7,9 @@
 # transitions per clock of ring B less those of ring A. Both full-scale levels
 # run at 1.62 V and at 1.98 V, at the corner's process and temperature, on
 # the analog top without the datapath, as the characterisation runs them.
-# Each level's own vdd, set after the sign-off header's, moves the supply.
+# Each level's own vdd, set after the sign-off header's, moves the supply;
+# the taps' high level shows that it did, so a level whose taps top out at
+# another supply is an error.
 
 import argparse
 import os
@@ -15,11 +17,20 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from islark.characterise import DEFAULT_STOP_S, LEVEL_DECK, STOP_S, CharacteriseError, read_taps
+import numpy as np
+
+from islark.characterise import (DEFAULT_STOP_S, LEVEL_DECK, STOP_S, CharacteriseError, load_tap_file,
+                                 read_taps)
 from islark.levels import LevelError, environment, run_deck, write_deck
 
 SUPPLIES_V = (1.62, 1.98)
 LEVELS_V = (-0.25, 0.25)
+# A tap spends about half of each period high, at the supply less nothing
+# but its switch's small drop and plus coupling overshoot, so its 95th
+# percentile lies within a few percent of the supply. The two supplies are
+# 20 % apart, so 8 % tells them apart.
+HIGH_PERCENTILE = 95
+HIGH_TOLERANCE = 0.08
 
 
 def level_folder(out, supply, level):
@@ -28,6 +39,17 @@ def level_folder(out, supply, level):
 
 def level_pairs(supply, level, stop_s):
     return [("vdiff", f"{level:.6g}"), ("tight", "0"), ("tstop", f"{stop_s * 1e9:g}n"), ("vdd", f"{supply:g}")]
+
+
+# Each ring's taps must top out at the supply that the level sets.
+def check_supply(path, supply):
+    data = load_tap_file(path)
+    for ring, column in (("A", 1), ("B", 3)):
+        high = float(np.percentile(data[:, column], HIGH_PERCENTILE))
+        if abs(high / supply - 1) > HIGH_TOLERANCE:
+            raise CharacteriseError(f"{path}: ring {ring}'s taps top out near {high:.3f} V, "
+                                    f"not at the {supply:g} V that the level sets")
+    return True
 
 
 def gain_change_pct(span_low, span_high):
@@ -53,6 +75,7 @@ def main(argv=None):
             list(pool.map(lambda job: run_deck(job[2]), jobs))
         codes = {}
         for supply, level, folder in jobs:
+            check_supply(folder / "taps.txt", supply)
             ring_a, ring_b = read_taps(folder / "taps.txt", supply)
             codes[supply, level] = ring_b - ring_a
         spans = [codes[supply, LEVELS_V[1]] - codes[supply, LEVELS_V[0]] for supply in SUPPLIES_V]

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from islark.steps import (EVENTS, STAGES, TCLK_S, Steps, StepsError, clock_counts, edge_ratio, level_crossings,
-                          measure_steps, pair_crossings, reach_codes, read_taps, ring_events)
+                          measure_steps, pair_crossings, reach_codes, read_edge_ratios, read_taps, ring_events)
 
 SUPPLY = 1.8
 STEP_S = 5e-12
@@ -197,8 +197,7 @@ def test_read_taps_takes_both_rings(tmp_path):
     ring_a, ring_b = read_taps(tmp_path / "taps.txt")
     assert ring_a.width == pytest.approx(1.0, abs=0.02)
     assert ring_b.width > 1.2
-    (_, again_b), (ratio_a, ratio_b) = read_taps(tmp_path / "taps.txt", SUPPLY)
-    assert again_b.width == pytest.approx(ring_b.width)
+    ratio_a, ratio_b = read_edge_ratios(tmp_path / "taps.txt", SUPPLY)
     assert ratio_a == pytest.approx(1.0, abs=0.01)
     assert ratio_b == pytest.approx(1 / 3, abs=0.01)
 
