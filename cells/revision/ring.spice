@@ -6,14 +6,15 @@
 * starving pair of one stage, also the gm_noise probe's load
 .subckt ring_starve vdda vssa vctl_n vctl_p top bot
 
-* PMOS 2.3/0.8, narrowed from 3.4 so that its smaller drain charge and
-* current bring the taps' rise near their fall (SAFF events evenly spaced)
-XMps   top    vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=2.3  l=0.8  ad=0.667 as=0.667 pd=5.18   ps=5.18
-* NMOS 5.7/0.8, 1.4 times the diode's W/L, widened from 3.8 to hold the
-* centre count with the lower transconductor current; its flicker is most
-* of the ring's phase noise, so its degeneration carries the diode's I R drop
-XMns   bot    vctl_n sn     vssa   sky130_fd_pr__nfet_01v8_lvt w=5.7  l=0.8  ad=1.653 as=1.653 pd=11.98  ps=11.98
-XRsn   sn     vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=8.4
+* PMOS 1.85/1.1, narrowed from 3.4/0.8 so that its current brings the
+* taps' rise near their fall (SAFF events evenly spaced), and long for the
+* gate area that sets its share of the ring's flicker
+XMps   top    vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=1.85 l=1.1  ad=0.5365 as=0.5365 pd=4.28   ps=4.28
+* NMOS 4.5/1.3: W/L to hold the span at ss_cold with the supply current
+* under 90 uA at tt, and 1.3 um long because its flicker is most of the
+* ring's phase noise; its degeneration carries about the diode's I R drop
+XMns   bot    vctl_n sn     vssa   sky130_fd_pr__nfet_01v8_lvt w=4.5  l=1.3  ad=1.305 as=1.305 pd=9.58   ps=9.58
+XRsn   sn     vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=10.4
 
 .ends ring_starve
 
@@ -22,9 +23,12 @@ XRsn   sn     vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=8.4
 
 Xs     vdda   vssa   vctl_n vctl_p top    bot    ring_starve
 
-* switches, strong against the starving pair, gates set the tap load
-XMp    out    in     top    vdda   sky130_fd_pr__pfet_01v8     w=3    l=0.35 ad=0.87  as=0.87  pd=6.58   ps=6.58
-XMn    out    in     bot    vssa   sky130_fd_pr__nfet_01v8     w=1.5  l=0.35 ad=0.435 as=0.435 pd=3.58   ps=3.58
+* switches, gates set the tap load. The PMOS at minimum length: at 0.35 um
+* it limited the rise where the starving current is high and spread the
+* rise over fall from 0.80 at ss_cold to 1.51 at ff_hot. The NMOS at 0.6 um
+* slows the fall most at the high currents, which narrows that spread.
+XMp    out    in     top    vdda   sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58   ps=6.58
+XMn    out    in     bot    vssa   sky130_fd_pr__nfet_01v8     w=1.5  l=0.6  ad=0.435 as=0.435 pd=3.58   ps=3.58
 
 .ends ring_stage
 
@@ -34,8 +38,8 @@ XMn    out    in     bot    vssa   sky130_fd_pr__nfet_01v8     w=1.5  l=0.35 ad=
 Xs     vdda   vssa   vctl_n vctl_p top    bot    ring_starve
 
 * ring input devices match the inverter switches
-XMp    out    in     top    vdda   sky130_fd_pr__pfet_01v8     w=3    l=0.35 ad=0.87  as=0.87  pd=6.58   ps=6.58
-XMn    out    in     mid    vssa   sky130_fd_pr__nfet_01v8     w=1.5  l=0.35 ad=0.435 as=0.435 pd=3.58   ps=3.58
+XMp    out    in     top    vdda   sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58   ps=6.58
+XMn    out    in     mid    vssa   sky130_fd_pr__nfet_01v8     w=1.5  l=0.6  ad=0.435 as=0.435 pd=3.58   ps=3.58
 
 * enable devices, minimum gates and twice the NMOS width for the series stack
 XMpe   out    en     top    vdda   sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
