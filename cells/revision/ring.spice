@@ -12,7 +12,7 @@
 XMps   top    vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=1.85 l=1.1  ad=0.5365 as=0.5365 pd=4.28   ps=4.28
 * NMOS 4.5/1.3: W/L to hold the span at ss_cold with the supply current
 * under 90 uA at tt, and 1.3 um long because its flicker is most of the
-* ring's phase noise; its degeneration carries about the diode's I R drop
+* ring's phase noise, which its degeneration lowers by 1 + gm R_s
 XMns   bot    vctl_n sn     vssa   sky130_fd_pr__nfet_01v8_lvt w=4.5  l=1.3  ad=1.305 as=1.305 pd=9.58   ps=9.58
 XRsn   sn     vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=10.4
 
@@ -26,7 +26,8 @@ Xs     vdda   vssa   vctl_n vctl_p top    bot    ring_starve
 * switches, gates set the tap load. The PMOS at minimum length: at 0.35 um
 * it limited the rise where the starving current is high and spread the
 * rise over fall from 0.80 at ss_cold to 1.51 at ff_hot. The NMOS at 0.6 um
-* slows the fall most at the high currents, which narrows that spread.
+* slows the fall, which lowers that ratio about alike at every corner, and
+* lowers the ring's rate and supply current with it.
 XMp    out    in     top    vdda   sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58   ps=6.58
 XMn    out    in     bot    vssa   sky130_fd_pr__nfet_01v8     w=1.5  l=0.6  ad=0.435 as=0.435 pd=3.58   ps=3.58
 
