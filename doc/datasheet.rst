@@ -163,11 +163,12 @@ departure over every start phase at the measured ring advances: 2.05, 2.44
 and 1.33 codes. The row is met at the five levels of every run so far, but
 at other inputs it is not assured at tt or ss_cold. The first drawn design
 gave 2.05 codes at ss_cold. The core revision that would even the edges has had
-three recorded attempts on the schematic (core revision failure note). The
-third attempt's candidate (``make revision`` on the files of commit
-baf7078, schematic) bounds the phase steps at 2.30, 2.35 and 2.40 codes,
-but its rings start 409 ns after en at tt and it misses four other
-targets of the revision, so it is not drawn and the released core stays.
+four recorded attempts on the schematic (core revision failure note). The
+fourth attempt's candidate (``make revision`` on commit 35a4308,
+schematic) bounds the phase steps at 2.37, 2.44 and 2.41 codes and meets
+the start-up row and the supply-current target, but its taps' rise over
+fall reaches 1.34 against 1.25 and its ring phase-noise share 40.6 uVrms
+at ff_hot against 40, so it is not drawn and the released core stays.
 
 ``make mismatch`` (recorded run on commit c86bd3e, dc bench at tt, two
 fixed-seed samples of the extracted core) gave spans of 147.40 and 147.575

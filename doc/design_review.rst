@@ -307,10 +307,10 @@ The runs outside sign-off are listed below with the note that records each.
      - datasheet, section 6
    * - ``make revision``
      - the core revision candidate's schematic at every corner: M1's
-       operating points, gm noise, supply current, start-up, the span at
-       both supply ends, the model and the phase steps, against the
-       revision's targets
-     - core revision failure note, third attempt
+       operating points, gm noise, supply current (at tt), start-up, the
+       span at both supply ends, the model and the phase steps, against
+       the revision's targets
+     - core revision failure note, fourth attempt
 
 6 Where matching matters
 ------------------------

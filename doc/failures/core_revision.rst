@@ -1,12 +1,12 @@
-========================================
-Core revision for margin, three attempts
-========================================
+=======================================
+Core revision for margin, four attempts
+=======================================
 
 The revision of vco_core for margin (Islark architecture, section 8.1) has
-had three recorded attempts. None gives a core that meets every target of
+had four recorded attempts. None gives a core that meets every target of
 that section on its schematic, so none has been drawn, and the released core
 stays in the sign-off. The first attempt is recorded here as it was written;
-the second and third follow it.
+the second, third and fourth follow it.
 
 First attempt
 =============
@@ -236,11 +236,12 @@ characterisation). Five are missed:
 
 - Start-up: the rings start 409 ns after en at tt and 373 ns at ff_hot,
   against 100 ns, because the bias settles in 2.46 us instead of well
-  within the bench's wait. The level-shift resistor, 185 kOhm, sits in the
-  diode's loop with the mirror's gate capacitance, the second-order loop
-  that the first attempt's note estimated, and it makes that loop slow.
-  This misses a locked row of the specification, so ``make revision`` ends
-  with an error.
+  within the bench's wait. This note first laid the slow settling to the
+  level-shift resistor; the fourth attempt traced it instead to the
+  centre-leg bias devices, whose gate area on vbp, 16 times the released,
+  the bias cell's 1 uA reference charges slowly (see there). This misses a
+  locked row of the specification, so ``make revision`` ends with an
+  error.
 - Supply current at tt: 103.7 uA against 90 uA (released 89.25 uA on the
   extracted core), from the wider starving NMOS devices.
 - Rise over fall of the taps: up to 1.61 at ff_hot.
@@ -257,11 +258,12 @@ at the released run's 77.9 minutes.
 Cause
 -----
 
-The level-shift resistor, the only route to M1's margin that adds no
-device kind, slows the bias loop past the start-up limit; a lower vctl_n
-has to come from the diode itself (a wide lvt diode near weak inversion or
-a native device, both in the first attempt's list) or from a capacitor
-across the resistor that the loop's damping allows. The candidate buys its
+The centre-leg bias devices, grown to 8/16 against their flicker, load
+vbp with 16 times the released gate area, which the bias cell's 1 uA
+reference charges too slowly for the start-up limit (traced in the fourth
+attempt, which met the start-up row with those devices at 4/8 and a larger
+level-shift resistor; this cause first named the resistor). The
+candidate buys its
 linearity, its even event spacing and its lower noise with current and
 ring rate. The starving NMOS devices are widened to
 hold the span against a smaller gm, and the centre count per unit of gain
@@ -277,10 +279,10 @@ and the second attempt, with gm R_deg from 2.2 to 4 at the common mode,
 while tt reaches -76 dBc, which points at the slow ring's own
 rate against current rather than the transconductor.
 
-Where this leaves the revision
-------------------------------
+Where the third attempt left the revision
+-----------------------------------------
 
-Three attempts are recorded, and the targets still missed are reported
+Three attempts were recorded, and the targets still missed are reported
 with their best figures above. The candidate is not drawn, its
 whole-circuit levels are not run, and the released core stays in the
 sign-off with the phase_steps row pending. The next step for the
@@ -289,3 +291,154 @@ charge into the tap (or a ring current per unit of gain held by a lower
 tap load instead of wider NMOS devices), and a ring-only sweep of rate
 against current at ss_cold to separate its curvature from the
 transconductor's.
+
+Fourth attempt
+==============
+
+What was tried
+--------------
+
+The third attempt's candidate with its start-up, supply-current, edge and
+noise misses each taken in turn. The variants below ran as scratch copies
+of cells/revision through runs/revision.toml (``signoff sim`` with the
+benches named, tt, ss_cold and ff_hot, schematic core); those copies are
+not in the repository, and the sizes kept are in cells/revision, whose
+figures come from ``make revision`` below. Each variant adds its change to
+the one that it names.
+
+==  ==========================================  =====  ==========  =====  ======  ========
+ID  Change                                      Idd    Rise over   Steps  Ring    HD3
+                                                tt,    fall,       most,  noise   ss_cold,
+                                                uA     range       codes  ff_hot  dBc
+==  ==========================================  =====  ==========  =====  ======  ========
+A   candidate; bias devices of the centre leg   96.2   0.82-1.54   2.40   44.6    -65.2
+    4/8, level shift 430 um, starving PMOS
+    1.85/0.8, NMOS 4.6/0.8 with 10.4 um
+B   A; copy leg 20/16 with 2 x 24 um, PMOS      87.9   0.80-1.51   2.40   44.5    -64.5
+    diode 8/8 (half the copy current)
+C   B; starving devices at L = 1.0 (PMOS 2.3,   90.5   1.01-1.80   2.50   36.4    -66.0
+    NMOS 5.75)
+D   B; lvt PMOS switches                        100.5  0.96-1.47   2.63   43.4    -63.3
+E   B; PMOS switches at L = 0.15                99.3   0.74-1.21   2.65   43.5    -65.9
+F   E; starving PMOS 2.3/1.0, NMOS 5.2/1.0      101.6  0.85-1.32   2.53   37.5    -67.2
+G   F; NMOS switches at L = 0.5                 99.1   0.77-1.19   2.56   37.6    -67.6
+H   G; starving NMOS at L = 1.2                 99.2   0.76-1.16   2.60   37.8    -67.5
+I   H; starving PMOS 2.0/1.1, NMOS 4.5/1.3      90.7   0.83-1.32   2.49   40.2    -67.0
+J   I; starving PMOS 1.85/1.1                   88.9   0.90-1.44   2.46   40.6    -67.7
+K   J; NMOS switches at L = 0.6                 87.9   0.85-1.34   2.44   40.6    -67.4
+==  ==========================================  =====  ==========  =====  ======  ========
+
+Variants A and B ran every bench of runs/revision.toml, the others idd,
+steps and model. Idd is at tt; the rise over fall spans every corner, both
+rings and both full-scale levels; steps is the largest phase-step bound of
+the three corners; ring noise is the model's estimate at ff_hot, its
+largest corner; HD3 is at ss_cold, its worst corner in every variant.
+
+What was seen
+-------------
+
+- Start-up: A met the locked row at every corner. Its bias settles
+  in 1.16 us at tt (start-up bench; 2.46 us in the candidate) and its
+  rings start 24.0, 48.8 and 16.6 ns after en at tt, ss_cold and ff_hot
+  (candidate 409 ns at tt), although its level-shift resistor is larger.
+  The centre-leg bias devices' gate area on vbp, not the resistor, had
+  slowed the bias.
+- Supply current: half the copy leg's current, with the PMOS diode halved
+  so that the starving PMOS current stays as it was, saves 8.3 uA at tt
+  (B, 87.9 uA) and raises the gm noise of a side from 15.7 to 16.9 uVrms at
+  tt and from 16.8 to 18.5 uVrms at ff_hot.
+- Ring noise follows the starving devices' area: narrowing them at
+  L = 0.8 for current (A) raised it to 44.6 uVrms at ff_hot, and the same
+  W/L at L = 1.0 (C) lowered it to 36.4 uVrms.
+- Edges: the rise over fall grows from ss_cold to ff_hot. A stronger PMOS
+  switch (E, L = 0.15) took each corner's least ratio to 0.81 times B's at
+  ff_hot, 0.87 times at tt and 0.92 times at ss_cold, so the standard-Vt
+  PMOS switch at 0.35 um limits the rise most where the starving current
+  is highest. An lvt PMOS switch (D) narrowed the spread but raised the
+  ratio and the phase-step bound. A stronger switch raises the ring's
+  rate, its gain (420 codes per volt at tt in E against 282 in B), the
+  supply current and the centre count, which the narrower starving
+  devices of I to K bring back (centre counts of K 257, 154 and 324
+  transitions per clock at tt, ss_cold and ff_hot, scratch run, against
+  278, 152 and 387 for B). A longer NMOS switch (G, K) lowered the ratio
+  about alike at every corner, and narrowing the starving devices (I, J)
+  raised it.
+- Phase steps: the lvt PMOS switch (D) and the stronger PMOS switch with
+  the wider starving devices (E to H) bound the steps above 2.5 codes, and
+  the narrower starving devices of I to K bring the bound back to 2.44 to
+  2.49 codes. The bound is not set by the edge ratio alone: H's ratios lie
+  within 0.76 to 1.16, nearer 1 than B's 0.80 to 1.51, and its bound is
+  2.60 codes at ss_cold against B's 2.40.
+
+The sizes kept are variant K, in cells/revision (each size with its
+reason). ``make revision`` on commit 35a4308 (schematic core, every row at
+its own corners, 12.6 minutes of wall time on 8 cores) gave the figures
+below. It ran the mismatch pair at tt only, the corner of the
+specification's stretch row; the SNDR of the pair at ss_cold and ff_hot
+comes from the run of the same devices on commit dec1b66, whose target
+still held every row at all three corners, and which gave the same
+figures wherever both ran, and the supply current at ff_hot, 154.6 uA,
+against a limit that the specification sets at tt only. The
+sndr_pair_target row of runs/revision.toml, added after both runs, holds
+the pair at every corner.
+
+=============================================  ==========  ======  =======  ======
+Figure                                         Target      tt      ss_cold  ff_hot
+=============================================  ==========  ======  =======  ======
+Phase-step bound, codes                        <= 2.5      2.37    2.44     2.41
+Rise over fall of the taps, least              >= 0.8      1.12    0.85     1.17
+Rise over fall of the taps, greatest           <= 1.25     1.34    1.15     1.33
+M1 Vsd - Vdsat at vin = 0.175 V, V             >= 0.1      0.333   0.307    0.140
+gm R_deg at the common mode, least             >= 2        2.57    2.68     2.37
+Span change from 1.62 V to 1.98 V, %           +-10        -5.4    -5.7     -7.3
+HD3, model, dBc                                <= -65      -77.0   -67.4    -68.3
+Ring phase-noise share, uVrms (estimate)       <= 40       35.2    25.6     40.6
+SNDR, model, dB                                >= 62       69.1    66.0     65.6
+SNDR, mismatch pair, least, dB                 >= 62       69.1    66.0     64.0
+Span at ss_cold, codes                         >= 100              131.5
+Supply current at 1.8 V, uA                    <= 90       87.9
+gm noise of a side, uVrms                      <= 30       20.0    18.6     21.7
+Start-up after en, ns                          <= 100      26.1    48.1     19.8
+=============================================  ==========  ======  =======  ======
+
+The start-up row, the supply current, the phase-step bound, M1's margin,
+gm R_deg, HD3, the SNDR on both mismatch samples, the gain against supply
+and the span meet their targets on the schematic. Two are missed, both
+by little: the taps' rise over fall reaches 1.34 at tt and 1.33 at
+ff_hot against 1.25, and the ring phase-noise share 40.6 uVrms at ff_hot
+against 40. The span at ss_cold, 131.5 codes, keeps about 108 codes at
+the released ratio of extracted to schematic span. The gain against
+supply now falls with the supply (the third candidate's rose by 1.3 to
+5.0 %). The gm noise of a side, 18.6 to 21.7 uVrms, is above B's 16.5 to
+18.5 uVrms and within its 30 uVrms limit. The centre counts, 257, 154 and 324 transitions per clock at tt,
+ss_cold and ff_hot (scratch run of K), are 7 % above, 39 % above and 12 %
+below the released schematic's 240, 111 and 367, so the cost per
+simulated clock would stay near the released run's at tt and ff_hot.
+
+Cause
+-----
+
+Both misses come from the ring's starving devices. Their W/L sets the ring
+current and with it the supply current and the centre count, their gate
+area the flicker, and the ratio of their currents, with the switches, the
+edges. With the supply current held under 90 uA at tt their W/L has
+little room, so the ring noise can only gain from a longer device at the
+same W/L: from
+H to I the narrower devices took the supply current from 99.2 to
+90.7 uA and the ring noise from 37.8 to 40.2 uVrms. The short PMOS switch
+narrowed the edges' spread over the corners, from 0.80 to 1.51 in B to
+0.85 to 1.34 in K, but the window of 0.8 to 1.25 still needs its level
+set within a few percent, and each step tried from I to K (a narrower
+PMOS starving device, a longer NMOS switch) moved it by 6 to 9 %.
+
+Where this leaves the revision
+------------------------------
+
+Four attempts are recorded, and the two targets still missed are reported
+with their best figures above: the edges at 1.34 (K; H reached 0.76 to
+1.16 at 99.2 uA) and the ring noise at 40.6 uVrms (K; 36.4 uVrms in C at
+90.5 uA). The candidate is not drawn, its whole-circuit levels are not
+run, and the released core stays in the sign-off with the phase_steps row
+pending. The next step would be K with its NMOS starving device longer
+at the same W/L (ring noise) and its PMOS switch a little wider (edges),
+then the redraw and extraction, which decide every target.

@@ -92,19 +92,21 @@ spacing allows at any input, is 3.14 codes at tt and 3.32 at ss_cold
 (`doc/failures/phase_steps.rst`). The phase_steps row holds that bound to
 the function limit and is open. The revision of the core that evens the
 ring edges, keeps M1 saturated with stronger degeneration and flattens the
-gain against supply has had three recorded attempts on the schematic
-(`doc/failures/core_revision.rst`). The third attempt's candidate is in
-`cells/revision`, and `make revision` runs its schematic at every corner
-against the revision's targets (runs/revision.toml, 19.8 minutes on 8
-cores on the files of commit baf7078). It meets the phase-step target
-(2.30, 2.35 and 2.40 codes), the gain against supply (+1.3 to +5.0 %), the
-ring-noise and SNDR targets and the span, but its rings start 409 ns after
-en at tt against the 100 ns limit, it draws 103.7 uA at tt against the
-90 uA target, and its edges (rise over fall up to 1.61), HD3 at ss_cold
-(-64.4 dBc) and M1's margin at ff_hot (0.0998 V) miss their targets. It is
-therefore not drawn, and the released core stays in the sign-off; the
-stretch rows gain_supply, hd3 and ring_noise above give the released
-core's figures against its targets. With the model fault planted the model gave 55.1,
+gain against supply has had four recorded attempts on the schematic
+(`doc/failures/core_revision.rst`). The fourth attempt's candidate is in
+`cells/revision`, and `make revision` runs its schematic against the
+revision's targets, each row at its own corners (runs/revision.toml,
+12.6 minutes of wall time on 8 cores on commit 35a4308, with the mismatch
+pair at tt; the run of commit dec1b66 gave it at ss_cold and ff_hot). It meets the start-up row
+(rings running 26.1, 48.1 and 19.8 ns after en at tt, ss_cold and ff_hot),
+the supply-current target (87.9 uA at tt), the phase-step target (2.37, 2.44 and 2.41 codes), M1's
+margin (0.140 V at ff_hot), gm R_deg, HD3 (-67.4 dBc at ss_cold), the gain
+against supply (-5.4 to -7.3 %), the SNDR on both mismatch samples and the
+span (131.5 codes at ss_cold), but the taps' rise over fall reaches 1.34
+against 1.25 and the ring phase-noise share 40.6 uVrms at ff_hot against
+40. It is therefore not drawn, and the released core stays in the
+sign-off; the stretch rows gain_supply, hd3 and ring_noise above give the
+released core's figures against its targets. With the model fault planted the model gave 55.1,
 46.3 and 47.0 dB at tt, ss_cold and ff_hot in the run of commit 1271d53.
 The core passes DRC in the kit's KLayout deck and in Magic, LVS in netgen
 and capacitance-only extraction (14789 um², 912 fF of wiring). Offset
@@ -146,8 +148,7 @@ which gate nothing. The recorded runs outside sign-off are `make saff`, `overdri
 `lock`, `crossings`, `mismatch`, `offset` (the zero-input code on 20
 fixed-seed samples at tt) and `gain` (the span at 1.62 V and at 1.98 V at
 each corner), and `make revision` runs the core revision candidate's
-schematic against the revision's targets (it ends with an error while the
-candidate misses the start-up row); `make
+schematic against the revision's targets, which gate nothing; `make
 layout`, `layout-png` and `coupling` build the core's GDS, its picture and
 its tap-coupling figure, and `make plots RUN=FOLDER` draws the datasheet's
 curves from a sign-off run's folder.
