@@ -97,7 +97,9 @@ SIGNOFF OPEN on signoff/islark.toml, where the phase_steps row is open. The CI
 run of commit bbcf2d1 (88.0 minutes), on the same circuit, repeated every
 figure of that run and ended the same way; its steps bench also gives the
 taps' rise over fall time (20 to 80 %): 0.41 to 0.49 at tt, 0.30 to 0.39 at
-ss_cold and 0.50 to 0.57 at ff_hot.
+ss_cold and 0.50 to 0.57 at ff_hot. The CI run of commit 25b0671 (90.7
+minutes), on the same circuit, repeated every figure of the run of commit
+bbcf2d1, the rise over fall time too, and ended the same way.
 Transistor figures are on the extracted core with the other blocks from
 their schematics, marked "extracted"; model figures come from the model,
 characterised at the same corner from the extracted core, marked "model".

@@ -38,7 +38,7 @@ with vinp - vinn.
 
 ## 2 Results
 
-The CI run on a clean clone of commit bbcf2d1 (`.ci/run`, which runs `make
+The CI run on a clean clone of commit 25b0671 (`.ci/run`, which runs `make
 test`), with the locked limits beside it so that signoff compared the lock,
 ended SIGNOFF PASS on `signoff/vco_core.toml` and SIGNOFF OPEN on
 `signoff/islark.toml`. Every gating row of the specification is met and
@@ -50,7 +50,7 @@ transistor figure comes from the extracted core; signoff prints "met on the
 schematic" for the rows of signoff/islark.toml, because the bias cell and
 the SAFFs in those benches are schematic. The core in this run is the
 released core of commit 114440b; its figures repeat those of the runs of
-commits d874f03 and 1271d53. The steps bench of this run also gives the
+commits d874f03, 1271d53 and bbcf2d1. The steps bench of this run also gives the
 released core's rise over fall time of the taps (20 to 80 %, least and
 greatest over both rings and both full-scale levels): 0.41 and 0.49 at tt,
 0.30 and 0.39 at ss_cold, and 0.50 and 0.57 at ff_hot, against the core
@@ -194,28 +194,33 @@ each part of the ramp as one job. Every ngspice job of a bench command
 first takes one of 8 core slots, whole-circuit levels ahead of
 characterisation levels. The CPU cost per simulated clock below is each
 corner's dc level analysis time over its 243 simulated clocks, as ngspice
-logged it in the CI run of commit bbcf2d1, with every slot busy and the
+logged it in the CI run of commit 25b0671, with every slot busy and the
 decks that signoff runs itself beside them. The figures move with the order
-in which jobs meet the slots: the runs of commits d874f03 and 1271d53, with
-the same circuit, logged 34.5, 17.8 and 34.8 s and 33.3, 15.6 and 48.7 s.
+in which jobs meet the slots: the runs of commits bbcf2d1, d874f03 and
+1271d53, with the same circuit, logged 34.7, 15.5 and 47.8 s, 34.5, 17.8
+and 34.8 s, and 33.3, 15.6 and 48.7 s.
 
 | Corner | CPU seconds per simulated clock, under load |
 |---|---|
-| tt | 34.7 |
-| ss_cold | 15.5 |
+| tt | 35.0 |
+| ss_cold | 18.3 |
 | ff_hot | 47.8 |
 
-The CI run of commit bbcf2d1 took 88.0 minutes of wall time on 8 cores,
-against 77.9 minutes for the same circuit at commit d874f03: about 14
-minutes for set-up, pytest and signoff/vco_core.toml, and 74 minutes for
-signoff/islark.toml, of which 68.3 minutes were its benches and 5.5 minutes
-its three planted faults. The longest job, the low part of the ramp, logged
-28.8 minutes of analysis time, and no dc job logged more than 28.4 (ff_hot).
-The steps bench's six jobs logged 2.1 to 3.4 minutes each, and each supply
-run ended within 37 minutes of the start of signoff/islark.toml. The ngspice logs
-under signoff/islark.toml's spec folder hold 511 minutes of analysis time
-in all. With the jobs meeting the slots as they did in this run, the whole
-run came within 2 minutes of the 90-minute budget. Each long bench's minutes are
+The CI run of commit 25b0671 took 90.7 minutes of wall time on 8 cores,
+against 88.0 minutes for the same circuit at commit bbcf2d1 and 77.9 at
+commit d874f03: 13.0 minutes for set-up, pytest and signoff/vco_core.toml
+(the sign-off run of both configurations, from the start of
+signoff/vco_core.toml, took 89.4 minutes), and 77.7 minutes for
+signoff/islark.toml, of which 70.7 minutes were its benches and 7.0 minutes
+its three planted faults. The longest job, the high part of the ramp,
+logged 27.8 minutes of analysis time, and no dc job logged more than 28.2
+(ff_hot). The steps bench's six jobs logged 1.9 to 3.8 minutes each, and
+each supply run ended within 39 minutes of the start of signoff/islark.toml.
+The ngspice logs under signoff/islark.toml's spec folder hold 531 minutes of
+analysis time in all. With the jobs meeting the slots as they did in this
+run, the sign-off run of both configurations came within a minute of the
+90-minute budget, and the whole CI run 0.7 minutes over it: the budget has
+no room left for a new whole-circuit level. Each long bench's minutes are
 1.5 times its slowest corner in an earlier whole run, rounded up, but the
 ramp's and the steps bench's are the dc bench's, because their jobs queue
 for slots behind the dc levels.
