@@ -6,15 +6,24 @@
 * starving pair of one stage, also the gm_noise probe's load
 .subckt ring_starve vdda vssa vctl_n vctl_p top bot
 
-* PMOS 1.85/1.1, narrowed from 3.4/0.8 so that its current brings the
-* taps' rise near their fall (SAFF events evenly spaced), and long for the
-* gate area that sets its share of the ring's flicker
-XMps   top    vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=1.85 l=1.1  ad=0.5365 as=0.5365 pd=4.28   ps=4.28
+* PMOS 1.9/1.2: its W/L sets the taps' rise against their fall, whose
+* window of 0.8 to 1.25 (slow ring at ss_cold to fast ring at tt) leaves
+* about 1 % for the level: at 1.75/1.1 the slow ring fell to 0.80 and the
+* phase-step bound at ss_cold reached 2.50 codes. Long for the gate area
+* that sets its share of the ring's flicker
+XMps   top    vctl_p vdda   vdda   sky130_fd_pr__pfet_01v8_lvt w=1.9  l=1.2  ad=0.551  as=0.551  pd=4.38   ps=4.38
 * NMOS 4.5/1.3: W/L to hold the span at ss_cold with the supply current
 * under 90 uA at tt, and 1.3 um long because its flicker is most of the
-* ring's phase noise, which its degeneration lowers by 1 + gm R_s
+* ring's phase noise, which its degeneration lowers by 1 + gm R_s. At
+* 1.4 um and the same W/L the rise over fall rose 6 % and passed 1.25 at tt
 XMns   bot    vctl_n sn     vssa   sky130_fd_pr__nfet_01v8_lvt w=4.5  l=1.3  ad=1.305 as=1.305 pd=9.58   ps=9.58
-XRsn   sn     vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=10.4
+* degeneration 14.5 um, 1.2 times the NMOS diode's 12 um at 0.69 times its
+* W/L, so nearer the diode's own ratio (17.3 um): the rise over fall spread
+* 1.58 times over both rings and corners at 10.4 um, 1.51 at 14 and 1.46 at
+* 17.3, and the flicker falls with it. At 17.3 um the fall slowed until the
+* phase-step bound at ss_cold passed 2.5 codes, and the span falls with
+* each step
+XRsn   sn     vssa   vssa   sky130_fd_pr__res_high_po   w=0.69 l=14.5
 
 .ends ring_starve
 
