@@ -165,12 +165,14 @@ departure over every start phase at the measured ring advances: 2.05, 2.44
 and 1.33 codes. The row is met at the five levels of every run so far, but
 at other inputs it is not assured at tt or ss_cold. The first drawn design
 gave 2.05 codes at ss_cold. The core revision that would even the edges has had
-four recorded attempts on the schematic (core revision failure note). The
-fourth attempt's candidate (``make revision`` on commit 35a4308,
-schematic) bounds the phase steps at 2.37, 2.44 and 2.41 codes and meets
-the start-up row and the supply-current target, but its taps' rise over
-fall reaches 1.34 against 1.25 and its ring phase-noise share 40.6 uVrms
-at ff_hot against 40, so it is not drawn and the released core stays.
+five recorded attempts on the schematic (core revision failure note). The
+fifth attempt's candidate (``make revision`` on the devices of commit
+8ab2429, schematic) bounds the phase steps at 2.39, 2.50 and 2.35 codes and
+meets every target of the revision on its schematic, the phase steps and
+the taps' rise over fall (0.81 to 1.24) by less than 1 %; its span at
+ss_cold, 120.2 codes, would keep about 99 codes at the released ratio of
+extracted to schematic span. It is not drawn or extracted, so the released
+core stays.
 
 ``make mismatch`` (recorded run on commit c86bd3e, dc bench at tt, two
 fixed-seed samples of the extracted core) gave spans of 147.40 and 147.575

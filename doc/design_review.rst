@@ -310,7 +310,7 @@ The runs outside sign-off are listed below with the note that records each.
        operating points, gm noise, supply current (at tt), start-up, the
        span at both supply ends, the model and the phase steps, against
        the revision's targets
-     - core revision failure note, fourth attempt
+     - core revision failure note, fifth attempt
 
 6 Where matching matters
 ------------------------

@@ -1,12 +1,14 @@
 =======================================
-Core revision for margin, four attempts
+Core revision for margin, five attempts
 =======================================
 
 The revision of vco_core for margin (Islark architecture, section 8.1) has
-had four recorded attempts. None gives a core that meets every target of
-that section on its schematic, so none has been drawn, and the released core
-stays in the sign-off. The first attempt is recorded here as it was written;
-the second, third and fourth follow it.
+had five recorded attempts. The first four give no core that meets every
+target of that section on its schematic. The fifth meets every target on
+its schematic, two of them by less than 1 %, and its span at ss_cold is
+likely to fall under its floor once extracted. None has been drawn, and the
+released core stays in the sign-off. The first attempt is recorded here as
+it was written; the second to fifth follow it.
 
 First attempt
 =============
@@ -442,3 +444,124 @@ run, and the released core stays in the sign-off with the phase_steps row
 pending. The next step would be K with its NMOS starving device longer
 at the same W/L (ring noise) and its PMOS switch a little wider (edges),
 then the redraw and extraction, which decide every target.
+
+Fifth attempt
+=============
+
+What was tried
+--------------
+
+The fourth attempt's candidate (K) with its edges and ring noise taken in
+turn. The variants below ran as scratch copies of cells/revision through
+runs/revision.toml (``signoff sim`` with idd and steps, tt, ss_cold and
+ff_hot, schematic core); those copies are not in the repository. Each
+variant adds its change to the one that it names. Ring noise is the
+model's estimate at ff_hot, run for L and O alone and for S within
+``make revision``, whose run also gives S's row.
+
+==  ==========================================  =====  ============  =====  ======
+ID  Change                                      Idd    Rise over     Steps  Ring
+                                                tt,    fall, range   most,  noise
+                                                uA                   codes  ff_hot
+==  ==========================================  =====  ============  =====  ======
+L   K; NMOS starving degeneration 14 um         86.8   0.760-1.149   2.570  39.4
+M   K; degeneration 17.3 um, the NMOS diode's   85.8   0.698-1.019   2.697
+    own ratio
+N   K; NMOS starving 5.2/1.5, PMOS switches     89.5   0.971-1.551   2.524
+    3.5 um wide
+O   L; PMOS starving 1.75/1.1                   85.6   0.803-1.221   2.504  39.7
+P   L; PMOS starving 1.9/1.2                    85.5   0.824-1.261   2.471
+Q   L; PMOS starving 1.83/1.15                  86.0   0.811-1.238   2.496
+R   Q; NMOS starving 4.85/1.4                   86.5   0.859-1.315   2.454
+S   P; degeneration 14.5 um                     85.3   0.812-1.237   2.496  38.1
+T   R; degeneration 16 um                       85.8   0.813-1.219   2.512
+U   R; PMOS starving 1.9/1.2, degeneration      85.5   0.815-1.220   2.504
+    16.5 um
+V   R; degeneration 17.3 um                     85.7   0.787-1.165   2.553
+==  ==========================================  =====  ============  =====  ======
+
+What was seen
+-------------
+
+- Within a corner the slow ring's rise over fall is the lower in each of
+  L to Q and S, whose figures were read ring by ring (K's least and greatest lay at 1.12 and
+  1.34 at tt and at 0.85 and 1.15 at ss_cold, where the two rings' counts
+  differ most). More degeneration under the NMOS starving device,
+  towards the NMOS diode's own ratio of degeneration to W/L, narrowed the
+  spread over both rings and corners from 1.58 times (K) to 1.51 (L) and
+  1.46 (M), and lowered the whole range by 11 to 24 %, so the PMOS
+  starving device was narrowed or lengthened to set the level again (O to
+  Q).
+- The phase-step bound is least near a rise over fall of 1.1 to 1.3, not
+  1: at tt in L the fast ring's share of the bound was 1.17 codes at a
+  ratio of 1.15 and the slow ring's 1.26 codes at 0.97. The bound at ss_cold, set by the slow
+  ring there, therefore meets 2.5 codes only where that ring's ratio
+  stays above about 0.81, while the fast ring's ratio at tt must stay
+  under 1.25.
+- A longer NMOS starving device at the same W/L (R) raised the ratio by
+  6 % and took the fast ring at tt to 1.31. With more degeneration to bring
+  it back (T, U, V) the ratios fit the window with the most room (T, 0.813
+  to 1.219), but the bound at ss_cold stayed above 2.50 codes.
+- Ring noise follows the degeneration and the PMOS area: 40.6 uVrms in K,
+  39.4 in L, 39.7 in O with a narrower PMOS, and 38.1 in S.
+- Each step of degeneration lowers the span: the span at ss_cold from the
+  steps bench's counts was 125.8 codes in L and 121.1 in M.
+
+The sizes kept are variant S, in cells/revision (each size with its
+reason); Q also met the phase-step and edge targets, and S was kept for its
+larger PMOS gate area and degeneration, which lower the ring noise.
+``make revision``, run on the devices of commit 8ab2429 in a
+scratch worktree before that commit (the same netlist, only the size
+comments written after it), every row at its own corners, gave:
+
+=============================================  ==========  ======  =======  ======
+Figure                                         Target      tt      ss_cold  ff_hot
+=============================================  ==========  ======  =======  ======
+Phase-step bound, codes                        <= 2.5      2.39    2.50     2.35
+Rise over fall of the taps, least              >= 0.8      1.04    0.81     1.09
+Rise over fall of the taps, greatest           <= 1.25     1.24    1.07     1.22
+M1 Vsd - Vdsat at vin = 0.175 V, V             >= 0.1      0.333   0.307    0.140
+gm R_deg at the common mode, least             >= 2        2.57    2.68     2.37
+Span change from 1.62 V to 1.98 V, %           +-10        -5.3    -4.3     -7.8
+HD3, model, dBc                                <= -65      -74.6   -68.1    -68.4
+Ring phase-noise share, uVrms (estimate)       <= 40       33.0    24.4     38.1
+SNDR, model, dB                                >= 62       68.9    66.5     65.8
+SNDR, mismatch pair, least, dB                 >= 62       68.9    66.4     63.9
+Span at ss_cold, codes                         >= 100              120.2
+Supply current at 1.8 V, uA                    <= 90       85.3
+gm noise of a side, uVrms                      <= 30       19.7    18.5     21.4
+Start-up after en, ns                          <= 100      28.8    52.2     22.1
+=============================================  ==========  ======  =======  ======
+
+The phase-step bound at ss_cold is 2.4955 codes and the greatest rise over
+fall 1.2365, so both are met by less than 1 %. The centre counts are 233,
+142 and 291 transitions per clock at tt, ss_cold and ff_hot (model
+characterisation of this run), against the released schematic's 240, 111
+and 367, so the cost per simulated clock would stay near the released run's
+or under it, but for ss_cold.
+
+Cause
+-----
+
+To first order the rise over fall follows the ratio of the two starving
+currents, and with K's degeneration the NMOS current grew faster than the PMOS current
+from the slow ring to the fast one, so the ratio spread with the ring
+current over the full-scale range. Degeneration nearer the diode's own
+ratio narrows that spread, but it also takes away the expansion that gave
+part of the span. The window of 0.8 to 1.25 is 1.56 times wide, and S's
+ratios spread 1.52 times, so the level, set by the PMOS starving device,
+has about 1 % of room.
+
+Where this leaves the revision
+------------------------------
+
+S meets every target on its schematic, but with no margin on the phase
+steps and the edges, and with less span: 120.2 codes at ss_cold against
+131.5 in K, so at the released ratio of extracted to schematic span, which
+the fourth attempt's figure of 108 codes used, it would keep about 99 codes
+against the floor of 100. It is not drawn, its whole-circuit levels are not
+run, and the released core stays in the sign-off with the phase_steps row
+pending. The next step would be S with both starving devices about 5 %
+wider at the same lengths, which keeps their ratio and spends some of the
+4.7 uA left under 90 uA at tt on the span, then the redraw and extraction,
+which decide every target.

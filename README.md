@@ -92,19 +92,22 @@ spacing allows at any input, is 3.14 codes at tt and 3.32 at ss_cold
 (`doc/failures/phase_steps.rst`). The phase_steps row holds that bound to
 the function limit and is open. The revision of the core that evens the
 ring edges, keeps M1 saturated with stronger degeneration and flattens the
-gain against supply has had four recorded attempts on the schematic
-(`doc/failures/core_revision.rst`). The fourth attempt's candidate is in
+gain against supply has had five recorded attempts on the schematic
+(`doc/failures/core_revision.rst`). The fifth attempt's candidate is in
 `cells/revision`, and `make revision` runs its schematic against the
-revision's targets, each row at its own corners (runs/revision.toml,
-12.6 minutes of wall time on 8 cores on commit 35a4308, with the mismatch
-pair at tt; the run of commit dec1b66 gave it at ss_cold and ff_hot). It meets the start-up row
-(rings running 26.1, 48.1 and 19.8 ns after en at tt, ss_cold and ff_hot),
-the supply-current target (87.9 uA at tt), the phase-step target (2.37, 2.44 and 2.41 codes), M1's
-margin (0.140 V at ff_hot), gm R_deg, HD3 (-67.4 dBc at ss_cold), the gain
-against supply (-5.4 to -7.3 %), the SNDR on both mismatch samples and the
-span (131.5 codes at ss_cold), but the taps' rise over fall reaches 1.34
-against 1.25 and the ring phase-noise share 40.6 uVrms at ff_hot against
-40. It is therefore not drawn, and the released core stays in the
+revision's targets, each row at its own corners (runs/revision.toml; run on
+the devices of commit 8ab2429 in a scratch worktree before that commit). It
+meets every target on its schematic: the phase-step bound (2.39, 2.50 and
+2.35 codes at tt, ss_cold and ff_hot), the taps' rise over fall (0.81 to
+1.24), M1's margin (0.140 V at ff_hot), gm R_deg, HD3 (-68.1 dBc at
+ss_cold), the ring phase-noise share (38.1 uVrms at ff_hot), the gain
+against supply (-4.3 to -7.8 %), the SNDR on both mismatch samples (63.9 dB
+at ff_hot), the span (120.2 codes at ss_cold), the supply current (85.3 uA
+at tt) and the start-up row (52.2 ns at ss_cold). The phase-step bound and
+the edges are met by less than 1 %, and at the released ratio of extracted
+to schematic span the span at ss_cold would keep about 99 codes against its
+floor of 100. The candidate is not drawn or extracted, which decide every
+target, so the released core stays in the
 sign-off; the stretch rows gain_supply, hd3 and ring_noise above give the
 released core's figures against its targets. With the model fault planted the model gave 55.1,
 46.3 and 47.0 dB at tt, ss_cold and ff_hot in the run of commit 1271d53.
