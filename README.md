@@ -223,7 +223,15 @@ The ngspice logs under signoff/islark.toml's spec folder hold 531 minutes of
 analysis time in all. With the jobs meeting the slots as they did in this
 run, the sign-off run of both configurations came within a minute of the
 90-minute budget, and the whole CI run 0.7 minutes over it: the budget has
-no room left for a new whole-circuit level. Each long bench's minutes are
+no room left for a new whole-circuit level. The CI run of commit
+4570507, with the same circuit in sign-off (only the revision candidate and
+the docs changed), ended the same way with every figure repeated, but took
+117.1 minutes of wall time: its ngspice logs hold 709 minutes of analysis
+time against 531, and its dc levels logged 52.4, 20.6 and 62.4 CPU seconds
+per simulated clock at tt, ss_cold and ff_hot. The same jobs ran about a
+third slower in that run, for a cause not found, and the sign-off then
+exceeded the 90-minute budget.
+Each long bench's minutes are
 1.5 times its slowest corner in an earlier whole run, rounded up, but the
 ramp's and the steps bench's are the dc bench's, because their jobs queue
 for slots behind the dc levels.
