@@ -197,40 +197,33 @@ each part of the ramp as one job. Every ngspice job of a bench command
 first takes one of 8 core slots, whole-circuit levels ahead of
 characterisation levels. The CPU cost per simulated clock below is each
 corner's dc level analysis time over its 243 simulated clocks, as ngspice
-logged it in the CI run of commit 25b0671, with every slot busy and the
-decks that signoff runs itself beside them. The figures move with the order
-in which jobs meet the slots: the runs of commits bbcf2d1, d874f03 and
-1271d53, with the same circuit, logged 34.7, 15.5 and 47.8 s, 34.5, 17.8
-and 34.8 s, and 33.3, 15.6 and 48.7 s.
+logged it in the CI run of commit 4570507, the last whole run on a clean
+clone, with every slot busy and the decks that signoff runs itself beside
+them. The figures move with the order in which jobs meet the slots and
+with the machine: the runs of commits 25b0671, bbcf2d1, d874f03 and
+1271d53, with the same circuit, logged 35.0, 18.3 and 47.8 s, 34.7, 15.5
+and 47.8 s, 34.5, 17.8 and 34.8 s, and 33.3, 15.6 and 48.7 s.
 
 | Corner | CPU seconds per simulated clock, under load |
 |---|---|
-| tt | 35.0 |
-| ss_cold | 18.3 |
-| ff_hot | 47.8 |
+| tt | 52.4 |
+| ss_cold | 20.6 |
+| ff_hot | 62.4 |
 
-The CI run of commit 25b0671 took 90.7 minutes of wall time on 8 cores,
-against 88.0 minutes for the same circuit at commit bbcf2d1 and 77.9 at
-commit d874f03: 13.0 minutes for set-up, pytest and signoff/vco_core.toml
-(the sign-off run of both configurations, from the start of
-signoff/vco_core.toml, took 89.4 minutes), and 77.7 minutes for
-signoff/islark.toml, of which 70.7 minutes were its benches and 7.0 minutes
-its three planted faults. The longest job, the high part of the ramp,
-logged 27.8 minutes of analysis time, and no dc job logged more than 28.2
-(ff_hot). The steps bench's six jobs logged 1.9 to 3.8 minutes each, and
-each supply run ended within 39 minutes of the start of signoff/islark.toml.
-The ngspice logs under signoff/islark.toml's spec folder hold 531 minutes of
-analysis time in all. With the jobs meeting the slots as they did in this
-run, the sign-off run of both configurations came within a minute of the
-90-minute budget, and the whole CI run 0.7 minutes over it: the budget has
-no room left for a new whole-circuit level. The CI run of commit
-4570507, with the same circuit in sign-off (only the revision candidate and
-the docs changed), ended the same way with every figure repeated, but took
-117.1 minutes of wall time: its ngspice logs hold 709 minutes of analysis
-time against 531, and its dc levels logged 52.4, 20.6 and 62.4 CPU seconds
-per simulated clock at tt, ss_cold and ff_hot. The same jobs ran about a
-third slower in that run, for a cause not found, and the sign-off then
-exceeded the 90-minute budget.
+The CI run of commit 4570507 took 117.1 minutes of wall time on 8 cores:
+16.5 minutes for set-up, pytest and signoff/vco_core.toml, and 100.6
+minutes for signoff/islark.toml, of which 93.6 minutes were its benches and
+7.0 minutes its three planted faults. The longest job, the low part of the
+ramp, logged 41.4 minutes of analysis time, and no dc job logged more than
+35.3 (ff_hot). The steps bench's six jobs logged 2.2 to 4.2 minutes each,
+and each supply run ended within 55 minutes of the start of
+signoff/islark.toml. Its ngspice logs hold 709 minutes of analysis time,
+against 531 for the same circuit in the CI run of commit 25b0671 (90.7
+minutes of wall time, the sign-off run of both configurations 89.4, the
+longest job 27.8 minutes): the same jobs ran about a third slower, for a
+cause not found, and the sign-off exceeded the 90-minute budget. Even at
+the earlier speed the budget had no room left for a new whole-circuit
+level.
 Each long bench's minutes are
 1.5 times its slowest corner in an earlier whole run, rounded up, but the
 ramp's and the steps bench's are the dc bench's, because their jobs queue
