@@ -15,7 +15,7 @@ RUNS     := saff overdrive lock
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .DEFAULT_GOAL := dc
-.PHONY: setup test pytest signoff record-dc clean flow $(BENCHES) $(LOGIC) $(RUNS)
+.PHONY: setup test pytest signoff signoff-configs record-dc clean flow $(BENCHES) $(LOGIC) $(RUNS)
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -72,15 +72,38 @@ record-dc: setup layout
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is run whole, one after another, so that each run's
-# ngspice jobs have the cores to themselves and no time-out is met under
-# another configuration's load. The short core configuration goes first.
-# Only each run's last line decides.
+# Both configurations run whole, side by side, and every ngspice job of their
+# bench commands, in the fault copies too, queues at one gate (islark.gate)
+# with as many slots as cores. The gate samples the machine's ngspice
+# processes through the run and prints their count and CPU. Each run's log is
+# printed once it ends, the core's first; only each run's last line decides.
+# signoff counts one of its cores (-j, by default the machine's) for each
+# bench command while that command's jobs wait at the gate, so at its default
+# most of the whole-circuit configuration's 28 bench runs would start only as
+# others end, behind the queue. That configuration is given a count for each
+# run, and the gate, not signoff's count, bounds the simulators. The core's
+# configuration has 7 bench runs and keeps its default.
+GATE_LOG := build/gate/ngspice.txt
+RUN_LOGS := build/signoff-logs
+RUNS_AT_ONCE := 32
+
 signoff: setup layout
-	@status=0; \
+	$(PYTHON) -m islark.gate --log $(GATE_LOG) -- $(MAKE) --no-print-directory signoff-configs
+
+signoff-configs:
+	@mkdir -p $(RUN_LOGS); \
+	set --; \
 	for config in $(CONFIGS); do \
+	  case $$config in signoff/vco_core.toml) cores="";; *) cores="-j $(RUNS_AT_ONCE)";; esac; \
+	  signoff run $$config $$cores > $(RUN_LOGS)/$$(basename $$config .toml).log 2>&1 & \
+	  set -- "$$@" $$!; \
+	done; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  wait $$1 || status=1; \
+	  shift; \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  cat $(RUN_LOGS)/$$(basename $$config .toml).log; \
 	done; \
 	exit $$status
 

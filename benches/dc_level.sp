@@ -11,7 +11,8 @@ Islark dc level: whole circuit at one DC input
 * Parameters
 * ----------------------------------------------------------------------------
 
-* Clock k rises at (k + 0.5) tclk; codes 4 to 3 + clocks are taken.
+* Clock k rises at (k + 0.5) tclk; codes 4 to 3 + clocks are taken, each
+* at (k + 0.9) tclk, and the run stops 2 ns after the last.
 .param tclk   = 390.625n
 .param trst   = 100n
 .param ten    = 250n
@@ -19,7 +20,7 @@ Islark dc level: whole circuit at one DC input
 .param clocks = 40
 .csparam tclk_cs = {tclk}
 .csparam last_cs = {4+clocks}
-.csparam stop_cs = {(4.3+clocks)*tclk}
+.csparam stop_cs = {(3.9+clocks)*tclk+2n}
 
 * ----------------------------------------------------------------------------
 * Force

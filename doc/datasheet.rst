@@ -99,7 +99,15 @@ figure of that run and ended the same way; its steps bench also gives the
 taps' rise over fall time (20 to 80 %): 0.41 to 0.49 at tt, 0.30 to 0.39 at
 ss_cold and 0.50 to 0.57 at ff_hot. The CI run of commit 25b0671 (90.7
 minutes), on the same circuit, repeated every figure of the run of commit
-bbcf2d1, the rise over fall time too, and ended the same way.
+bbcf2d1, the rise over fall time too, and ended the same way. The CI run of
+commit 0fa83e9 (91.4 minutes), with every ngspice job under one gate, the
+supply bench run as one job a level and sample and the ramp in four parts,
+repeated every other figure and ended the same way; the ramp and supply
+rows below are from that run. The ramp's parts each start from reset, so
+its figure is a new draw of ring phases (solver note, section 5). The
+supply figures moved by at most 0.05 % of span (shift) and 0.17 points
+(gain change), since each level now starts from its own operating point
+rather than from the level before it in one session.
 Transistor figures are on the extracted core with the other blocks from
 their schematics, marked "extracted"; model figures come from the model,
 characterised at the same corner from the extracted core, marked "model".
@@ -114,9 +122,9 @@ Row                                    Limit           tt         ss_cold    ff_
 gm noise, each side, 0.5 Hz-10 kHz     <= 30 uVrms     17.18      16.85      18.72      extracted
 Code span, +250 mV less -250 mV        >= 80 codes     148.15     110.18     169.35     extracted
 Function, five DC levels               <= 3 codes      2.08       2.93       1.65       extracted
-Function, full-scale ramp              <= 3 codes      1.76                             extracted
-Supply shift, sample 1                 <= 3 % of span  0.24       0.66       0.12       extracted
-Supply shift, sample 2                 <= 3 % of span  1.19       1.04       1.02       extracted
+Function, full-scale ramp              <= 3 codes      2.09                             extracted
+Supply shift, sample 1                 <= 3 % of span  0.24       0.62       0.11       extracted
+Supply shift, sample 2                 <= 3 % of span  1.17       1.06       1.00       extracted
 Start-up after en                      <= 100 ns       34.0       84.3       21.0       extracted
 Supply current at 1.8 V, 27 °C         <= 150 uA       89.25                            extracted
 SNDR, 10 kHz band, -3 dBFS tone        >= 56 dB        61.4       61.9       58.1       model
@@ -232,8 +240,8 @@ ff_hot     151.86                  169.22                  +11.43
 
 The sign-off supply bench gives the same trend as the gain_supply stretch
 row, whose figure is the change of the code at +250 mV less the code at
-zero input, on its two fixed-seed samples (CI run of commit d874f03):
-+17.63 and +17.50 % at tt, +26.97 and +27.72 % at ss_cold, and +11.29 and
+zero input, on its two fixed-seed samples (CI run of commit 0fa83e9):
++17.67 and +17.53 % at tt, +26.80 and +27.77 % at ss_cold, and +11.27 and
 +11.56 % at ff_hot, against a target of +-10 %. The ring phase-noise share
 of the error budget (ring_noise stretch row, an estimate from .noise, same
 run) is 60.2, 42.5 and 76.0 uVrms at tt, ss_cold and ff_hot, against a

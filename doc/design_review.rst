@@ -276,7 +276,80 @@ is built.
        core; the idd bench, with cal low once the calibration reference
        exists
 
-5 Recorded runs
+5 Review of the sign-off cost and the core release
+--------------------------------------------------
+
+After five recorded attempts at the core revision on its schematic, and
+clean-clone runs of 112 to 117 minutes against CI's 120, the plan was
+revised: a sign-off cost step, then the release of the revised core
+(Islark architecture, sections 8.1 and 8.4). One reviewer read the revised
+plan, the limits and the project as built, and recomputed the budget from
+costs measured at that review. No requirement was eased. The core release
+is not built yet, so findings 23 and 24 are covered by parts of that step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - function_corners is one clock's largest departure, and a first
+       sample moved against en is a fresh draw of ring phases, which a
+       40-clock mean hides
+     - high
+     - In the cost step, only cuts that keep every job's codes identical
+       clock by clock: no sample moved against en; the drawn core's first
+       codes checked against its later ones in the core release
+     - The dc and ramp decks' stop brought to 2 ns after their last read,
+       with en, reset and every clock edge where they were; the old and
+       new dc deck compared clock by clock at every corner on short jobs
+       (solver note, section 5). Core release step: the first code of each
+       dc job at ss_cold against its later codes
+   * - 21
+     - A gate that only counts processes, with minutes from CPU, times out
+       the short benches; counted plain decks are still launched beside 8
+       running jobs, and waiting stand-ins that count themselves deadlock
+     - high
+     - One admission point for every long ngspice job, counting only
+       running simulators, with a slot kept for short jobs; minutes 1.5
+       times the clean-clone wall time
+     - islark.gate and its tests (admission rule, the order of the queue, a
+       short job past a queue of long ones); every plain deck of both
+       configurations runs as one job of the gate (islark.deck), the supply
+       bench as one job a level and sample (islark.supply); ``make
+       signoff`` prints the sampled count of ngspice processes and the
+       minutes above the core count; README, simulation cost
+   * - 22
+     - 480 to 610 CPU minutes do not fit a 75-minute run on 8 cores, and the
+       supply bench's full-scale levels at the dc bench's settings would run
+       at trtol 7, measured 1 % low
+     - high
+     - A 90-minute budget for the whole CI run, aim 75; trtol 2 set
+       explicitly where the supply tolerance is loosened, and only if codes
+       stay within 0.05; the two configurations side by side
+     - README, simulation cost: CPU and wall time of the clean-clone run;
+       the supply tolerance trial (solver note, section 6)
+   * - 23
+     - With ring noise only a goal, a drawn core could pass the release
+       rule and cap the corrected rows below 66 dB
+     - high
+     - A noise ceiling no lower than the release's in the release rule,
+       printed at every corner with a goal of 68 dB
+     - Core release step: the noise-ceiling stretch row at every corner
+   * - 24
+     - The model fault is no longer caught on the revised core, and the
+       layout patches would not apply to a new script
+     - medium
+     - Both layout patches remade; the model fault an asymmetric
+       transconductor slip, sized with the model at every corner
+     - Core release step: the model fault caught by spec:sndr at every
+       corner, the layout fault by LVS
+
+6 Recorded runs
 ---------------
 
 The runs outside sign-off are listed below with the note that records each.
@@ -312,7 +385,7 @@ The runs outside sign-off are listed below with the note that records each.
        the revision's targets
      - core revision failure note, fifth attempt
 
-6 Where matching matters
+7 Where matching matters
 ------------------------
 
 The code is the difference of two rings' counts, so only what differs

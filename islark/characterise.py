@@ -6,11 +6,13 @@ import argparse
 import math
 import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from islark.gate import SHORT, cost_lines, ledger
 from islark.levels import ROOT, LevelError, environment, run_deck, write_deck
 from islark.params import format_params, parse_params
 
@@ -34,6 +36,9 @@ STOP_S = {"ss": 700e-9}
 DEFAULT_STOP_S = 460e-9
 MIN_FALLS = 4
 STARVING_PAIRS = 7
+
+# Expected CPU seconds of one characterisation job, a short job at the gate.
+LEVEL_COST_S = 30
 
 # The fitted noise band is the converter's own, so the model's in-band
 # density follows .noise where it matters.
@@ -170,7 +175,7 @@ def characterise(folder, supply, ring=RING):
         includes = [ring] if datapath is None else []
         write_deck(template, deck_folder, pairs, datapath=datapath, includes=includes)
     with ThreadPoolExecutor(len(decks)) as pool:
-        outputs = list(pool.map(lambda item: run_deck(item[0]), decks))
+        outputs = list(pool.map(lambda item: run_deck(item[0], SHORT, LEVEL_COST_S), decks))
 
     rows = []
     for level_mv, (deck_folder, *_) in zip(LEVELS_MV, decks):
@@ -223,6 +228,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m islark.characterise",
                                      description="Fit both rings and the noise densities at this corner.")
     parser.parse_args(argv)
+    started = time.monotonic()
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         supply = float(environment("SIGNOFF_VDD"))
@@ -231,6 +237,7 @@ def main(argv=None):
         print(f"islark.characterise: error: {error}", file=sys.stderr)
         return 1
     report(table, summary)
+    sys.stdout.write(cost_lines(ledger(), time.monotonic() - started))
     sys.stdout.write((folder / "params.txt").read_text())
     return 0
 

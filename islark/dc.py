@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,7 +12,8 @@ import numpy as np
 
 from islark.characterise import CharacteriseError, characterise, report
 from islark.codes import RecordError, agreement_pct, measure_levels, read_record
-from islark.levels import LevelError, environment, join_records, run_level, write_deck
+from islark.gate import cost_lines, ledger
+from islark.levels import LEAD_CLOCKS, LevelError, clock_cost_s, environment, join_records, run_level, write_deck
 from islark.model import ModelError, run_model
 
 LEVELS_V = (-0.25, -0.125, 0.0, 0.125, 0.25)
@@ -42,6 +44,15 @@ def level_jobs(folder, template, clocks, jobs):
     return [job_folder for job_folder, _ in entries]
 
 
+# CPU seconds per simulated clock of the level jobs, each simulated up to its
+# last read.
+def per_clock_line(costs, folders):
+    names = {folder.name for folder in folders}
+    cpu = sum(cost.cpu_s for cost in costs if cost.name in names)
+    clocks = sum(read_record(folder / "codes.txt").time[-1] / TCLK_S for folder in folders)
+    return f"cost level_clocks {clocks:.1f} level_cpu_s {cpu:.1f} cpu_s_per_clock {cpu / clocks:.2f}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m islark.dc",
                                      description="Five DC levels of the whole circuit against the model.")
@@ -50,15 +61,17 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1, help="ngspice jobs that share one level's clocks")
     arguments = parser.parse_args(argv)
 
+    started = time.monotonic()
     try:
         out = Path(environment("SIGNOFF_DIR"))
         supply = float(environment("SIGNOFF_VDD"))
         folders = level_jobs(out, arguments.template, arguments.clocks, arguments.jobs)
+        cost = clock_cost_s(arguments.clocks / arguments.jobs + LEAD_CLOCKS)
 
         # every transistor job at once, the characterisation's among them
         with ThreadPoolExecutor(len(folders) + 1) as pool:
             fitting = pool.submit(characterise, out / "characterisation", supply)
-            outputs = list(pool.map(run_level, folders))
+            outputs = list(pool.map(lambda folder: run_level(folder, cost), folders))
             params, table, summary, _ = fitting.result()
 
         join_records(folders, out / "codes.txt")
@@ -77,6 +90,9 @@ def main(argv=None):
     for output in outputs:
         sys.stdout.write("".join(line + "\n" for line in output.splitlines() if line.startswith("clock ")))
     report(table, summary)
+    costs = ledger()
+    sys.stdout.write(cost_lines(costs, time.monotonic() - started))
+    print(per_clock_line(costs, folders))
     for level, transistor, model in zip(LEVELS_V, levels.means, model_means):
         print(f"level {level * 1e3:+6.0f} mV transistors {transistor:9.4f} model {model:9.4f} "
               f"difference {model - transistor:+.4f}")

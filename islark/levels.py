@@ -3,17 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import fcntl
 import os
 import re
-import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from contextlib import contextmanager
 from pathlib import Path
 
+from islark.gate import LONG, SHORT, cost_lines, ledger, record, simulate
 from islark.codes import HEADER, RecordError, measure_level, measure_ramp, measure_span, read_record
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -91,75 +88,34 @@ def write_deck(template, folder, pairs, datapath=True, includes=()):
     (folder / "level.sp").write_text(text)
 
 
-def run_level(folder):
-    output = run_deck(folder, long_job=True)
+# Expected CPU seconds of one simulated whole-circuit clock at each process
+# corner, which order the levels in the gate's queue; the clean-clone CI
+# runs of commits 3f0c81a and 0fa83e9 measured 13.1 and 17.5 at ss, 26.1
+# and 32.0 at tt, and 33.3 and 42.4 at ff (README, simulation cost).
+CLOCK_CPU_S = {"ss": 15.0, "tt": 30.0, "ff": 45.0}
+LEAD_CLOCKS = 4
+
+
+def clock_cost_s(clocks):
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    return clocks * CLOCK_CPU_S.get(process, CLOCK_CPU_S["ff"])
+
+
+def run_level(folder, cost_s):
+    output = run_deck(folder, LONG, cost_s)
     if not (folder / "codes.txt").is_file():
         raise LevelError(f"{folder.name}: no code record was written")
     return output
 
 
-# Every ngspice job of every bench command takes one of as many slots as the
-# machine has cores, so that the sign-off run's many commands never hold more
-# jobs at once than cores. Oversubscribed, each job ran up to three times the
-# CPU time of the same job alone (doc/failures/oversubscribed_jobs.rst).
-# Whole-circuit levels are the longest jobs, so a short job leaves a free
-# slot to any level that is waiting.
-SLOTS = ROOT / "build" / "slots"
-SLOT_POLL_S = 0.5
-
-
-def take_slot(count):
-    for index in range(count):
-        handle = open(SLOTS / f"slot{index}", "w")
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            handle.close()
-            continue
-        return handle
-    return None
-
-
-# A level killed while waiting leaves its marker behind, so markers of ended
-# processes are dropped.
-def level_waiting():
-    for marker in SLOTS.glob("waiting.*"):
-        if Path(f"/proc/{marker.name.split('.')[1]}").exists():
-            return True
-        marker.unlink(missing_ok=True)
-    return False
-
-
-@contextmanager
-def core_slot(long_job):
-    SLOTS.mkdir(parents=True, exist_ok=True)
-    count = os.cpu_count() or 1
-    waiting = SLOTS / f"waiting.{os.getpid()}.{threading.get_ident()}"
-    if long_job:
-        waiting.touch()
-    try:
-        while True:
-            if long_job or not level_waiting():
-                handle = take_slot(count)
-                if handle:
-                    break
-            time.sleep(SLOT_POLL_S)
-    finally:
-        waiting.unlink(missing_ok=True)
-    try:
-        yield
-    finally:
-        fcntl.flock(handle, fcntl.LOCK_UN)
-        handle.close()
-
-
-def run_deck(folder, long_job=False):
-    with core_slot(long_job), open(folder / "run.log", "w") as log:
-        process = subprocess.run(["ngspice", "-b", "level.sp"], cwd=folder, stdout=log,
-                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+# Every ngspice job takes a slot of the one gate (islark.gate), and its cost
+# goes into the ledger that the bench command prints.
+def run_deck(folder, kind=SHORT, cost_s=60):
+    status, cost = simulate(["ngspice", "-b", "level.sp"], folder, folder / "run.log", kind, cost_s)
+    record(cost)
     output = (folder / "run.log").read_text()
-    if process.returncode != 0:
-        raise LevelError(f"{folder.name}: ngspice exited with {process.returncode}")
+    if status != 0:
+        raise LevelError(f"{folder.name}: ngspice exited with {status}")
     found = ERROR.search(output)
     if found:
         raise LevelError(f"{folder.name}: ngspice said {found.group(0).strip()!r}")
@@ -193,6 +149,7 @@ def main(argv=None):
     parser.add_argument("--clocks", type=int, required=True, help="clocks each level must hold (dc, level) or all levels (ramp)")
     arguments = parser.parse_args(argv)
 
+    started = time.monotonic()
     try:
         out = Path(environment("SIGNOFF_DIR"))
         levels = [parse_level(text) for text in arguments.levels]
@@ -201,8 +158,9 @@ def main(argv=None):
         folders = [out / name for name, _ in levels]
         for folder, (_, pairs) in zip(folders, levels):
             write_deck(arguments.template, folder, pairs)
+        cost = clock_cost_s(arguments.clocks / len(folders) + LEAD_CLOCKS)
         with ThreadPoolExecutor(len(folders)) as pool:
-            outputs = list(pool.map(run_level, folders))
+            outputs = list(pool.map(lambda folder: run_level(folder, cost), folders))
         join_records(folders, out / "codes.txt")
         record = read_record(out / "codes.txt")
         if arguments.mode == "dc":
@@ -217,6 +175,7 @@ def main(argv=None):
 
     for output in outputs:
         sys.stdout.write("".join(line + "\n" for line in output.splitlines() if line.startswith("clock ")))
+    sys.stdout.write(cost_lines(ledger(), time.monotonic() - started))
     for name, value in vars(result).items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -5,11 +5,13 @@
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
 from islark.budget import (BudgetError, DesignPoint, corner_shares, format_table, ring_noise_vrms, sndr_db, tone_vrms,
                            total_vrms)
 from islark.characterise import RING, CharacteriseError, characterise, report
+from islark.gate import cost_lines, ledger
 from islark.levels import LevelError, environment
 from islark.model import ModelError, run_model
 from islark.params import ParamsError, read_params
@@ -25,6 +27,7 @@ def main(argv=None):
     parser.add_argument("--ring", type=Path, default=RING,
                         help="schematic of the ring cells that the noise deck's probes copy")
     arguments = parser.parse_args(argv)
+    started = time.monotonic()
 
     try:
         out = Path(environment("SIGNOFF_DIR"))
@@ -46,6 +49,7 @@ def main(argv=None):
         return 1
 
     report(table, summary)
+    sys.stdout.write(cost_lines(ledger(), time.monotonic() - started))
     print(format_table(shares))
     budget_db = sndr_db(tone_vrms(DesignPoint()), total_vrms(shares))
     print(f"budget from this characterisation: {budget_db:.2f} dB SNDR")

@@ -13,6 +13,7 @@
 
 import argparse
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from islark.dc import level_name
+from islark.gate import SHORT, cost_lines, ledger
 from islark.levels import LevelError, environment, run_deck, write_deck
 
 LEVELS_V = (-0.25, 0.25)
@@ -28,6 +30,8 @@ EVENTS = 2 * STAGES
 TCLK_S = 390.625e-9
 SETTLE_S = 200e-9
 MIN_PERIODS = 4
+# Expected CPU seconds of one level, a short job at the gate.
+LEVEL_COST_S = 180
 
 
 class StepsError(RuntimeError):
@@ -190,6 +194,7 @@ def main(argv=None):
                                      description="Spacing of both rings' SAFF events at the full-scale levels.")
     parser.add_argument("template", type=Path)
     arguments = parser.parse_args(argv)
+    started = time.monotonic()
     try:
         out = Path(environment("SIGNOFF_DIR"))
         supply = float(environment("SIGNOFF_VDD"))
@@ -199,7 +204,7 @@ def main(argv=None):
             write_deck(arguments.template, folder, [("vdiff", f"{level:.6g}")], datapath=False)
             folders.append(folder)
         with ThreadPoolExecutor(len(folders)) as pool:
-            list(pool.map(run_deck, folders))
+            list(pool.map(lambda folder: run_deck(folder, SHORT, LEVEL_COST_S), folders))
         results = [read_taps(folder / "taps.txt") for folder in folders]
         ratios = [read_edge_ratios(folder / "taps.txt", supply) for folder in folders]
         reaches = [reach_codes(*rings) for rings in results]
@@ -213,6 +218,7 @@ def main(argv=None):
                         for side, steps, ratio in zip("ab", rings, pair))
         print(f"level {level * 1e3:+6.0f} mV {text} bound {rings[0].width + rings[1].width:.3f} "
               f"reach {reach:.3f}")
+    sys.stdout.write(cost_lines(ledger(), time.monotonic() - started))
     every = [steps for rings in results for steps in rings]
     figures = {"short_step": min(steps.short for steps in every),
                "long_step": max(steps.long for steps in every),

@@ -14,13 +14,15 @@
 import argparse
 import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from islark.characterise import (DEFAULT_STOP_S, LEVEL_DECK, STOP_S, CharacteriseError, load_tap_file,
-                                 read_taps)
+from islark.characterise import (DEFAULT_STOP_S, LEVEL_COST_S, LEVEL_DECK, STOP_S, CharacteriseError,
+                                 load_tap_file, read_taps)
+from islark.gate import SHORT, cost_lines, ledger
 from islark.levels import LevelError, environment, run_deck, write_deck
 
 SUPPLIES_V = (1.62, 1.98)
@@ -62,6 +64,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m islark.supply_ends",
                                      description="Span at +-250 mV at 1.62 V and 1.98 V at this corner.")
     parser.parse_args(argv)
+    started = time.monotonic()
     try:
         out = Path(environment("SIGNOFF_DIR"))
         stop = STOP_S.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STOP_S)
@@ -72,7 +75,7 @@ def main(argv=None):
                 write_deck(LEVEL_DECK, folder, level_pairs(supply, level, stop), datapath=False)
                 jobs.append((supply, level, folder))
         with ThreadPoolExecutor(len(jobs)) as pool:
-            list(pool.map(lambda job: run_deck(job[2]), jobs))
+            list(pool.map(lambda job: run_deck(job[2], SHORT, LEVEL_COST_S), jobs))
         codes = {}
         for supply, level, folder in jobs:
             check_supply(folder / "taps.txt", supply)
@@ -86,6 +89,7 @@ def main(argv=None):
 
     for (supply, level), code in sorted(codes.items()):
         print(f"supply {supply:.2f} V level {level * 1e3:+4.0f} mV code {code:+.3f}")
+    sys.stdout.write(cost_lines(ledger(), time.monotonic() - started))
     figures = {"span_low_codes": spans[0], "span_high_codes": spans[1], "gain_change_pct": change}
     sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
     return 0

@@ -38,7 +38,7 @@ with vinp - vinn.
 
 ## 2 Results
 
-The CI run on a clean clone of commit 25b0671 (`.ci/run`, which runs `make
+The CI run on a clean clone of commit 0fa83e9 (`.ci/run`, which runs `make
 test`), with the locked limits beside it so that signoff compared the lock,
 ended SIGNOFF PASS on `signoff/vco_core.toml` and SIGNOFF OPEN on
 `signoff/islark.toml`. Every gating row of the specification is met and
@@ -49,8 +49,14 @@ and 27 °C, ss_cold 1.62 V and 0 °C, ff_hot 1.98 V and 70 °C. Every
 transistor figure comes from the extracted core; signoff prints "met on the
 schematic" for the rows of signoff/islark.toml, because the bias cell and
 the SAFFs in those benches are schematic. The core in this run is the
-released core of commit 114440b; its figures repeat those of the runs of
-commits d874f03, 1271d53 and bbcf2d1. The steps bench of this run also gives the
+released core of commit 114440b; its figures repeat those of the run of
+commit 25b0671 and the runs before it, but for the ramp and the supply
+bench, whose decks this run changed. The ramp now runs in four parts, each
+from reset, so its figure is a new draw of ring phases, 2.09 codes against
+1.76 with two parts (solver note, section 5). The supply bench runs each
+level as its own job from its own operating point, where one job ran the
+levels one after another, and its figures moved by at most 0.05 % of span
+(shift) and 0.17 points (gain change). The steps bench of this run also gives the
 released core's rise over fall time of the taps (20 to 80 %, least and
 greatest over both rings and both full-scale levels): 0.41 and 0.49 at tt,
 0.30 and 0.39 at ss_cold, and 0.50 and 0.57 at ff_hot, against the core
@@ -61,8 +67,8 @@ revision's target of 0.8 to 1.25.
 | gm_noise_plus and gm_noise_minus, uVrms | at most 30 | 17.18 | 16.85 | 18.72 | gm_noise, extracted |
 | code_span, codes | at least 80 | 148.15 | 110.18 | 169.35 | dc, extracted |
 | function_corners, codes (five levels) | at most 3 | 2.08 | 2.93 | 1.65 | dc, extracted |
-| function_tt, codes | at most 3 | 1.76 | | | ramp, extracted |
-| supply_shift, % of span, samples 1 and 2 | at most 3 | 0.24, 1.19 | 0.66, 1.04 | 0.12, 1.02 | supply, extracted |
+| function_tt, codes (four parts) | at most 3 | 2.09 | | | ramp, extracted |
+| supply_shift, % of span, samples 1 and 2 | at most 3 | 0.24, 1.17 | 0.62, 1.06 | 0.11, 1.00 | supply, extracted |
 | startup, ns | at most 100 | 34.0 | 84.3 | 21.0 | startup, extracted |
 | supply_current, uA | at most 150 | 89.25 | | | idd, extracted |
 | sndr, dB | at least 56 | 61.42 | 61.87 | 58.10 | model |
@@ -78,7 +84,7 @@ revision's target of 0.8 to 1.25.
 | tap_coupling, fF (core configuration) | at most 0.002 | 0 | | | coupling, extracted |
 | phase_steps, codes (project row, open) | at most 3 | 3.14 (missed) | 3.32 (missed) | 2.98 | steps, extracted |
 | phase-step reach, codes (printed beside the bound) | | 2.05 | 2.44 | 1.33 | steps, extracted |
-| gain_supply, %, samples 1 and 2 (stretch) | within +-10 | 17.63, 17.50 | 26.97, 27.72 | 11.29, 11.56 | supply, extracted |
+| gain_supply, %, samples 1 and 2 (stretch) | within +-10 | 17.67, 17.53 | 26.80, 27.77 | 11.27, 11.56 | supply, extracted |
 | hd3, dBc (stretch) | at most -65 | -62.91 | -62.77 | -59.10 | model |
 | ring_noise, uVrms, estimate from .noise (stretch) | at most 40 | 60.24 | 42.47 | 76.05 | model |
 
@@ -164,9 +170,10 @@ side's input-referred density and the starving pair's own current noise.
 The fit of each ring against its own input (fourth order), the gm noise and
 the ring noise (an estimate from .noise) go into one parameter file, which
 the real-number model `model/islark_model.sv` reads. The model drives the
-RTL datapath in Icarus. Every ngspice job of a bench command first takes one
-of as many core slots as the machine has, whole-circuit levels first, so a
-sign-off run never holds more of these jobs than cores.
+RTL datapath in Icarus. Every ngspice job of both configurations, the plain
+decks too, is admitted by one gate (`islark/gate.py`) with as many slots as
+the machine has cores, so a sign-off run never holds more simulators than
+cores (section 4).
 
 `python3 -m islark.budget` prints the SNDR error budget from the assumed
 shares of the allocation, and `python3 -m islark.budget --params FILE` prints
@@ -192,42 +199,75 @@ no recorded run gives a ring count at ff_hot under overdrive.
 ## 4 Simulation cost
 
 Whole-circuit runs set the run time. Each dc level runs as two
-single-thread ngspice jobs of 20 measured clocks and 4 lead clocks, and
-each part of the ramp as one job. Every ngspice job of a bench command
-first takes one of 8 core slots, whole-circuit levels ahead of
-characterisation levels. The CPU cost per simulated clock below is each
-corner's dc level analysis time over its 243 simulated clocks, as ngspice
-logged it in the CI run of commit 4570507, the last whole run on a clean
-clone, with every slot busy and the decks that signoff runs itself beside
-them. The figures move with the order in which jobs meet the slots and
-with the machine: the runs of commits 25b0671, bbcf2d1, d874f03 and
-1271d53, with the same circuit, logged 35.0, 18.3 and 47.8 s, 34.7, 15.5
-and 47.8 s, 34.5, 17.8 and 34.8 s, and 33.3, 15.6 and 48.7 s.
+single-thread ngspice jobs of 20 measured clocks after a 4-clock lead, each
+of the four parts of the ramp as one job of 16, and each supply level and
+sample as one job; each dc and ramp job stops 2 ns after its last read
+(solver note, section 5). Every ngspice job of both configurations, which run side by
+side, takes a slot of one gate (`islark/gate.py`) with as many slots as
+cores: the bench commands' jobs, the plain decks that `islark.deck` runs as
+signoff would compose them, and the jobs of the fault copies. Long jobs
+(whole-circuit levels, ramp parts, supply levels, plain decks) are admitted
+longest first by their expected CPU time and never take the last free
+core, which is kept for short jobs (characterisation levels, steps jobs); a
+short job takes another free core only while no long job waits. The gate
+counts only the simulators that it admitted and any ngspice that it did
+not, so a job waiting for a slot holds none. Each bench command prints the
+CPU time (user and system, from the rusage of its ngspice children), wall
+time and wait of each of its jobs, and `make signoff` samples the machine's
+ngspice processes through the run.
 
-| Corner | CPU seconds per simulated clock, under load |
+The figures below come from the clean-clone CI run of commit 0fa83e9
+(`.ci/run`, 8 cores). CPU seconds per simulated clock are each corner's dc
+level jobs' CPU time over their 239 simulated clocks.
+
+| Corner | CPU seconds per simulated clock |
 |---|---|
-| tt | 52.4 |
-| ss_cold | 20.6 |
-| ff_hot | 62.4 |
+| tt | 31.98 |
+| ss_cold | 17.53 |
+| ff_hot | 42.40 |
 
-The CI run of commit 4570507 took 117.1 minutes of wall time on 8 cores:
-16.5 minutes for set-up, pytest and signoff/vco_core.toml, and 100.6
-minutes for signoff/islark.toml, of which 93.6 minutes were its benches and
-7.0 minutes its three planted faults. The longest job, the low part of the
-ramp, logged 41.4 minutes of analysis time, and no dc job logged more than
-35.3 (ff_hot). The steps bench's six jobs logged 2.2 to 4.2 minutes each,
-and each supply run ended within 55 minutes of the start of
-signoff/islark.toml. Its ngspice logs hold 709 minutes of analysis time,
-against 531 for the same circuit in the CI run of commit 25b0671 (90.7
-minutes of wall time, the sign-off run of both configurations 89.4, the
-longest job 27.8 minutes): the same jobs ran about a third slower, for a
-cause not found, and the sign-off exceeded the 90-minute budget. Even at
-the earlier speed the budget had no room left for a new whole-circuit
-level.
-Each long bench's minutes are
-1.5 times its slowest corner in an earlier whole run, rounded up, but the
-ramp's and the steps bench's are the dc bench's, because their jobs queue
-for slots behind the dc levels.
+| Bench (configuration) | Runs | ngspice jobs | CPU minutes | Longest job, CPU minutes | Slowest run, wall minutes | Minutes |
+|---|---|---|---|---|---|---|
+| dc (islark) | 3 | 60 | 391.4 | 19.1 | 81.0 | 122 |
+| supply (islark) | 6 | 34 | 89.5 | 3.9 | 83.2 | 125 |
+| ramp (islark) | 1 | 4 | 43.4 | 11.6 | 58.6 | 88 |
+| model (islark) | 5 | 50 | 40.6 | 2.1 | 84.0 | 126 |
+| ring_lock (vco_core) | 3 | 3 | 30.8 | 10.6 | 55.7 | 84 |
+| steps (islark) | 3 | 6 | 19.6 | 4.6 | 21.9 | 33 |
+| startup (islark) | 3 | 3 | 8.8 | 4.6 | 58.5 | 88 |
+| startup (vco_core) | 3 | 3 | 8.6 | 4.2 | 61.6 | 93 |
+| gm_noise (islark) | 3 | 3 | 5.0 | 1.9 | 54.0 | 81 |
+| idd (islark) | 1 | 1 | 1.1 | 1.1 | 67.0 | 101 |
+
+The run took 91.4 minutes of wall time and 703 CPU minutes (user and
+system of `.ci/run` and its children), of which 670 were ngspice's.
+90.3 minutes were the sign-off run of both configurations, with the
+faults of signoff/islark.toml after its rows; the rest is set-up, pytest and
+the layout. The sampled count of ngspice processes was above the 8 cores
+for 0.0 minutes (1082 samples, at most 5.1 s apart). A bench's wall
+time is mostly its wait at the gate, since every bench starts at the start
+of the run, so its minutes are 1.5 times its slowest run's wall time in
+this run, rounded up. The plain decks and supply levels, the cheapest long
+jobs, wait behind every dc and ramp job, and the characterisations behind
+the other short jobs in the kept slot. The clean-clone runs before the
+gate took 117.1 minutes (commit 4570507) and 90.7 (commit 25b0671), with
+signoff's own plain decks beside the bench commands' jobs
+(`doc/failures/signoff_cost.rst`).
+
+This run is 1.4 minutes over the 90 minutes that the architecture's
+simulation budget allows (section 8.4), and the budget stands unmet in
+`signoff/pending`. The clean-clone run of commit 3f0c81a, with the same
+jobs but gm_noise, which failed at once there
+(`doc/failures/deck_cells.rst`), took 74.3 minutes of wall time, 566 CPU
+minutes and 538 ngspice CPU minutes, at 26.06, 13.05 and 33.29 CPU seconds
+per simulated clock at tt, ss_cold and ff_hot. The same jobs took about a
+quarter more CPU time in the run of commit 0fa83e9 with every ngspice
+process at 96 to 98 % of a core when sampled once with `ps`: each job
+took more CPU for the same work, and no cause was found. The one further saving measured, the
+supply bench's full-scale levels at reltol 1e-3, moved codes by up to 0.39
+codes and was not taken (solver note, section 6). The dc and model benches
+each characterise tt, ss_cold and ff_hot, and one characterisation shared
+by both could save about 20 CPU minutes; it is not built or checked.
 
 ## 5 Files
 
