@@ -84,11 +84,16 @@ pytest: setup
 # run, and the gate, not signoff's count, bounds the simulators. The core's
 # configuration has 7 bench runs and keeps its default.
 GATE_LOG := build/gate/ngspice.txt
+SHARE_DIR := build/gate/share
 RUN_LOGS := build/signoff-logs
 RUNS_AT_ONCE := 32
 
+# Identical jobs of different benches (the dc and model benches' ring
+# characterisations) run once in the run and are copied (islark.share).
 signoff: setup layout
-	$(PYTHON) -m islark.gate --log $(GATE_LOG) -- $(MAKE) --no-print-directory signoff-configs
+	rm -rf $(SHARE_DIR)
+	ISLARK_SHARE=$(abspath $(SHARE_DIR)) \
+	  $(PYTHON) -m islark.gate --log $(GATE_LOG) -- $(MAKE) --no-print-directory signoff-configs
 
 signoff-configs:
 	@mkdir -p $(RUN_LOGS); \
@@ -107,7 +112,10 @@ signoff-configs:
 	done; \
 	exit $$status
 
-test: pytest signoff
+# The tests run beside the sign-off; their one ngspice job takes a slot of
+# the gate like the benches' jobs. Either failing fails the command.
+test:
+	$(MAKE) --no-print-directory -j2 pytest signoff
 
 clean:
 	rm -rf build

@@ -332,7 +332,10 @@ is not built yet, so findings 23 and 24 are covered by parts of that step.
        explicitly where the supply tolerance is loosened, and only if codes
        stay within 0.05; the two configurations side by side
      - README, simulation cost: CPU and wall time of the clean-clone run;
-       the supply tolerance trial (solver note, section 6)
+       the supply tolerance trial (solver note, section 6); the dc and
+       model benches' identical characterisation jobs run once in a
+       sign-off run and copied (islark.share and its tests); pytest beside
+       the sign-off, its one ngspice job through the gate
    * - 23
      - With ring noise only a goal, a drawn core could pass the release
        rule and cap the corrected rows below 66 dB

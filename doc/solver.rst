@@ -73,7 +73,8 @@ the run), so the time points up to the last read are the same.
 A single dc level (+250 mV, 2 measured clocks, 6.3 clocks simulated) was run
 with the deck before and after the change at tt, ss_cold and ff_hot, each as
 ``python3 -m islark.levels level`` under ``signoff sim`` on 2026-12-24, on
-the sources of commit b20b268, whose circuit is that of ac932cd. Both
+an earlier state of the sign-off cost sources, not kept in history, whose
+circuit is that of ac932cd. Both
 clocks gave the same code in both decks at every corner (74, 74 at tt; 56,
 54 at ss_cold; 85, 85 at ff_hot), with the same input to six digits. The
 cut saves 0.4 clock less 2 ns of each job, about 1 % of a 40-clock level.
@@ -100,7 +101,7 @@ full-scale levels (2, 3, 5 and 7) were run once more at reltol 1e-3 with
 trtol 2, on both fixed-seed samples at every corner, to see whether they
 could take the looser setting: ``python3 -m islark.supply --levels 2,3,5,7``
 with and without ``--loose 2,3,5,7``, under ``signoff sim --samples 2`` on
-2026-12-24, on the sources of commit b20b268. The looser setting
+2026-12-24, on the same earlier state of the sources. The looser setting
 was to be taken only where every code stayed within 0.05 codes.
 
 ================  =====  ============  ============  ==========

@@ -17,26 +17,19 @@ from pathlib import Path
 
 from islark.gate import LONG, SHORT, cost_lines, ledger
 from islark.levels import ROOT, LevelError, environment, run_deck
+from islark.share import ShareError, expand as paste
 
-INCLUDE = re.compile(r"^\s*\.include\s+[\"']?([^\"'\s]+)[\"']?\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 FIGURE = re.compile(r"^[A-Za-z_]\w* = \S+\s*$")
 
 
-def expand(path, chain=()):
+def expand(path):
     """The lines of a deck file with its includes pasted in place."""
-    path = path.resolve()
-    if path in chain:
-        raise LevelError(f"{path} includes itself")
-    lines = []
-    for line in path.read_text().splitlines():
-        found = INCLUDE.match(line)
-        if found:
-            lines += expand(path.parent / found.group(1), (*chain, path))
-        else:
-            lines.append(line)
-    return lines
+    try:
+        return paste(path)
+    except ShareError as error:
+        raise LevelError(str(error)) from None
 
 
 def defined(netlist):

@@ -212,11 +212,15 @@ def slot(kind, cost_s, gate=None, count=None):
 
 @dataclass(frozen=True)
 class Cost:
-    """One ngspice job: CPU from the rusage of the process, wall time, and the wait for a slot."""
+    """One ngspice job: CPU from the rusage of the process, wall time, and the wait for a slot.
+
+    A job whose results were copied from the same job of another bench
+    (islark.share) cost no CPU here and names that job's folder."""
     name: str
     cpu_s: float
     wall_s: float
     wait_s: float
+    shared_from: str = ""
 
 
 def simulate(argv, cwd, log, kind, cost_s, gate=None, count=None):
@@ -250,9 +254,11 @@ def ledger():
 def cost_lines(costs, bench_wall_s):
     """The lines that a bench command prints about its own ngspice jobs."""
     lines = [f"cost job {cost.name} cpu_s {cost.cpu_s:.1f} wall_s {cost.wall_s:.1f} wait_s {cost.wait_s:.1f}"
+             + (f" shared_from {cost.shared_from}" if cost.shared_from else "")
              for cost in costs]
     total = sum(cost.cpu_s for cost in costs)
-    lines.append(f"cost jobs {len(costs)} cpu_s {total:.1f} cpu_min {total / 60:.2f} "
+    shared = sum(1 for cost in costs if cost.shared_from)
+    lines.append(f"cost jobs {len(costs)} shared {shared} cpu_s {total:.1f} cpu_min {total / 60:.2f} "
                  f"longest_cpu_s {max((cost.cpu_s for cost in costs), default=0):.1f} "
                  f"bench_wall_s {bench_wall_s:.1f}")
     return "".join(line + "\n" for line in lines)

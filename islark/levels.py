@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from islark.gate import LONG, SHORT, cost_lines, ledger, record, simulate
+from islark.share import ShareError, run_once
 from islark.codes import HEADER, RecordError, measure_level, measure_ramp, measure_span, read_record
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -89,8 +90,8 @@ def write_deck(template, folder, pairs, datapath=True, includes=()):
 
 
 # Expected CPU seconds of one simulated whole-circuit clock at each process
-# corner, which order the levels in the gate's queue; the clean-clone CI
-# runs of commits 3f0c81a and 0fa83e9 measured 13.1 and 17.5 at ss, 26.1
+# corner, which order the levels in the gate's queue; two clean-clone CI
+# runs of earlier states of these sources measured 13.1 and 17.5 at ss, 26.1
 # and 32.0 at tt, and 33.3 and 42.4 at ff (README, simulation cost).
 CLOCK_CPU_S = {"ss": 15.0, "tt": 30.0, "ff": 45.0}
 LEAD_CLOCKS = 4
@@ -109,9 +110,15 @@ def run_level(folder, cost_s):
 
 
 # Every ngspice job takes a slot of the one gate (islark.gate), and its cost
-# goes into the ledger that the bench command prints.
+# goes into the ledger that the bench command prints. A job that another
+# bench of the same sign-off run has already run is copied (islark.share).
 def run_deck(folder, kind=SHORT, cost_s=60):
-    status, cost = simulate(["ngspice", "-b", "level.sp"], folder, folder / "run.log", kind, cost_s)
+    argv = ["ngspice", "-b", "level.sp"]
+    try:
+        status, cost = run_once(folder, folder / "level.sp", argv,
+                                lambda: simulate(argv, folder, folder / "run.log", kind, cost_s))
+    except ShareError as error:
+        raise LevelError(f"{folder.name}: {error}") from None
     record(cost)
     output = (folder / "run.log").read_text()
     if status != 0:

@@ -5,13 +5,13 @@
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from islark.budget import DesignPoint, parse_operating_point, span_codes
+from islark.gate import SHORT, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "design_point.sp"
@@ -45,10 +45,10 @@ def design_point(tmp_path_factory):
     deck = (DECK.read_text().replace("PDK_LIB", str(library))
             .replace("PDK_CELLS", str(cells)).replace("ROOT", str(ROOT)))
     (folder / "design_point.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "design_point.sp"], cwd=folder,
-                         capture_output=True, text=True, timeout=600)
-    output = run.stdout + run.stderr
-    if run.returncode != 0 or "rror" in output:
+    # one short job of the gate, since the tests run beside the sign-off
+    status, _ = simulate(["ngspice", "-b", "design_point.sp"], folder, folder / "run.log", SHORT, 80)
+    output = (folder / "run.log").read_text()
+    if status != 0 or "rror" in output:
         pytest.fail(f"ngspice failed on the design point:\n{output[-2000:]}")
     figures = dict(FIGURE.findall(output))
     share = float(figures.pop("centre_share"))

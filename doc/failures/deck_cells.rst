@@ -1,7 +1,8 @@
 gm_noise deck without the SAFF cell
 ===================================
 
-In the clean-clone CI run of commit 3f0c81a the gm_noise bench gave no
+In a clean-clone CI run of an earlier state of these sources, not kept in
+history, the gm_noise bench gave no
 figure at any corner: ngspice stopped on ``unknown subckt ... saff`` in the
 deck that ``islark.deck`` had composed.
 
@@ -19,4 +20,4 @@ Fix
 
 The gm_noise bench lists vco_core, bias and saff. ``signoff sim`` of the
 bench then gave 17.18, 16.85 and 18.72 uVrms at tt, ss_cold and ff_hot on
-the sources of commit 0fa83e9, the figures of the plain deck.
+a later state of the sources, also not kept, the figures of the plain deck.

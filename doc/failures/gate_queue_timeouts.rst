@@ -1,7 +1,8 @@
 Benches timed out in the gate's queue
 =====================================
 
-The first clean-clone CI run with the gate, of commit 458da1f, ended
+The first clean-clone CI run with the gate, of an earlier state of these
+sources not kept in history, ended
 SIGNOFF FAIL on both configurations after 61.7 minutes. In
 signoff/islark.toml the startup, gm_noise and idd benches had not finished
 after their 30 minutes, the supply bench after its 45, and the model bench

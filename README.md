@@ -216,6 +216,17 @@ CPU time (user and system, from the rusage of its ngspice children), wall
 time and wait of each of its jobs, and `make signoff` samples the machine's
 ngspice processes through the run.
 
+Within one `make signoff` run a job is run once: the dc and model benches
+characterise the rings with the same ten decks at each corner and sample,
+and the bench that reaches a job second waits for the first and takes a
+copy of its results (`islark/share.py`). A job is keyed by its command and
+by its deck with every include pasted in and comment lines left out, so the
+corner, temperature, supply, mismatch seed, netlist and parameters all key
+it; a failed job leaves nothing to copy. A copied job prints `shared_from`
+and the folder of the job that ran, and counts no CPU in the bench that
+copied it. `make test` runs pytest beside the sign-off, its one ngspice job
+(the design-point operating point) through the same gate.
+
 The figures below come from the clean-clone CI run of commit 0fa83e9
 (`.ci/run`, 8 cores). CPU seconds per simulated clock are each corner's dc
 level jobs' CPU time over their 239 simulated clocks.
@@ -265,10 +276,7 @@ quarter more CPU time in the run of commit 0fa83e9 with every ngspice
 process at 96 to 98 % of a core when sampled once with `ps`: each job
 took more CPU for the same work, and no cause was found. The one further saving measured, the
 supply bench's full-scale levels at reltol 1e-3, moved codes by up to 0.39
-codes and was not taken (solver note, section 6). The dc and model benches
-each characterise tt, ss_cold and ff_hot, and one characterisation shared
-by both could save about 20 CPU minutes; it is not built or checked.
-
+codes and was not taken (solver note, section 6). 
 ## 5 Files
 
 The table below lists the project's folders.
