@@ -100,7 +100,8 @@ signoff-configs:
 	set --; \
 	for config in $(CONFIGS); do \
 	  case $$config in signoff/vco_core.toml) cores="";; *) cores="-j $(RUNS_AT_ONCE)";; esac; \
-	  signoff run $$config $$cores > $(RUN_LOGS)/$$(basename $$config .toml).log 2>&1 & \
+	  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+	    signoff run $$config $$cores > $(RUN_LOGS)/$$(basename $$config .toml).log 2>&1 & \
 	  set -- "$$@" $$!; \
 	done; \
 	status=0; \
@@ -113,7 +114,9 @@ signoff-configs:
 	exit $$status
 
 # The tests run beside the sign-off; their one ngspice job takes a slot of
-# the gate like the benches' jobs. Either failing fails the command.
+# the gate like the benches' jobs. Either failing fails the command. The
+# sign-off runs without the parallel make's flags, because the flow bench's
+# make of OpenROAD-flow-scripts must run its steps one at a time.
 test:
 	$(MAKE) --no-print-directory -j2 pytest signoff
 

@@ -129,7 +129,7 @@ Two commands do everything, from a clone:
 
 ```
 make dc      # main job: the whole circuit converting at five DC levels at tt, its codes, span and the model's agreement
-make test    # the tests: pytest, then signoff run whole on each configuration in signoff/
+make test    # the tests: pytest beside signoff run whole on each configuration in signoff/
 ```
 
 Both build what they need first: a Python virtual environment with numpy,
