@@ -100,8 +100,9 @@ taps' rise over fall time (20 to 80 %): 0.41 to 0.49 at tt, 0.30 to 0.39 at
 ss_cold and 0.50 to 0.57 at ff_hot. The CI run of commit 25b0671 (90.7
 minutes), on the same circuit, repeated every figure of the run of commit
 bbcf2d1, the rise over fall time too, and ended the same way. The CI run of
-commit 0fa83e9 (91.4 minutes), with every ngspice job under one gate, the
-supply bench run as one job a level and sample and the ramp in four parts,
+commit be4059a (83.2 minutes), with every ngspice job under one gate, the
+dc and model benches' characterisations run once and shared, the supply
+bench run as one job a level and sample and the ramp in four parts,
 repeated every other figure and ended the same way; the ramp and supply
 rows below are from that run. The ramp's parts each start from reset, so
 its figure is a new draw of ring phases (solver note, section 5). The
@@ -240,7 +241,7 @@ ff_hot     151.86                  169.22                  +11.43
 
 The sign-off supply bench gives the same trend as the gain_supply stretch
 row, whose figure is the change of the code at +250 mV less the code at
-zero input, on its two fixed-seed samples (CI run of commit 0fa83e9):
+zero input, on its two fixed-seed samples (CI run of commit be4059a):
 +17.67 and +17.53 % at tt, +26.80 and +27.77 % at ss_cold, and +11.27 and
 +11.56 % at ff_hot, against a target of +-10 %. The ring phase-noise share
 of the error budget (ring_noise stretch row, an estimate from .noise, same

@@ -38,7 +38,7 @@ with vinp - vinn.
 
 ## 2 Results
 
-The CI run on a clean clone of commit 0fa83e9 (`.ci/run`, which runs `make
+The CI run on a clean clone of commit be4059a (`.ci/run`, which runs `make
 test`), with the locked limits beside it so that signoff compared the lock,
 ended SIGNOFF PASS on `signoff/vco_core.toml` and SIGNOFF OPEN on
 `signoff/islark.toml`. Every gating row of the specification is met and
@@ -51,7 +51,7 @@ schematic" for the rows of signoff/islark.toml, because the bias cell and
 the SAFFs in those benches are schematic. The core in this run is the
 released core of commit 114440b; its figures repeat those of the run of
 commit 25b0671 and the runs before it, but for the ramp and the supply
-bench, whose decks this run changed. The ramp now runs in four parts, each
+bench, whose decks the sign-off cost step changed. The ramp now runs in four parts, each
 from reset, so its figure is a new draw of ring phases, 2.09 codes against
 1.76 with two parts (solver note, section 5). The supply bench runs each
 level as its own job from its own operating point, where one job ran the
@@ -227,56 +227,66 @@ and the folder of the job that ran, and counts no CPU in the bench that
 copied it. `make test` runs pytest beside the sign-off, its one ngspice job
 (the design-point operating point) through the same gate.
 
-The figures below come from the clean-clone CI run of commit 0fa83e9
+The figures below come from the clean-clone CI run of commit be4059a
 (`.ci/run`, 8 cores). CPU seconds per simulated clock are each corner's dc
 level jobs' CPU time over their 239 simulated clocks.
 
 | Corner | CPU seconds per simulated clock |
 |---|---|
-| tt | 31.98 |
-| ss_cold | 17.53 |
-| ff_hot | 42.40 |
+| tt | 29.58 |
+| ss_cold | 13.95 |
+| ff_hot | 40.99 |
 
-| Bench (configuration) | Runs | ngspice jobs | CPU minutes | Longest job, CPU minutes | Slowest run, wall minutes | Minutes |
-|---|---|---|---|---|---|---|
-| dc (islark) | 3 | 60 | 391.4 | 19.1 | 81.0 | 122 |
-| supply (islark) | 6 | 34 | 89.5 | 3.9 | 83.2 | 125 |
-| ramp (islark) | 1 | 4 | 43.4 | 11.6 | 58.6 | 88 |
-| model (islark) | 5 | 50 | 40.6 | 2.1 | 84.0 | 126 |
-| ring_lock (vco_core) | 3 | 3 | 30.8 | 10.6 | 55.7 | 84 |
-| steps (islark) | 3 | 6 | 19.6 | 4.6 | 21.9 | 33 |
-| startup (islark) | 3 | 3 | 8.8 | 4.6 | 58.5 | 88 |
-| startup (vco_core) | 3 | 3 | 8.6 | 4.2 | 61.6 | 93 |
-| gm_noise (islark) | 3 | 3 | 5.0 | 1.9 | 54.0 | 81 |
-| idd (islark) | 1 | 1 | 1.1 | 1.1 | 67.0 | 101 |
+The next table gives each bench's cost in that run. Copied jobs are the
+characterisation jobs that the dc bench took from the model bench's runs of
+the same decks.
 
-The run took 91.4 minutes of wall time and 703 CPU minutes (user and
-system of `.ci/run` and its children), of which 670 were ngspice's.
-90.3 minutes were the sign-off run of both configurations, with the
-faults of signoff/islark.toml after its rows; the rest is set-up, pytest and
-the layout. The sampled count of ngspice processes was above the 8 cores
-for 0.0 minutes (1082 samples, at most 5.1 s apart). A bench's wall
-time is mostly its wait at the gate, since every bench starts at the start
-of the run, so its minutes are 1.5 times its slowest run's wall time in
-this run, rounded up. The plain decks and supply levels, the cheapest long
-jobs, wait behind every dc and ramp job, and the characterisations behind
-the other short jobs in the kept slot. The clean-clone runs before the
-gate took 117.1 minutes (commit 4570507) and 90.7 (commit 25b0671), with
-signoff's own plain decks beside the bench commands' jobs
-(`doc/failures/signoff_cost.rst`).
+| Bench (configuration) | Runs | ngspice jobs | Copied jobs | CPU minutes | Longest job, CPU minutes | Slowest run, wall minutes | Minutes |
+|---|---|---|---|---|---|---|---|
+| dc (islark) | 3 | 60 | 30 | 336.7 | 17.9 | 66.4 | 106 |
+| supply (islark) | 6 | 34 | 0 | 79.1 | 3.2 | 76.8 | 121 |
+| model (islark) | 5 | 50 | 0 | 39.3 | 2.7 | 61.3 | 92 |
+| ring_lock (vco_core) | 3 | 3 | 0 | 38.8 | 13.5 | 59.0 | 92 |
+| ramp (islark) | 1 | 4 | 0 | 33.5 | 8.6 | 56.7 | 90 |
+| steps (islark) | 3 | 6 | 0 | 17.8 | 5.0 | 19.5 | 30 |
+| startup (islark) | 3 | 3 | 0 | 7.4 | 3.5 | 53.1 | 85 |
+| startup (vco_core) | 3 | 3 | 0 | 7.1 | 3.3 | 54.5 | 93 |
+| gm_noise (islark) | 3 | 3 | 0 | 6.7 | 2.6 | 3.1 | 81 |
+| idd (islark) | 1 | 1 | 0 | 0.8 | 0.8 | 61.3 | 99 |
 
-This run is 1.4 minutes over the 90 minutes that the architecture's
-simulation budget allows (section 8.4), and the budget stands unmet in
-`signoff/pending`. The clean-clone run of commit 3f0c81a, with the same
-jobs but gm_noise, which failed at once there
-(`doc/failures/deck_cells.rst`), took 74.3 minutes of wall time, 566 CPU
-minutes and 538 ngspice CPU minutes, at 26.06, 13.05 and 33.29 CPU seconds
-per simulated clock at tt, ss_cold and ff_hot. The same jobs took about a
-quarter more CPU time in the run of commit 0fa83e9 with every ngspice
-process at 96 to 98 % of a core when sampled once with `ps`: each job
-took more CPU for the same work, and no cause was found. The one further saving measured, the
+The run took 83.2 minutes of wall time and 623 CPU minutes (user and
+system of `.ci/run` and its children), of which 592 were ngspice's as the
+gate sampled them, 29 of those in the faults' reruns of the model and
+startup benches. The benches' own rusage gives the 567 CPU minutes of the
+table. 83.0 minutes were the sign-off run of both configurations, with
+the faults of signoff/islark.toml after its rows, and pytest ran beside it.
+The sampled count of ngspice processes was above the 8 cores for 0.1
+minutes (994 samples, at most 5.1 s apart, at most 9 processes). A bench's
+wall time is mostly its wait at the gate, since every bench starts at the
+start of the run, so its minutes are 1.5 times its slowest run's wall time
+in this run or in the run of commit 40a4643, whichever was slower, rounded
+up. gm_noise keeps 81 minutes: its jobs rank with the startup deck's in the
+queue, and the startup bench waited up to 56.2 minutes. ring_lock used 70 %
+of the 84 minutes that it had in this run, and now has 92. The plain decks
+and supply levels, the cheapest long jobs, wait behind every dc and ramp
+job, and the characterisations behind the other short jobs in the kept
+slot.
+
+The run is within the 90 minutes of the architecture's simulation budget
+(section 8.4), by 6.8 minutes. The run of commit 40a4643, with the same
+jobs, took 86.1 minutes, but its flow bench failed at once
+(`doc/failures/parallel_make_flow.rst`). The last run before the shared
+characterisations, of an earlier state of these sources not kept in
+history, took 91.4 minutes and 703 CPU minutes, and one before it 74.3
+minutes with the same jobs: the same jobs can take a quarter more CPU time
+from one run to the next, with every ngspice process at 96 to 98 % of a
+core, and no cause was found. The clean-clone runs before the gate took
+117.1 minutes (commit 4570507) and 90.7 (commit 25b0671), with signoff's
+own plain decks beside the bench commands' jobs
+(`doc/failures/signoff_cost.rst`). The one further saving measured, the
 supply bench's full-scale levels at reltol 1e-3, moved codes by up to 0.39
-codes and was not taken (solver note, section 6). 
+codes and was not taken (solver note, section 6).
+
 ## 5 Files
 
 The table below lists the project's folders.
