@@ -8,7 +8,7 @@ CONFIG   := signoff/islark.toml
 RECORDED := runs/recorded.toml
 CORNER   ?= tt
 CONFIGS  := signoff/vco_core.toml $(filter-out signoff/vco_core.toml %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := gm_noise dc ramp supply startup idd model
+BENCHES  := gm_noise gm_op dc ramp supply startup idd model
 LOGIC    := rtl reset
 RUNS     := saff overdrive lock
 

@@ -360,6 +360,19 @@ def total_vrms(table):
     return math.sqrt(sum(share.vrms ** 2 for share in table))
 
 
+# The sources that a post-correction of the curvature leaves, all of them
+# characterised: the tone's SNDR with no distortion at all.
+CEILING = ("Quantization, first order", "Transconductor thermal and flicker",
+           "Ring phase noise, white and flicker FM")
+
+
+def noise_ceiling_db(table, point=DesignPoint()):
+    kept = [share for share in table if share.source in CEILING]
+    if sorted(share.source for share in kept) != sorted(CEILING):
+        raise BudgetError(f"the table lacks one of {', '.join(CEILING)}")
+    return sndr_db(tone_vrms(point), total_vrms(kept))
+
+
 def sndr_db(signal_vrms, noise_vrms):
     return 20 * math.log10(signal_vrms / noise_vrms)
 

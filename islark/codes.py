@@ -221,6 +221,30 @@ def measure_levels(record, levels_v, clocks=40, tolerance=1e-3):
                   offset_mv=offset * SWING_MV / span, means=tuple(means))
 
 
+@dataclass(frozen=True)
+class FirstCodes:
+    first_dev_codes: float
+    later_dev_codes: float
+
+
+def first_codes(records):
+    """Each job's first code against the mean of its later codes.
+
+    The first code is read one lead after en, so a bias that still settles
+    there shows as a first code further from the mean than any later one."""
+    if not records:
+        raise RecordError("no job records to compare")
+    first, later = 0.0, 0.0
+    for record in records:
+        codes = record.code.astype(float)
+        if codes.size < 2:
+            raise RecordError(f"{record.source}: {codes.size} code read, a first and later ones required")
+        mean = codes[1:].mean()
+        first = max(first, float(abs(codes[0] - mean)))
+        later = max(later, float(np.abs(codes[1:] - mean).max()))
+    return FirstCodes(first_dev_codes=first, later_dev_codes=later)
+
+
 def agreement_pct(transistor_means, model_means, span):
     """Largest model-minus-transistor difference of a level's mean, in % of the transistor span."""
     transistor_means, model_means = np.asarray(transistor_means, float), np.asarray(model_means, float)

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from islark.characterise import CharacteriseError, characterise, report
-from islark.codes import RecordError, agreement_pct, measure_levels, read_record
+from islark.codes import RecordError, agreement_pct, first_codes, measure_levels, read_record
 from islark.gate import cost_lines, ledger
 from islark.levels import LEAD_CLOCKS, LevelError, clock_cost_s, environment, join_records, run_level, write_deck
 from islark.model import ModelError, run_model
@@ -76,6 +76,7 @@ def main(argv=None):
 
         join_records(folders, out / "codes.txt")
         levels = measure_levels(read_record(out / "codes.txt"), LEVELS_V, arguments.clocks)
+        early = first_codes([read_record(folder / "codes.txt") for folder in folders])
 
         model_means = []
         for level in LEVELS_V:
@@ -97,7 +98,8 @@ def main(argv=None):
         print(f"level {level * 1e3:+6.0f} mV transistors {transistor:9.4f} model {model:9.4f} "
               f"difference {model - transistor:+.4f}")
     figures = {"span_codes": levels.span_codes, "max_dev_codes": levels.max_dev_codes,
-               "offset_codes": levels.offset_codes, "offset_mv": levels.offset_mv, "agree_error_pct": agree}
+               "offset_codes": levels.offset_codes, "offset_mv": levels.offset_mv, "agree_error_pct": agree,
+               "first_dev_codes": early.first_dev_codes, "later_dev_codes": early.later_dev_codes}
     sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
     return 0
 

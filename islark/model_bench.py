@@ -8,9 +8,9 @@ import sys
 import time
 from pathlib import Path
 
-from islark.budget import (BudgetError, DesignPoint, corner_shares, format_table, ring_noise_vrms, sndr_db, tone_vrms,
-                           total_vrms)
-from islark.characterise import RING, CharacteriseError, characterise, report
+from islark.budget import (BudgetError, DesignPoint, corner_shares, format_table, noise_ceiling_db, ring_noise_vrms,
+                           sndr_db, tone_vrms, total_vrms)
+from islark.characterise import CharacteriseError, characterise, report
 from islark.gate import cost_lines, ledger
 from islark.levels import LevelError, environment
 from islark.model import ModelError, run_model
@@ -24,8 +24,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m islark.model_bench",
                                      description="Characterise this corner and measure the model's tone.")
     parser.add_argument("--clocks", type=int, default=MIN_LENGTH, help="codes in the spectrum")
-    parser.add_argument("--ring", type=Path, default=RING,
-                        help="schematic of the ring cells that the noise deck's probes copy")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
 
@@ -33,7 +31,7 @@ def main(argv=None):
         out = Path(environment("SIGNOFF_DIR"))
         supply = float(environment("SIGNOFF_VDD"))
         seed = int(os.environ.get("SIGNOFF_SEED") or NOMINAL_SEED)
-        _, table, summary, _ = characterise(out / "characterisation", supply, ring=arguments.ring.resolve())
+        _, table, summary, _ = characterise(out / "characterisation", supply)
         params_path = out / "characterisation" / "params.txt"
 
         tone_hz = coherent_tone_hz(arguments.clocks)
@@ -44,6 +42,7 @@ def main(argv=None):
         params = read_params(params_path)
         corner, shares = corner_shares(params)
         ring_vrms = ring_noise_vrms(params, corner)
+        ceiling_db = noise_ceiling_db(shares)
     except (CharacteriseError, LevelError, ModelError, ParamsError, BudgetError, OSError, ValueError) as error:
         print(f"islark.model_bench: error: {error}", file=sys.stderr)
         return 1
@@ -56,7 +55,7 @@ def main(argv=None):
     print(f"tone {tone.tone_hz:.4f} Hz, {tone.cycles} cycles in {arguments.clocks} codes, seed {seed}")
     figures = {"sndr_db": tone.sndr_db, "hd2_dbc": tone.hd2_dbc, "hd3_dbc": tone.hd3_dbc,
                "gain_codes_per_v": tone.gain_codes_per_v, "budget_sndr_db": budget_db,
-               "ring_noise_uvrms": ring_vrms * 1e6}
+               "ring_noise_uvrms": ring_vrms * 1e6, "noise_ceiling_db": ceiling_db}
     sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
     return 0
 

@@ -131,7 +131,7 @@ class Sheet:
         """licon, li, mcon and m1 on a vertical contact column from y1 to y2."""
         span = y2 - y1 - 2 * end
         count = max(1, int((span - CUT) / CUT_PITCH + 1e-6) + 1)
-        first = (y1 + y2) / 2 - (count - 1) * CUT_PITCH / 2
+        first = snap((y1 + y2) / 2 - (count - 1) * CUT_PITCH / 2) / 1000
         for index in range(count):
             self.centred("licon", x, first + index * CUT_PITCH, CUT)
         low, high = first - CUT / 2 - 0.08, first + (count - 1) * CUT_PITCH + CUT / 2 + 0.08
@@ -141,7 +141,7 @@ class Sheet:
         # mcons stay 0.03 inside the diffusion, so a gate pad fits 0.175 off the m1
         inside = max(min(y2 - 0.03, high) - max(y1 + 0.03, low), CUT)
         mcons = max(1, int((inside - CUT) / MCON_PITCH + 1e-6) + 1)
-        start = (y1 + y2) / 2 - (mcons - 1) * MCON_PITCH / 2
+        start = snap((y1 + y2) / 2 - (mcons - 1) * MCON_PITCH / 2) / 1000
         for index in range(mcons):
             self.centred("mcon", x, start + index * MCON_PITCH, CUT)
         self.box("m1", x - M1_W / 2, start - CUT / 2 - 0.06, x + M1_W / 2,
@@ -151,7 +151,7 @@ class Sheet:
         """licon, li, mcon and m1 along a horizontal strip of tap."""
         span = x2 - x1 - 2 * end
         count = max(1, int((span - CUT) / CUT_PITCH + 1e-6) + 1)
-        first = (x1 + x2) / 2 - (count - 1) * CUT_PITCH / 2
+        first = snap((x1 + x2) / 2 - (count - 1) * CUT_PITCH / 2) / 1000
         for index in range(count):
             self.centred("licon", first + index * CUT_PITCH, y, CUT)
         low, high = first - CUT / 2 - 0.08, first + (count - 1) * CUT_PITCH + CUT / 2 + 0.08
@@ -159,7 +159,7 @@ class Sheet:
         if not metal:
             return
         mcons = max(1, int((high - low - CUT) / MCON_PITCH + 1e-6) + 1)
-        start = (low + high) / 2 - (mcons - 1) * MCON_PITCH / 2
+        start = snap((low + high) / 2 - (mcons - 1) * MCON_PITCH / 2) / 1000
         for index in range(mcons):
             self.centred("mcon", start + index * MCON_PITCH, y, CUT)
         self.box("m1", start - CUT / 2 - 0.06, y - M1_W / 2,
@@ -303,7 +303,7 @@ class Sheet:
 
 RING_X    = 14.9
 RING_Y    = 119.7
-TRUNK     = {"vctl_n": 36.0, "vctl_p": 36.8, "sn0": 37.6, "sn1": 38.4}
+TRUNK     = {"vctl_n": 36.0, "vctl_p": 36.8, "sn0": 37.6, "sn1": 38.4, "xd": 39.2}
 SUPPLY_X  = RING_X + 2.0
 
 
@@ -317,11 +317,18 @@ def side_x(side, x):
 
 STAGE_PITCH  = 2.4
 STAGE_START  = 2.4                     # the NAND's enable NMOS sits inside it
-RING_RIGHT   = 20.6                    # room for tap 3 to stretch past the last stage
+RING_RIGHT   = 21.05                   # room for tap 3 to stretch past the last stage
 STAGE_ORDER  = [0, 6, 1, 5, 2, 4, 3]   # folded, so no tap spans more than two stages
-IN_X         = 2.25                    # input contact, right of the output riser
-OUT_X        = 1.875
+IN_X         = 2.675                   # input contact, right of the output riser
+OUT_X        = 2.3                     # switch NMOS drain and output riser
 EN_X         = 1.265
+
+# devices of a stage, w and l in um
+MPS = (1.9, 1.2)                       # starving PMOS
+MNS = (4.5, 1.3)                       # starving NMOS
+MP = (3.0, 0.15)                       # switch PMOS
+MN = (1.5, 0.6)                        # switch NMOS
+RSN = 14.5
 
 # Tap wires share three tracks. Every wire is stretched to the length of the
 # longest span, so each tap carries the same wiring.
@@ -334,16 +341,16 @@ TRACK_RIGHT  = RING_RIGHT - 0.74
 
 # rows of the ring, um from its bottom guard
 RSN_Y      = 3.3
-PTAP_Y     = 16.6
-VCTL_N_Y   = 17.88
-MNS_Y      = 18.2
-MN_Y       = 22.7
-TRACK_Y    = MN_Y + 1.5 + 0.32
+PTAP_Y     = RSN_Y + RSN + 3.1
+VCTL_N_Y   = PTAP_Y + 1.28
+MNS_Y      = PTAP_Y + 1.6
+MN_Y       = MNS_Y + MNS[0] + 0.7
+TRACK_Y    = MN_Y + MN[0] + 0.32
 MP_Y       = TRACK_Y + 2 * TRACK_PITCH + 0.32
 WELL_Y     = MP_Y - 0.6
-MPS_Y      = MP_Y + 3.7
-VCTL_P_Y   = MPS_Y + 3.72
-RAIL_Y     = MPS_Y + 4.4
+MPS_Y      = MP_Y + MP[0] + 0.7
+VCTL_P_Y   = MPS_Y + MPS[0] + 0.32
+RAIL_Y     = MPS_Y + MPS[0] + 1.0
 RING_TOP   = RAIL_Y + 1.29
 TRUNK_N_X  = TRUNK["vctl_n"] - RING_X
 TRUNK_P_X  = TRUNK["vctl_p"] - RING_X
@@ -351,13 +358,18 @@ TRUNK_P_X  = TRUNK["vctl_p"] - RING_X
 
 def stage_x(position):
     start = STAGE_START + position * STAGE_PITCH
+    gate = start + 2 * COLUMN + MPS[1] + MP[1] / 2
     return {
         "start": start,
-        "a":     start + 0.145,        # starving sources
-        "b":     start + 1.235,        # starving drains, switch sources
-        "gate":  start + 1.555,        # switch gates
-        "in":    start + IN_X,         # input contact
-        "out":   start + OUT_X,        # switch drains, output riser
+        "a":     start + COLUMN / 2,                   # starving sources
+        "bp":    start + 1.5 * COLUMN + MPS[1],        # starving PMOS drain, switch PMOS source
+        "bn":    start + 1.5 * COLUMN + MNS[1],        # starving NMOS drain
+        "gate":  gate,                                 # switch gates, one poly strip
+        "sp":    gate - MP[1] / 2 - COLUMN / 2,
+        "sn":    gate - MN[1] / 2 - COLUMN / 2,        # switch NMOS source
+        "dp":    gate + MP[1] / 2 + COLUMN / 2,        # switch PMOS drain
+        "in":    start + IN_X,                         # input contact
+        "out":   start + OUT_X,                        # switch NMOS drain, output riser
     }
 
 
@@ -396,41 +408,53 @@ def draw_ring(layout):
         start = x["start"]
 
         # starving PMOS, switch PMOS
-        _, heads = ring.fet("pfet_lvt", start, MPS_Y, 3.4, 0.8, ["vctl_p"], heads="t")
+        _, heads = ring.fet("pfet_lvt", start, MPS_Y, *MPS, ["vctl_p"], heads="t")
         ring.gate_pad(*heads[0])
         ring.via1(*heads[0])
-        ring.wire("m1", [(x["a"], MPS_Y + 1.7), (x["a"], RAIL_Y + 0.145)], M1_W)
-        ring.fet("pfet", start + 1.09, MP_Y, 3.0, 0.35, ["in"], heads="n", bare=(0, 1))
-        ring.drop(x["b"], MP_Y + 2.77)
-        ring.wire("m1", [(x["b"], MP_Y + 2.77), (x["b"], MPS_Y + 0.2)], M1_W)
+        ring.wire("m1", [(x["a"], MPS_Y + MPS[0] / 2), (x["a"], RAIL_Y + 0.145)], M1_W)
+        ring.fet("pfet", x["sp"] - COLUMN / 2, MP_Y, *MP, ["in"], heads="n", bare=(0, 1))
+        ring.drop(x["sp"], MP_Y + MP[0] - 0.23)
+        ring.wire("m1", [(x["sp"], MP_Y + MP[0] - 0.23), (x["sp"], MPS_Y + 0.2)], M1_W)
 
         # switch NMOS, starving NMOS, degeneration
-        ring.fet("nfet", start + 1.09, MN_Y, 1.5, 0.35, ["in"], heads="n", bare=(0, 1))
-        ring.drop(x["b"], MN_Y + 0.16)
-        _, heads = ring.fet("nfet_lvt", start, MNS_Y, 3.8, 0.8, ["vctl_n"], heads="b")
+        ring.fet("nfet", x["sn"] - COLUMN / 2, MN_Y, *MN, ["in"], heads="n", bare=(0, 1))
+        ring.drop(x["sn"], MN_Y + 0.16)
+        _, heads = ring.fet("nfet_lvt", start, MNS_Y, *MNS, ["vctl_n"], heads="b")
         ring.gate_pad(*heads[0])
         ring.via1(*heads[0])
         if stage != 0:
-            ring.wire("m1", [(x["b"], MNS_Y + 3.6), (x["b"], MN_Y + 0.16)], M1_W)
-        bottom, top = ring.resistor(x["a"], RSN_Y, 3.15)
-        ring.wire("m1", [(x["a"], MNS_Y + 1.8), top], M1_W)
+            ring.wire("m1", [(x["bn"], MNS_Y + MNS[0] - 0.2), (x["bn"], MN_Y + 0.16)], M1_W)
+            ring.wire("m1", [(x["bn"], MN_Y + 0.16), (x["sn"], MN_Y + 0.16)], 0.29)
+        bottom, top = ring.resistor(x["a"], RSN_Y, RSN)
+        ring.wire("m1", [(x["a"], MNS_Y + MNS[0] / 2), top], M1_W)
         ring.wire("m1", [bottom, (x["a"], 0.145)], M1_W)
 
         # One poly strip is the gate of both switches, contacted where the
-        # input tap's track crosses it, so the input needs no riser.
+        # input tap's track crosses it, so the input needs no riser. It
+        # narrows to the PMOS length just before the PMOS diffusion.
         y_in = track_y((stage - 1) % 7)
-        ring.box("poly", x["gate"] - 0.175, MN_Y + 1.5, x["gate"] + 0.175, MP_Y)
+        ring.box("poly", x["gate"] - MN[1] / 2, MN_Y + MN[0], x["gate"] + MN[1] / 2, MP_Y - 0.155)
+        ring.box("poly", x["gate"] - MP[1] / 2, MP_Y - 0.2, x["gate"] + MP[1] / 2, MP_Y)
         ring.centred("licon", x["gate"], y_in, CUT)
         ring.centred("npc", x["gate"], y_in, CUT + 0.2)
         ring.box("li", x["gate"] - CUT / 2 - 0.08, y_in - CUT / 2, x["in"] + CUT / 2, y_in + CUT / 2)
         ring.centred("mcon", x["in"], y_in, CUT)
         ring.via1(x["in"], y_in)
 
-        # output riser between the switch drains, on its own track
-        ring.drop(x["out"], MN_Y + 1.34)
-        ring.drop(x["out"], MP_Y + 0.23)
-        ring.wire("m1", [(x["out"], MN_Y + 1.34), (x["out"], MP_Y + 0.23)], TAP_W)
+        # output riser on the NMOS drain, on its own track, with a jog to the PMOS drain
+        ring.drop(x["out"], MN_Y + MN[0] - 0.16)
+        ring.drop(x["dp"], MP_Y + 0.23)
+        ring.wire("m1", [(x["out"], MN_Y + MN[0] - 0.16), (x["out"], MP_Y + 0.23)], TAP_W)
+        ring.wire("m1", [(x["out"], MP_Y + 0.23), (x["dp"], MP_Y + 0.23)], 0.29)
         ring.via1(x["out"], track_y(stage))
+
+    # implants of the starving rows, one piece each, since neighbouring
+    # stages sit closer than their spacing
+    last = stage_x(6)["start"]
+    ring.box("nsdm", STAGE_START - IMPLANT, MNS_Y - IMPLANT, last + MNS[1] + 2 * COLUMN + IMPLANT,
+             MNS_Y + MNS[0] + IMPLANT)
+    ring.box("psdm", STAGE_START - IMPLANT, MPS_Y - IMPLANT, last + MPS[1] + 2 * COLUMN + IMPLANT,
+             MPS_Y + MPS[0] + IMPLANT)
 
     # tap wires
     for tap, (left, right) in tap_wires().items():
@@ -438,13 +462,13 @@ def draw_ring(layout):
 
     # NAND enable PMOS, right of stage 0's switch PMOS and sharing its drain in li
     x = stage_x(0)
-    left = x["start"] + 2.29
+    left = x["dp"] + COLUMN / 2 + 0.27
     en_y = MP_Y + 2.3
     (out, top), heads = ring.fet("pfet", left, en_y, 0.42, 0.15, ["en"], heads="b", bare=(0,))
     # psdm bridged to both neighbouring switch PMOS, which sit closer than its spacing
-    ring.box("psdm", x["start"] + 2.0, en_y - IMPLANT, stage_x(1)["start"] + 1.1, en_y + 0.42 + IMPLANT)
-    ring.box("li", x["out"] - CUT / 2, en_y + 0.21 - CUT / 2, out + CUT / 2, en_y + 0.21 + CUT / 2)
-    ring.wire("m1", [(top, en_y + 0.21), (top, MP_Y + 3.35), (x["b"], MP_Y + 3.35)], M1_W)
+    ring.box("psdm", x["dp"], en_y - IMPLANT, stage_x(1)["sp"], en_y + 0.42 + IMPLANT)
+    ring.box("li", x["dp"] - CUT / 2, en_y + 0.21 - CUT / 2, out + CUT / 2, en_y + 0.21 + CUT / 2)
+    ring.wire("m1", [(top, en_y + 0.21), (top, MP_Y + MP[0] + 0.35), (x["sp"], MP_Y + MP[0] + 0.35)], M1_W)
     ring.gate_pad(*heads[0])
     ring.via1(*heads[0])
     ring.wire("m2", [heads[0], (EN_X, heads[0][1])], TAP_W)
@@ -457,17 +481,17 @@ def draw_ring(layout):
     ring.wire("m1", [heads[0], (EN_X, MNS_Y + 0.1)], VIA1_PAD)
     ring.stack(EN_X, MNS_Y + 0.1, "m1", "m3")
     ring.wire("m1", [(middle, MNS_Y + 2.3), (middle, MN_Y + 0.2)], M1_W)
-    for column, y in ((middle, MN_Y + 0.2), (bottom, MNS_Y + 1.3)):
+    for column, y, end in ((middle, MN_Y + 0.2, x["sn"]), (bottom, MNS_Y + 1.3, x["bn"])):
         ring.via1(column, y)
-        ring.wire("m2", [(column, y), (x["b"], y)], M2_W)
-        ring.via1(x["b"], y)
+        ring.wire("m2", [(column, y), (end, y)], M2_W)
+        ring.via1(end, y)
     ring.wire("m3", [(EN_X, MNS_Y + 0.1), (EN_X, RING_TOP + 0.7)], M3_W)
 
     # control buses out to the trunks beside the ring
-    first = stage_x(0)["start"] + 0.69
-    ring.wire("m2", [(first, VCTL_N_Y), (TRUNK_N_X, VCTL_N_Y)], M2_W)
+    first = stage_x(0)["start"] + COLUMN
+    ring.wire("m2", [(first + MNS[1] / 2, VCTL_N_Y), (TRUNK_N_X, VCTL_N_Y)], M2_W)
     ring.via2(TRUNK_N_X, VCTL_N_Y)
-    ring.wire("m2", [(first, VCTL_P_Y), (TRUNK_P_X, VCTL_P_Y)], M2_W)
+    ring.wire("m2", [(first + MPS[1] / 2, VCTL_P_Y), (TRUNK_P_X, VCTL_P_Y)], M2_W)
     ring.via2(TRUNK_P_X, VCTL_P_Y)
 
     # well, its vdda rail, the substrate tap row and the guard
@@ -494,50 +518,99 @@ def draw_ring(layout):
 # Transconductors, one common-centroid block
 # -----------------------------------------------------------------------------
 
-# NMOS mirror units, 20/16 each, in three rows
+# NMOS mirror units, 20/16 in the diode's rows and 10/16 in the copy's
 UNIT_LEFT = [-34.96, -17.18, 0.6, 18.38]
 UNIT_ROWS = [
-    (0.0,  "mn0", "BAAB"),
-    (23.4, "mn1", "ABBA"),
-    (48.0, "mn0", "ABBA"),
+    (0.0,  "mn0", "BAAB", 20.0),
+    (25.0, "mn1", "ABBA", 10.0),
+    (40.0, "mn0", "ABBA", 20.0),
 ]
 # buses of the rows, m2, by net
 NMOS_BUS = {
-    0: {"up": {"A": 20.9, "B": 21.5}, "down": {"A": -0.8, "B": -1.4}},
-    1: {"up": {"A": 44.3, "B": 44.9}, "drain": {"A": 45.5, "B": 46.1}, "down": {"A": 22.1, "B": 22.7}},
-    2: {"up": {"A": 68.9, "B": 69.5}, "down": {"A": 46.7, "B": 47.3}},
+    0: {"up": {"A": 20.9, "B": 21.5}, "xd": {"A": 22.1, "B": 22.7}, "down": {"A": -0.8, "B": -1.4}},
+    1: {"up": {"A": 35.9, "B": 36.5}, "drain": {"A": 37.1, "B": 37.7}, "down": {"A": 23.3, "B": 23.9}},
+    2: {"up": {"A": 60.9, "B": 61.5}, "xd": {"A": 62.1, "B": 62.7}, "down": {"A": 38.3, "B": 38.9}},
 }
+TIE_TOP    = 63.5                      # substrate ties between the units end here
+INNER_Y    = -4.0                      # substrate tap row between the array and the level shift
+
+# level shift, 16 segments a side interleaved ABBA under the array
+RLS_PITCH   = 2.2
+RLS_SIDES   = "ABBA" * 8
+RLS_SEGMENT = 26.875                   # 430 um a side
+RLS_Y       = -7.0 - RLS_SEGMENT
+
+# mirror degeneration under the level shift, each interleaved ABBA: the copy
+# leg's Rs1a and Rs1b as four 12 um segments a side, the diode's Rs0 as two
+# 6 um segments a side
+RS_PITCH    = 2.2
+RS_Y        = RLS_Y - 18.5
+RS1_SIDES   = "ABBAABBA"
+RS1_SEGMENT = 12.0
+RS1_X       = -11.0
+RS0_SIDES   = "ABBA"
+RS0_SEGMENT = 6.0
+RS0_X       = 11.0
+
 # rows above the array, um
-M1_Y       = 73.0
-M1_FINGER  = 1.25                      # four fingers per side make M1's 5 um
-VIN_BUS    = {"A": 70.8, "B": 70.2}
+M1_Y       = 70.75
+M1_FINGER  = 3.5                       # four fingers per side make M1's 14 um
+VIN_BUS    = {"A": 68.55, "B": 67.95}
 SRC_BUS    = {"A": 77.6, "B": 78.2}
 PD_Y       = 80.68
 MSW_Y      = 81.0
 RDEG_Y     = 86.0
 RDEG_PITCH = 2.2
 RDEG_SIDES = "ABBAABBAABBA"
-RDEG_SEGMENT = 7.665                   # six in series per side, 45.99 um against the schematic's 46
+RDEG_SEGMENT = 13.335                  # six in series per side, 80.01 um against the schematic's 80
 MCC_Y      = 105.8
 MCC_BUS    = {"A": 104.8, "B": 104.2}
 MC_Y       = 107.7
-VBP_Y      = 109.6
-VDDA_BUS   = 110.3
-MP0_Y      = 111.3
-MP0_BUS    = {"A": 116.2, "B": 116.8}
+VBP_Y      = 110.6
+VDDA_BUS   = 111.3
+MP0_Y      = 112.3
+MP0_BUS    = {"A": 115.2, "B": 115.8}
 WELL_TOP   = 118.1
-GUARD      = (-44.6, -4.0, 44.6, 118.7)
+GUARD      = (-44.6, RS_Y - 4.0, 44.6, 118.7)
 VDDA_PORT  = (0.0, RING_Y + RING_TOP + 2.5)
-VSSA_PORT  = (0.0, -6.5)
+VSSA_PORT  = (0.0, GUARD[1] - 2.5)
 PORT_X     = 40.0
 
 
+def chain_x(sides, index, pitch):
+    return (index - (len(sides) - 1) / 2) * pitch
+
+
 def rdeg_x(index):
-    return (index - (len(RDEG_SIDES) - 1) / 2) * RDEG_PITCH
+    return chain_x(RDEG_SIDES, index, RDEG_PITCH)
 
 
 def rdeg_chain(side):
     return [index for index, owner in enumerate(RDEG_SIDES) if owner == side]
+
+
+def draw_chain(core, sides, pitch, y, segment, centre=0.0):
+    """Resistor segments of both sides interleaved, each side's in series.
+
+    Joins alternate between top and bottom, adjacent segments in metal 1 and
+    the others in metal 2, so each side's chain starts and ends at the bottom.
+    Returns the bottom terminals of each side's first and last segment."""
+    terminals = [core.resistor(centre + chain_x(sides, index, pitch), y, segment) for index in range(len(sides))]
+    ends = {}
+    for side in "AB":
+        chain = [index for index, owner in enumerate(sides) if owner == side]
+        for step, (here, there) in enumerate(zip(chain, chain[1:])):
+            end = 1 if step % 2 == 0 else 0
+            (x1, y1), (x2, _) = terminals[here][end], terminals[there][end]
+            if there - here == 1:
+                edge = y1 + 0.6 if end else y1 - 1.0
+                core.box("m1", x1, edge, x2, edge + 0.4)
+            else:
+                core.via1(x1, y1)
+                core.via1(x2, y1)
+                core.wire("m2", [(x1, y1), (x2, y1)], M2_W)
+        ends[side] = (terminals[chain[0]][0], terminals[chain[-1]][0])
+    return ends
 
 
 class Core(Sheet):
@@ -565,19 +638,19 @@ class Core(Sheet):
 
 
 def draw_nmos(core):
-    for row, (y, device, sides) in enumerate(UNIT_ROWS):
+    for row, (y, device, sides, width) in enumerate(UNIT_ROWS):
         buses = NMOS_BUS[row]
         for column, side in enumerate(sides):
-            columns, heads = core.fet("nfet_lvt", UNIT_LEFT[column], y, 20.0, 16.0, ["g"], heads="t")
+            columns, heads = core.fet("nfet_lvt", UNIT_LEFT[column], y, width, 16.0, ["g"], heads="t")
             source, drain = columns if column < 2 else columns[::-1]
             gate_x, head_y = heads[0]
             core.gate_pad(gate_x, head_y)
             core.riser(gate_x, head_y, buses["up"][side])
-            core.riser(drain, y + 19.0, buses["drain" if device == "mn1" else "up"][side])
+            core.riser(drain, y + width - 1.0, buses["drain" if device == "mn1" else "xd"][side])
             core.riser(source, y + 1.0, buses["down"][side])
 
         # every bus runs the row's width from its own side's trunk
-        nets = {"up": "vctl_n", "drain": "vctl_p", "down": "sn0" if device == "mn0" else "sn1"}
+        nets = {"up": "vctl_n", "drain": "vctl_p", "xd": "xd", "down": "sn0" if device == "mn0" else "sn1"}
         for kind, net in nets.items():
             for side in "AB":
                 if kind in buses:
@@ -585,16 +658,44 @@ def draw_nmos(core):
 
     # substrate ties between the units
     for x in (-17.78, 0.0, 17.78):
-        core.tap("ptap", x - 0.145, GUARD[1] + 0.29, x + 0.145, 70.0, metal=False)
+        core.tap("ptap", x - 0.145, INNER_Y + 0.29, x + 0.145, TIE_TOP, metal=False)
 
-    # degeneration beside the array, the 6 um one standing for Rs1a and Rs1b in
-    # series; each is tied at its top terminal, at its own height
-    for side in "AB":
-        for x, length, tie_y, net in ((40.2, 3.0, 6.0, "sn0"), (42.4, 6.0, 9.0, "sn1")):
-            bottom, top = core.resistor(side_x(side, x), 2.0, length)
-            core.wire("m1", [bottom, (bottom[0], GUARD[1] + 0.145)], M1_W)
-            core.via1(top[0], tie_y)
-            core.tie(side, net, tie_y, top[0])
+
+def draw_level_shift(core):
+    # substrate row between the array and the level shift, joined to the guard
+    core.tap("ptap", GUARD[0] + 0.29, INNER_Y, GUARD[2] - 0.29, INNER_Y + 0.29, metal=False)
+    core.box("li", GUARD[0] + 0.06, INNER_Y + 0.06, GUARD[2] - 0.06, INNER_Y + 0.23)
+    core.box("m1", GUARD[0] + 0.03, INNER_Y + 0.03, GUARD[2] - 0.03, INNER_Y + 0.26)
+
+    # each side's chain from vctl_n at the end nearest its trunks to xd at the
+    # far end, which runs under the chain to the xd trunk
+    ends = draw_chain(core, RLS_SIDES, RLS_PITCH, RLS_Y, RLS_SEGMENT)
+    for side, near, far, low in (("A", 0, 1, 1.4), ("B", 1, 0, 2.0)):
+        (x, y), (x_far, _) = ends[side][near], ends[side][far]
+        core.via1(x, y)
+        core.tie(side, "vctl_n", y, x)
+        core.wire("m1", [(x_far, y), (x_far, y - low)], M1_W)
+        core.via1(x_far, y - low)
+        core.tie(side, "xd", y - low, x_far)
+
+
+def draw_degeneration(core):
+    # Each side's end nearest its trunks ties to sn1 or sn0, on a track under
+    # the row where the tie would cross the other chain; the far end drops to
+    # the guard.
+    guard_y = GUARD[1] + 0.145
+    rs1 = draw_chain(core, RS1_SIDES, RS_PITCH, RS_Y, RS1_SEGMENT, RS1_X)
+    rs0 = draw_chain(core, RS0_SIDES, RS_PITCH, RS_Y, RS0_SEGMENT, RS0_X)
+    for ends, net, crossing in ((rs1, "sn1", {"B": 1.4}), (rs0, "sn0", {"A": 2.0})):
+        for side in "AB":
+            near, far = sorted(ends[side], reverse=side == "B")
+            x, y = near
+            low = crossing.get(side, 0.0)
+            if low:
+                core.wire("m1", [(x, y), (x, y - low)], M1_W)
+            core.via1(x, y - low)
+            core.tie(side, net, y - low, x)
+            core.wire("m1", [far, (far[0], guard_y)], M1_W)
 
 
 def draw_inputs(core):
@@ -604,7 +705,7 @@ def draw_inputs(core):
         ("B", -8.725, ["vin"] * 4, "bbbb", ["src", "vctl", "src", "vctl", "src"]),
         ("A", 10.70, ["vin", "vin", "src"], "bbt", ["src", "vctl", "src", "src"]),
     ]
-    tap_y = M1_Y + 3.3
+    tap_y = M1_Y + M1_FINGER + 2.05
     reach = {side: [rdeg_x(rdeg_chain(side)[-1])] for side in "AB"}
     inputs = {"A": [-PORT_X], "B": [PORT_X]}
     for side, x, gates, heads, nets in rows:
@@ -614,7 +715,7 @@ def draw_inputs(core):
             if net == "src":
                 core.wire("m1", [(column, M1_Y + M1_FINGER / 2), (column, tap_y + 0.145)], M1_W)
             else:
-                core.riser(column, M1_Y + M1_FINGER / 2, NMOS_BUS[2]["up"][side])
+                core.riser(column, M1_Y + M1_FINGER / 2, NMOS_BUS[2]["xd"][side])
         for (gate_x, head_y), gate in zip(pads, gates):
             core.gate_pad(gate_x, head_y)
             if gate == "src":
@@ -651,26 +752,15 @@ def draw_pmos(core):
 
     # degeneration, A and B segments interleaved ABBA, each side's chain
     # starting and ending at the bottom
-    terminals = [core.resistor(rdeg_x(index), RDEG_Y, RDEG_SEGMENT) for index in range(len(RDEG_SIDES))]
+    ends = draw_chain(core, RDEG_SIDES, RDEG_PITCH, RDEG_Y, RDEG_SEGMENT)
     for side in "AB":
-        chain = rdeg_chain(side)
-        for step, (here, there) in enumerate(zip(chain, chain[1:])):
-            end = 1 if step % 2 == 0 else 0
-            (x1, y1), (x2, _) = terminals[here][end], terminals[there][end]
-            if there - here == 1:
-                edge = y1 + 0.6 if end else y1 - 1.0
-                core.box("m1", x1, edge, x2, edge + 0.4)
-            else:
-                core.via1(x1, y1)
-                core.via1(x2, y1)
-                core.wire("m2", [(x1, y1), (x2, y1)], M2_W)
-        x, y = terminals[chain[-1]][0]
+        x, y = ends[side][1]
         core.riser(x, y, SRC_BUS[side])
 
     # centre-leg bias devices Mc1A Mc1B Mc2B Mc2A, two fingers each
-    columns, pads = core.fet("pfet_lvt", -17.305, MC_Y, 1.0, 4.0, ["vbp"] * 8, heads="t", bar=True)
+    columns, pads = core.fet("pfet_lvt", -33.305, MC_Y, 2.0, 8.0, ["vbp"] * 8, heads="t", bar=True)
     for column in columns[::2]:
-        core.riser(column, MC_Y + 0.5, VDDA_BUS)
+        core.riser(column, MC_Y + 1.0, VDDA_BUS)
     gate_x, head_y = pads[len(pads) // 2]
     core.gate_pad(gate_x, head_y)
     core.riser(gate_x, head_y, VBP_Y)
@@ -694,13 +784,13 @@ def draw_pmos(core):
 
     # PMOS diodes, AABBBBAA
     sides = "AABBBBAA"
-    columns, pads = core.fet("pfet_lvt", -33.305, MP0_Y, 4.0, 8.0, ["vctl_p"] * 8, heads="t")
+    columns, pads = core.fet("pfet_lvt", -33.305, MP0_Y, 2.0, 8.0, ["vctl_p"] * 8, heads="t")
     drains = {1: "A", 3: "B", 5: "B", 7: "A"}
     for index, column in enumerate(columns):
         if index % 2 == 0:
-            core.riser(column, MP0_Y + 2.0, VDDA_BUS)
+            core.riser(column, MP0_Y + 1.0, VDDA_BUS)
         else:
-            core.riser(column, MP0_Y + 2.0, MP0_BUS[drains[index]])
+            core.riser(column, MP0_Y + 1.0, MP0_BUS[drains[index]])
     for (gate_x, head_y), side in zip(pads, sides):
         core.gate_pad(gate_x, head_y)
         core.riser(gate_x, head_y, MP0_BUS[side])
@@ -733,6 +823,8 @@ def draw_core(path):
     ring = draw_ring(layout)
     core = Core(layout, "vco_core")
     draw_nmos(core)
+    draw_level_shift(core)
+    draw_degeneration(core)
     draw_inputs(core)
     draw_pmos(core)
     core.guard("ptap", *GUARD)

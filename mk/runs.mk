@@ -102,20 +102,3 @@ STEPS_OUT := build/signoff/steps
 .PHONY: steps
 steps: setup layout
 	signoff sim $(STEPS) steps --corner tt,ss_cold,ff_hot -j 3 --out $(STEPS_OUT)
-
-# -----------------------------------------------------------------------------
-# Core revision candidate
-# -----------------------------------------------------------------------------
-
-# The candidate's schematic at every corner: operating points, noise, supply
-# current, start-up, the span at both supply ends, the model and the phase
-# steps, each printed against the revision's targets. Not drawn, so no layout.
-# Each row runs at its own corners, so the supply current only at tt, where
-# the specification sets its limit.
-REVISION     := runs/revision.toml
-REVISION_OUT := build/signoff/revision
-
-.PHONY: revision
-revision: setup
-	signoff sim $(REVISION) gm_op gm_noise idd startup supply_ends model steps \
-	  -j 3 --out $(REVISION_OUT)

@@ -13,7 +13,7 @@ import pytest
 
 from islark.budget import (
     BudgetError, DesignPoint, characterised_corner, clock_jitter_share, corner_shares,
-    curvature_share, fitted_code, mismatch_share, parse_operating_point, phase_noise_from_jitter,
+    curvature_share, noise_ceiling_db, fitted_code, mismatch_share, parse_operating_point, phase_noise_from_jitter,
     quantization_share, read_operating_point, ring_frequency_hz, ring_noise_vrms,
     ring_phase_noise_share, shares, sndr_db, span_codes, tone_vrms, total_vrms, transconductor_share)
 from islark.params import ParamsError, read_params
@@ -332,6 +332,24 @@ def test_doubled_gm_noise_on_both_sides_scales_share_by_root_2():
 
     assert corner_table(doubled)[name] / corner_table(params)[name] == \
         pytest.approx(math.sqrt(2), rel=1e-12)
+
+
+def test_noise_ceiling_leaves_out_curvature_and_assumed_shares():
+    table = corner_shares(read_params(SYNTHETIC))[1]
+    shares = corner_table(read_params(SYNTHETIC))
+    kept = math.sqrt(shares["Quantization, first order"] ** 2 + shares["Transconductor thermal and flicker"] ** 2
+                     + shares["Ring phase noise, white and flicker FM"] ** 2)
+
+    assert noise_ceiling_db(table) == pytest.approx(20 * math.log10(tone_vrms(DesignPoint()) / kept), abs=1e-9)
+    assert noise_ceiling_db(table) > sndr_db(tone_vrms(DesignPoint()), total_vrms(table))
+
+
+def test_noise_ceiling_needs_every_characterised_source():
+    table = [share for share in corner_shares(read_params(SYNTHETIC))[1]
+             if share.source != "Ring phase noise, white and flicker FM"]
+
+    with pytest.raises(BudgetError, match="lacks"):
+        noise_ceiling_db(table)
 
 
 def test_corner_ring_share_by_hand():

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from islark.codes import (RecordError, agreement_pct, measure_level, measure_levels, measure_ramp, measure_span,
-                          parse_record, read_record)
+from islark.codes import (RecordError, agreement_pct, first_codes, measure_level, measure_levels, measure_ramp,
+                          measure_span, parse_record, read_record)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -355,3 +355,29 @@ def test_agreement_in_percent_of_span_not_codes():
 def test_agreement_garbled_fails(model, span):
     with pytest.raises(ValueError):
         agreement_pct((0.0, 1.0), model, span)
+
+
+# ----------------------------------------------------------------------------
+# First code of a job
+# ----------------------------------------------------------------------------
+
+def job(*codes):
+    rows = "".join(f"{clock} {clock * 3.9e-7:.4E} 0.25 1 {code}\n" for clock, code in enumerate(codes, start=5))
+    return parse_record(HEADER + rows)
+
+
+def test_first_code_against_later_codes():
+    result = first_codes([job(70, 74, 75, 73), job(75, 74, 74, 74)])
+
+    assert result.first_dev_codes == pytest.approx(4.0)
+    assert result.later_dev_codes == pytest.approx(1.0)
+
+
+def test_first_code_needs_later_codes():
+    with pytest.raises(RecordError, match="a first and later ones required"):
+        first_codes([job(70)])
+
+
+def test_first_codes_need_a_job():
+    with pytest.raises(RecordError, match="no job records"):
+        first_codes([])

@@ -147,7 +147,7 @@ is signed off. While rows stand in `signoff/pending`, the verdict is
 SIGNOFF OPEN.
 
 Any bench runs alone at one corner with `make BENCH CORNER=ss_cold`, where
-BENCH is one of gm_noise, dc, ramp, supply, startup, idd and model; `make
+BENCH is one of gm_noise, gm_op, dc, ramp, supply, startup, idd and model; `make
 rtl`, `reset` and `flow` run the benches without corners, and `make steps`
 runs the sign-off steps bench (the spacing of both rings' SAFF events at
 the full-scale levels, the code bound and the reach that it gives) at every
@@ -156,8 +156,7 @@ time of a ring's taps (20 to 80 %, `edge_ratio_min` and `edge_ratio_max`),
 which gate nothing. The recorded runs outside sign-off are `make saff`, `overdrive`,
 `lock`, `crossings`, `mismatch`, `offset` (the zero-input code on 20
 fixed-seed samples at tt) and `gain` (the span at 1.62 V and at 1.98 V at
-each corner), and `make revision` runs the core revision candidate's
-schematic against the revision's targets, which gate nothing; `make
+each corner); `make
 layout`, `layout-png` and `coupling` build the core's GDS, its picture and
 its tap-coupling figure, and `make plots RUN=FOLDER` draws the datasheet's
 curves from a sign-off run's folder.
