@@ -86,29 +86,10 @@ counters of a ring only share an origin when the ring starts from rest.
 =============
 
 The figures in this section come from the whole sign-off run of commit
-c86bd3e on a clean clone (``.ci/run``, 80.6 minutes on 8 cores), which ended
-SIGNOFF PASS on both configurations, unless a row names another run. The CI
-run of commit 1271d53, on the same circuit, repeated every figure of the
-report exactly and also ended SIGNOFF PASS (86.5 minutes). The CI run of
-commit d874f03 (77.9 minutes), on the same circuit with the project's
-phase_steps row and three stretch rows added, repeated every figure of the
-specification's rows; it ended SIGNOFF PASS on signoff/vco_core.toml and
-SIGNOFF OPEN on signoff/islark.toml, where the phase_steps row is open. The CI
-run of commit bbcf2d1 (88.0 minutes), on the same circuit, repeated every
-figure of that run and ended the same way; its steps bench also gives the
-taps' rise over fall time (20 to 80 %): 0.41 to 0.49 at tt, 0.30 to 0.39 at
-ss_cold and 0.50 to 0.57 at ff_hot. The CI run of commit 25b0671 (90.7
-minutes), on the same circuit, repeated every figure of the run of commit
-bbcf2d1, the rise over fall time too, and ended the same way. The CI run of
-commit be4059a (83.2 minutes), with every ngspice job under one gate, the
-dc and model benches' characterisations run once and shared, the supply
-bench run as one job a level and sample and the ramp in four parts,
-repeated every other figure and ended the same way; the ramp and supply
-rows below are from that run. The ramp's parts each start from reset, so
-its figure is a new draw of ring phases (solver note, section 5). The
-supply figures moved by at most 0.05 % of span (shift) and 0.17 points
-(gain change), since each level now starts from its own operating point
-rather than from the level before it in one session.
+36f08f2 on a clean clone (``.ci/run``, 84.1 minutes on 8 cores), which
+ended SIGNOFF PASS on both configurations, unless a row names another run.
+The core is the revised core, drawn and extracted; the released core that
+it replaced, and its figures, are compared in the README, section 2.
 Transistor figures are on the extracted core with the other blocks from
 their schematics, marked "extracted"; model figures come from the model,
 characterised at the same corner from the extracted core, marked "model".
@@ -120,73 +101,58 @@ next table, with their limits.
 =====================================  ==============  =========  =========  =========  =========
 Row                                    Limit           tt         ss_cold    ff_hot     Source
 =====================================  ==============  =========  =========  =========  =========
-gm noise, each side, 0.5 Hz-10 kHz     <= 30 uVrms     17.18      16.85      18.72      extracted
-Code span, +250 mV less -250 mV        >= 80 codes     148.15     110.18     169.35     extracted
-Function, five DC levels               <= 3 codes      2.08       2.93       1.65       extracted
-Function, full-scale ramp              <= 3 codes      2.09                             extracted
-Supply shift, sample 1                 <= 3 % of span  0.24       0.62       0.11       extracted
-Supply shift, sample 2                 <= 3 % of span  1.17       1.06       1.00       extracted
-Start-up after en                      <= 100 ns       34.0       84.3       21.0       extracted
-Supply current at 1.8 V, 27 °C         <= 150 uA       89.25                            extracted
-SNDR, 10 kHz band, -3 dBFS tone        >= 56 dB        61.4       61.9       58.1       model
-Model against transistors              <= 1 % of span  0.10       0.50       0.09       model
-SNDR, mismatch pair (stretch)          >= 62 dB        61.3                             model
-HD2, mismatch pair (stretch)           <= -70 dBc      -78.6                            model
+gm noise, each side, 0.5 Hz-10 kHz     <= 30 uVrms     21.94      21.43      23.07      extracted
+Code span, +250 mV less -250 mV        >= 80 codes     110.25     102.75     112.50     extracted
+Function, five DC levels               <= 3 codes      1.60       1.68       1.75       extracted
+Function, full-scale ramp              <= 3 codes      1.24                             extracted
+Supply shift, sample 1                 <= 3 % of span  1.53       1.90       1.44       extracted
+Supply shift, sample 2                 <= 3 % of span  0.16       0.43       0.04       extracted
+Start-up after en                      <= 100 ns       33.0       60.2       25.5       extracted
+Supply current at 1.8 V, 27 °C         <= 150 uA       82.40                            extracted
+SNDR, 10 kHz band, -3 dBFS tone        >= 56 dB        68.2       67.6       66.0       model
+Model against transistors              <= 1 % of span  0.05       0.29       0.09       model
+SNDR, mismatch pair (stretch)          >= 62 dB        67.1                             model
+HD2, mismatch pair (stretch)           <= -70 dBc      -73.2                            model
 Datapath words unlike the reference    0               0                                RTL
 Datapath words compared                >= 4096         10908                            RTL
 Unknown outputs after reset            0               0                                RTL
 Setup slack, slow and fast             >= 0 ns         2.96       6.82                  routed
 Hold slack, slow and fast              >= 0 ns         0.68       0.21                  routed
 Route and antenna violations           0               0                                routed
-Ring lock, 1 mV from equal frequency   >= 90 %         98.96      99.28      100.42     extracted
+Ring lock, 1 mV from equal frequency   >= 90 %         98.71      100.10     101.19     extracted
 Tap coupling, ring A to ring B         <= 0.002 fF     0                                extracted
+Phase-step bound (project row)         <= 3 codes      2.44       2.40       2.48       extracted
 =====================================  ==============  =========  =========  =========  =========
 
 The stretch rows were run on two fixed-seed mismatch samples at tt, and the
-table gives the worse sample (SNDR 61.34 and 61.35 dB, HD2 -86.9 and
--78.6 dBc). The supply shift was run on the same two samples at each
+table gives the worse sample (SNDR 67.14 and 68.19 dB, HD2 -73.2 and
+-94.7 dBc). The supply shift was run on the same two samples at each
 corner. The setup and hold slacks are those of the routed datapath at the
 slow (ss, 100 °C, 1.60 V) and the fast (ff, -40 °C, 1.95 V) Liberty corner
 with a 5 % derate, printed under the slow and the fast column. The ring-lock
 and tap-coupling rows come from the drawn core's own configuration
 (signoff/vco_core.toml), which ended SIGNOFF PASS in the same run.
 
-SNDR meets its limit at every corner, with 2.1 dB to spare at ff_hot. The
-model's noise floor lies near -70 dB, and HD3 sets the figure (-62.9 dBc at
-tt, -62.8 dBc at ss_cold, -59.1 dBc at ff_hot). In the first drawn design
-M1 came within its saturation voltage at ff_hot and the SNDR there was
-53.6 dB; the SNDR curvature failure note records that and the two steps
-that fixed it.
+SNDR meets its limit at every corner, with 10.0 dB to spare at its worst
+corner. HD3 is -71.8, -70.3 and -69.1 dBc at tt, ss_cold and ff_hot, and
+the noise ceiling, the SNDR that the tone would have with the
+characterised noise alone, is 68.8, 70.1 and 67.9 dB. The phase-step
+bound, the largest departure of one clock's code that the spacing of both
+rings' SAFF events allows at any input, is 2.44, 2.40 and 2.48 codes, with
+a reach of 1.11, 1.87 and 1.69 codes over every start phase at the measured
+ring advances. The taps' rise over fall time (20 to 80 %, least and
+greatest over both rings and both full-scale levels) is 1.17 to 1.36, 0.91 to 1.16 and 1.21 to 1.35.
+In the first drawn design M1 came within its saturation voltage at ff_hot
+and the SNDR there was 53.6 dB; the SNDR curvature failure note records
+that and the two steps that fixed it. The released core before the
+revision bounded the phase steps at 3.32 codes at ss_cold (uneven event
+spacing failure note, core revision failure note).
 
-The function figure at ss_cold, 2.93 codes against 3, has the least margin
-of any row. At -250 mV there the codes of each 20-clock job lie between -54
-and -58 about a mean of -55.08, and the departure of 2.93 codes is one
-clock of -58 in each job (+250 mV gives the mirror image). The cause is the
-uneven spacing of the SAFF events (uneven event spacing failure note): the
-taps rise faster than they fall, so the 14 crossings of adjacent taps in a
-ring period alternate short and long steps, down to 0.43 and up to 1.58 of
-the mean step at ss_cold. Where the two rings' advances line up, one
-clock's code can then depart from the mean by up to 3.14 codes at tt, 3.32
-at ss_cold and 2.98 at ff_hot, against 2 codes for even steps. That bound is
-the project's phase_steps row (steps bench, CI run of commit d874f03), which
-is open at tt and ss_cold. The same bench gives the reach, the largest
-departure over every start phase at the measured ring advances: 2.05, 2.44
-and 1.33 codes. The row is met at the five levels of every run so far, but
-at other inputs it is not assured at tt or ss_cold. The first drawn design
-gave 2.05 codes at ss_cold. The core revision that would even the edges has had
-five recorded attempts on the schematic (core revision failure note). The
-fifth attempt's candidate (``make revision`` on the devices of commit
-8ab2429, schematic) bounds the phase steps at 2.39, 2.50 and 2.35 codes and
-meets every target of the revision on its schematic, the phase steps and
-the taps' rise over fall (0.81 to 1.24) by less than 1 %; its span at
-ss_cold, 120.2 codes, would keep about 99 codes at the released ratio of
-extracted to schematic span. It is not drawn or extracted, so the released
-core stays.
-
-``make mismatch`` (recorded run on commit c86bd3e, dc bench at tt, two
-fixed-seed samples of the extracted core) gave spans of 147.40 and 147.575
-codes against 148.15 nominal, largest departures of 2.35 and 2.30 codes,
-and model agreement within 0.17 % of span.
+``make mismatch`` was recorded on the released core (commit c86bd3e, dc
+bench at tt, two fixed-seed samples of the extracted core): spans of
+147.40 and 147.575 codes against 148.15 nominal, largest departures of 2.35
+and 2.30 codes, and model agreement within 0.17 % of span. It is not yet
+repeated on the revised core (section 12).
 
 The mean codes of the five DC levels, from the transistors and from the
 model characterised at the same corner, are given in the next table.
@@ -194,23 +160,22 @@ model characterised at the same corner, are given in the next table.
 =========  ===========  =================  =================  =================
 Corner     Source       -250 mV            0 mV               +250 mV
 =========  ===========  =================  =================  =================
-tt         transistors  -74.075            0.000              74.075
-tt         model        -73.975            -0.025             73.925
-ss_cold    transistors  -55.075            -0.025             55.100
-ss_cold    model        -54.550            0.000              54.550
-ff_hot     transistors  -84.675            0.000              84.675
-ff_hot     model        -84.575            -0.050             84.525
+tt         transistors  -55.125            0.000              55.125
+tt         model        -55.075            0.000              55.075
+ss_cold    transistors  -51.425            0.000              51.325
+ss_cold    model        -51.125            -0.025             51.125
+ff_hot     transistors  -56.250            -0.025             56.250
+ff_hot     model        -56.350            -0.025             56.300
 =========  ===========  =================  =================  =================
 
 6 Offset and gain against supply
 ================================
 
-Offset is reported before any trim and gates nothing. The supply bench's
-zero-input level alone (``make offset``, recorded run on commit c86bd3e,
-extracted core, reltol 1e-4) gave the zero-input code below on 20
-fixed-seed mismatch samples at tt. A code is 3.40 mV at the input, from the
-span of 147.2 codes that the supply bench measured on its two samples at tt
-in the run named in section 5.
+Offset is reported before any trim and gates nothing. On the released core
+the supply bench's zero-input level alone (``make offset``, recorded run on
+commit c86bd3e, extracted core, reltol 1e-4) gave the zero-input code below
+on 20 fixed-seed mismatch samples at tt. A code was 3.40 mV at the input.
+The run is not yet repeated on the revised core (section 12).
 
 ===============================  ===========  ===========
 Figure                           codes        mV
@@ -220,34 +185,20 @@ Standard deviation               2.94         10.0
 Smallest and largest sample      -7.50, 2.29  -25.5, 7.78
 ===============================  ===========  ===========
 
-The span at 1.62 V and at 1.98 V at each corner's process and temperature
-(``make gain``, recorded run on commit c86bd3e, extracted core) is given in
-the next table. The gain rises with the supply: the supply step adds to the
-drop across R_deg and so to M1's current, and M1's 1/gm, which falls as
-that current rises, is now close to R_deg (at tt, from the operating point
-of the schematic, 1/gm of 18.9 kOhm against 22.2 kOhm, so gm R_deg is near
-1.2). The first drawn design, with M1 at 10/4 and R_deg at 88 um, changed
-by +6.27, +10.87 and +1.40 %. The supply shift of the zero-input code, the
-row of the specification, stays within 1.2 % of span (section 5), because
-the two sides move together.
+On the revised core the gain_supply stretch row, the change of the code at
++250 mV less the code at zero input from 1.62 V to 1.98 V at each corner's
+process and temperature, on the supply bench's two fixed-seed samples, is
+given in the next table. The released core changed by +11.3 to +27.8 %
+there, because M1's 1/gm was close to R_deg (``make gain`` on commit
+c86bd3e gave +17.74, +27.56 and +11.43 % on the span).
 
-=========  ======================  ======================  =============
-Corner     Span at 1.62 V (codes)  Span at 1.98 V (codes)  Change (%)
-=========  ======================  ======================  =============
-tt         132.93                  156.51                  +17.74
-ss_cold    109.55                  139.74                  +27.56
-ff_hot     151.86                  169.22                  +11.43
-=========  ======================  ======================  =============
-
-The sign-off supply bench gives the same trend as the gain_supply stretch
-row, whose figure is the change of the code at +250 mV less the code at
-zero input, on its two fixed-seed samples (CI run of commit be4059a):
-+17.67 and +17.53 % at tt, +26.80 and +27.77 % at ss_cold, and +11.27 and
-+11.56 % at ff_hot, against a target of +-10 %. The ring phase-noise share
-of the error budget (ring_noise stretch row, an estimate from .noise, same
-run) is 60.2, 42.5 and 76.0 uVrms at tt, ss_cold and ff_hot, against a
-target of 40 uVrms, and HD3 (hd3 stretch row) is -62.9, -62.8 and
--59.1 dBc against -65 dBc.
+=========  ====================  ====================
+Corner     Sample 1 (%)          Sample 2 (%)
+=========  ====================  ====================
+tt         -4.27                 -3.99
+ss_cold    -2.58                 -2.26
+ff_hot     -6.76                 -6.52
+=========  ====================  ====================
 
 7 Noise
 =======
@@ -255,40 +206,40 @@ target of 40 uVrms, and HD3 (hd3 stretch row) is -62.9, -62.8 and
 The input-referred noise of each transconductor with its mirror, from
 .noise on the extracted core, is given in section 5. The characterisation
 fits each side's density as white plus flicker over 0.5 Hz to 10 kHz, with
-the figures below (extracted core, dc bench of the run named in section 5).
+the figures below (extracted core, model bench of the run named in
+section 5).
 
 =========  =====================  =================  =================
 Corner     White (nV/sqrt(Hz))    Flicker corner     Fit within
 =========  =====================  =================  =================
-tt         88.4                   2.6 kHz            2.1 dB
-ss_cold    101.1                  1.8 kHz            1.3 dB
-ff_hot     80.7                   3.9 kHz            2.8 dB
+tt         137.2                  1.5 kHz            1.14 dB
+ss_cold    145.1                  1.2 kHz            0.28 dB
+ff_hot     129.4                  2.1 kHz            1.83 dB
 =========  =====================  =================  =================
 
 Ring phase noise is an estimate from .noise. Each starving pair's own
 current noise is taken at its DC operating point and weighted by the
 measured change of ring frequency with that current, over the seven pairs
-of a ring. Over 0.5 Hz to 10 kHz the relative frequency noise is flicker
-alone, S_y = K/f, and the fit finds no white part there. The estimate
-below gives K and the single-sideband phase noise L = f0^2 S_y / (2 f^2) of
-tap 0.
+of a ring. Over 0.5 Hz to 10 kHz the relative frequency noise is fitted as
+S_y = K/f. The estimate below gives K and the single-sideband phase noise
+L = f0^2 S_y / (2 f^2) of tap 0.
 
 =========  ============  ==========  ================  =================
 Corner     f0 (MHz)      K           L at 1 kHz        L at 10 kHz
 =========  ============  ==========  ================  =================
-tt         38.26         3.71e-10    -35.7 dBc/Hz      -65.7 dBc/Hz
-ss_cold    17.41         4.84e-10    -41.3 dBc/Hz      -71.3 dBc/Hz
-ff_hot     58.94         3.27e-10    -32.5 dBc/Hz      -62.5 dBc/Hz
+tt         36.98         6.78e-11    -43.3 dBc/Hz      -73.3 dBc/Hz
+ss_cold    22.37         8.59e-11    -46.7 dBc/Hz      -76.7 dBc/Hz
+ff_hot     45.96         6.07e-11    -41.9 dBc/Hz      -71.9 dBc/Hz
 =========  ============  ==========  ================  =================
 
 8 Supply current
 ================
 
-The analog supply current at 1.8 V and 27 °C, converting, is 89.25 uA
-(idd bench, extracted core, tt). With pd high it falls to 925 nA. The bias
-settles 1023.9, 1097.1 and 1024.6 ns after the supply ramp starts and
-313.1, 313.4 and 281.8 ns after pd falls, at tt, ss_cold and ff_hot
-(startup bench).
+The analog supply current at 1.8 V and 27 °C, converting, is 82.40 uA
+(idd bench, extracted core, tt). With pd high it falls to 1666 nA. The bias
+settles 1187.1, 1157.8 and 999.2 ns after the supply ramp starts and 495.5,
+547.4 and 557.9 ns after pd falls, at tt, ss_cold and ff_hot (startup
+bench).
 
 9 Error budget and the model
 ============================
@@ -302,16 +253,15 @@ characterisation does not measure them.
 =========  ====================  ======================  ==================
 Corner     Budget total (uVrms)  SNDR from the budget    SNDR of the model
 =========  ====================  ======================  ==================
-tt         112.5                 60.93 dB                61.42 dB
-ss_cold    105.3                 61.50 dB                61.87 dB
-ff_hot     162.7                 57.72 dB                58.10 dB
+tt         54.8                  67.18 dB                68.23 dB
+ss_cold    56.7                  66.88 dB                67.59 dB
+ff_hot     68.6                  65.22 dB                65.95 dB
 =========  ====================  ======================  ==================
 
-At tt the shares are 1.7 uVrms of quantization, 23.6 of transconductor
-noise, 60.2 of ring phase noise (estimate), 0.04 of clock jitter, 0.16 of
-delay-cell mismatch and 92.0 of Kvco curvature, against 98 uVrms in all
-in the first allocation. Curvature is still the largest share, and the one
-that the characterisation moved most.
+At tt the shares are 2.32 uVrms of quantization, 30.85 uVrms of
+transconductor noise, 33.57 uVrms of ring phase noise (estimate), 0.04 uVrms
+of clock jitter, 0.21 uVrms of delay-cell mismatch and 30.24 uVrms of Kvco
+curvature.
 
 10 Datapath timing
 ==================
@@ -320,10 +270,10 @@ The datapath (``rtl/islark_dp.sv`` with ``rtl/islark_sinc3.sv``) was taken
 through the kit's stock OpenROAD flow on sky130_fd_sc_hd by ``flow/run.py``.
 clk is timed at 2.56 MHz and the ring clocks clk_a and clk_b at 115.2 MHz,
 1.25 times 1.6 times the ff_hot centre count of the first circuit; the
-characterisation of this run measured at most 368.0 transitions per clock
-(67.3 MHz) at ff_hot and 275 mV. The SAFF inputs carry input delays from
-the SAFF clk-to-q at ss_cold (2.583 ns) and ff_hot (0.273 ns). The slacks
-are in section 5.
+characterisation of this run measured at most 282.2 transitions per clock
+(51.6 MHz) at ff_hot and 275 mV. The SAFF inputs carry input delays
+from the SAFF clk-to-q at ss_cold (2.583 ns) and ff_hot (0.273 ns). The
+slacks are in section 5.
 
 11 Curves
 =========
@@ -345,16 +295,21 @@ layout, is shown below (``make layout-png``).
 12 Open items
 =============
 
-No row stands open after the run named in section 5, and signoff/pending
-is empty. The items below are printed or worth watching.
+No row of the sign-off stands open after the run named in section 5. The
+items below are printed or worth watching.
 
-- The sndr_stretch row (62 dB, a stretch row that gates nothing) is missed
-  on both samples, at 61.34 and 61.35 dB.
-- The function figure at ss_cold, 2.93 codes against 3, has the least
-  margin of any row. The uneven spacing of the SAFF events allows up to
-  3.14 codes at tt and 3.32 at ss_cold at other inputs (section 5). Even
-  spacing needs matched rise and fall slews in the rings, a change to the
-  core's gain, current and layout that is not made.
+- The span equation of the error budget (``python3 -m islark.budget``)
+  gives 130.3 codes at tt for the revised core against the dc bench's
+  110.25, 18 % over the 15 % that its test allows. The test stays in as a
+  listed miss in signoff/pending until the equation covers the level shift.
+
+- The recorded runs ``make offset``, ``make gain``, ``make mismatch`` and
+  ``make crossings`` were made on the released core and are not yet
+  repeated on the revised core (sections 5 and 6).
+- Two goals of the core revision are missed: the noise ceiling at ff_hot,
+  67.94 dB against 68, and the taps' largest rise over fall, 1.36 at tt
+  against 1.25. The phase-step bound that the edges serve is at most 2.48
+  codes.
 - The model fault, a mistyped degeneration interleave, pulls the model's
-  SNDR to 55.1, 46.3 and 47.0 dB at tt, ss_cold and ff_hot and is caught
-  at every corner, by 0.9 dB at tt.
+  SNDR to 44.6, 47.6 and 40.2 dB at tt, ss_cold and ff_hot and is caught
+  at every corner.

@@ -285,7 +285,7 @@ revised: a sign-off cost step, then the release of the revised core
 (Islark architecture, sections 8.1 and 8.4). One reviewer read the revised
 plan, the limits and the project as built, and recomputed the budget from
 costs measured at that review. No requirement was eased. The core release
-is not built yet, so findings 23 and 24 are covered by parts of that step.
+was built after it, and findings 20, 23 and 24 are covered there.
 
 .. list-table::
    :header-rows: 1
@@ -307,8 +307,10 @@ is not built yet, so findings 23 and 24 are covered by parts of that step.
      - The dc and ramp decks' stop brought to 2 ns after their last read,
        with en, reset and every clock edge where they were; the old and
        new dc deck compared clock by clock at every corner on short jobs
-       (solver note, section 5). Core release step: the first code of each
-       dc job at ss_cold against its later codes
+       (solver note, section 5). The dc bench prints each job's first
+       code against its later codes: at ss_cold on the drawn revised core
+       the first codes depart by at most 1.74 codes, as far as the later
+       ones (CI run of 36f08f2, README section 2)
    * - 21
      - A gate that only counts processes, with minutes from CPU, times out
        the short benches; counted plain decks are still launched beside 8
@@ -342,15 +344,19 @@ is not built yet, so findings 23 and 24 are covered by parts of that step.
      - high
      - A noise ceiling no lower than the release's in the release rule,
        printed at every corner with a goal of 68 dB
-     - Core release step: the noise-ceiling stretch row at every corner
+     - The noise_ceiling stretch row at every corner (islark.budget and
+       its tests): 68.76, 70.08 and 67.94 dB on the revised core against
+       the released core's 65.73, 68.20 and 63.87 (README, section 2)
    * - 24
      - The model fault is no longer caught on the revised core, and the
        layout patches would not apply to a new script
      - medium
      - Both layout patches remade; the model fault an asymmetric
        transconductor slip, sized with the model at every corner
-     - Core release step: the model fault caught by spec:sndr at every
-       corner, the layout fault by LVS
+     - Both layout patches remade for the revised core's script; the model
+       fault (R_deg interleave, A seven segments and B five) caught by
+       spec:sndr at 44.6, 47.6 and 40.2 dB, the layout fault by LVS, in the
+       CI run of 36f08f2
 
 6 Recorded runs
 ---------------

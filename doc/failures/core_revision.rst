@@ -73,8 +73,11 @@ Every target is met on the schematic, but the phase-step bound at ss_cold
 (2.4955 codes) and the greatest rise over fall (1.2365) have almost no
 margin. At the released ratio of extracted to schematic span, the span at
 ss_cold would keep about 99 codes against its floor of 100. The candidate is
-being drawn for release, and the drawn and extracted figures of the released
-revision are in the README, section 2.
+drawn by layout/vco_core.py, extracted and released: in the clean-clone CI
+run of commit 36f08f2 it ended SIGNOFF PASS on both configurations with a
+phase-step bound of at most 2.48 codes, a worst-corner SNDR of 65.95 dB and
+HD3 of -69.07 dBc, and a span of 102.75 codes at ss_cold. Its figures are
+in the README, section 2.
 
 Attempts
 --------

@@ -38,90 +38,99 @@ with vinp - vinn.
 
 ## 2 Results
 
-The CI run on a clean clone of commit be4059a (`.ci/run`, which runs `make
+The CI run on a clean clone of commit 36f08f2 (`.ci/run`, which runs `make
 test`), with the locked limits beside it so that signoff compared the lock,
-ended SIGNOFF PASS on `signoff/vco_core.toml` and SIGNOFF OPEN on
-`signoff/islark.toml`. Every gating row of the specification is met and
-every planted fault is caught. The one open row is the project's own
-phase_steps row, which the released core misses at tt and ss_cold and which
-stands in `signoff/pending`, so the whole IP is not signed off. tt is 1.8 V
-and 27 °C, ss_cold 1.62 V and 0 °C, ff_hot 1.98 V and 70 °C. Every
-transistor figure comes from the extracted core; signoff prints "met on the
-schematic" for the rows of signoff/islark.toml, because the bias cell and
-the SAFFs in those benches are schematic. The core in this run is the
-released core of commit 114440b; its figures repeat those of the run of
-commit 25b0671 and the runs before it, but for the ramp and the supply
-bench, whose decks the sign-off cost step changed. The ramp now runs in four parts, each
-from reset, so its figure is a new draw of ring phases, 2.09 codes against
-1.76 with two parts (solver note, section 5). The supply bench runs each
-level as its own job from its own operating point, where one job ran the
-levels one after another, and its figures moved by at most 0.05 % of span
-(shift) and 0.17 points (gain change). The steps bench of this run also gives the
-released core's rise over fall time of the taps (20 to 80 %, least and
-greatest over both rings and both full-scale levels): 0.41 and 0.49 at tt,
-0.30 and 0.39 at ss_cold, and 0.50 and 0.57 at ff_hot, against the core
-revision's target of 0.8 to 1.25.
+ended SIGNOFF PASS on `signoff/vco_core.toml` and on `signoff/islark.toml`,
+in 84.1 minutes on 8 cores. Every gating row of the specification and
+the project's phase_steps row are met at every corner, and every planted
+fault is caught. tt is 1.8 V and 27 °C, ss_cold 1.62 V and 0 °C, ff_hot
+1.98 V and 70 °C. Every transistor figure comes from the extracted core;
+signoff prints "met on the schematic" for the rows of signoff/islark.toml,
+because the bias cell and the SAFFs in those benches are schematic.
+
+The core is the revised core of the core revision (Islark architecture,
+section 8.1; `doc/failures/core_revision.rst`), drawn by
+`layout/vco_core.py` and extracted. It replaced the released core of commit
+114440b under the release rule of that section. The next table gives the
+rule's figures for both, the released core's from the clean-clone CI run of
+commit be4059a; the noise ceiling is the SNDR that the -3 dBFS tone would
+have with quantization, both transconductors' noise and the ring phase
+noise of the characterisation, and no distortion.
+
+| Figure | Released core (be4059a) | Revised core (36f08f2) |
+|---|---|---|
+| Worst-corner raw SNDR, both mismatch samples too, dB | 58.10 (ff_hot) | 65.95 |
+| Worst-corner HD3, dBc | -59.10 (ff_hot) | -69.07 |
+| Largest gain change from 1.62 V to 1.98 V, % | +27.77 (ss_cold) | -6.76 |
+| Largest phase-step bound, codes | 3.32 (ss_cold) | 2.48 |
+| Noise ceiling at tt, ss_cold and ff_hot, dB | 65.73, 68.20, 63.87 | 68.76, 70.08, 67.94 |
+
+The released core's ceilings are computed from the quantization,
+transconductor and ring phase-noise shares that its model bench printed in
+that run. The rows of both configurations are given in the next table.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| gm_noise_plus and gm_noise_minus, uVrms | at most 30 | 17.18 | 16.85 | 18.72 | gm_noise, extracted |
-| code_span, codes | at least 80 | 148.15 | 110.18 | 169.35 | dc, extracted |
-| function_corners, codes (five levels) | at most 3 | 2.08 | 2.93 | 1.65 | dc, extracted |
-| function_tt, codes (four parts) | at most 3 | 2.09 | | | ramp, extracted |
-| supply_shift, % of span, samples 1 and 2 | at most 3 | 0.24, 1.17 | 0.62, 1.06 | 0.11, 1.00 | supply, extracted |
-| startup, ns | at most 100 | 34.0 | 84.3 | 21.0 | startup, extracted |
-| supply_current, uA | at most 150 | 89.25 | | | idd, extracted |
-| sndr, dB | at least 56 | 61.42 | 61.87 | 58.10 | model |
-| model_agreement, % of span | at most 1 | 0.101 | 0.499 | 0.089 | dc, model against extracted |
-| sndr_stretch, dB, samples 1 and 2 (stretch) | at least 62 | 61.34, 61.35 | | | model |
-| hd2_stretch, dBc, samples 1 and 2 (stretch) | at most -70 | -86.9, -78.6 | | | model |
-| logic_bench and logic_compared, words | 0 and at least 4096 | 0, 10908 | | | rtl |
-| logic_reset, bits | 0 | 0 | | | reset |
-| flow slack, setup and hold, slow corner, ns | at least 0 | 2.96, 0.68 | | | flow, routed |
-| flow slack, setup and hold, fast corner, ns | at least 0 | 6.82, 0.21 | | | flow, routed |
-| flow_violations | 0 | 0 | | | flow, routed |
-| ring_lock, % (core configuration) | at least 90 | 98.96 | 99.28 | 100.42 | ring_lock, extracted |
-| tap_coupling, fF (core configuration) | at most 0.002 | 0 | | | coupling, extracted |
-| phase_steps, codes (project row, open) | at most 3 | 3.14 (missed) | 3.32 (missed) | 2.98 | steps, extracted |
-| phase-step reach, codes (printed beside the bound) | | 2.05 | 2.44 | 1.33 | steps, extracted |
-| gain_supply, %, samples 1 and 2 (stretch) | within +-10 | 17.67, 17.53 | 26.80, 27.77 | 11.27, 11.56 | supply, extracted |
-| hd3, dBc (stretch) | at most -65 | -62.91 | -62.77 | -59.10 | model |
-| ring_noise, uVrms, estimate from .noise (stretch) | at most 40 | 60.24 | 42.47 | 76.05 | model |
+| gm_noise_plus and gm_noise_minus, uVrms | at most 30 | 21.94 | 21.43 | 23.07 | gm_noise, extracted |
+| code_span, codes | at least 80 | 110.25 | 102.75 | 112.50 | dc, extracted |
+| function_corners, codes (five levels) | at most 3 | 1.60 | 1.68 | 1.75 | dc, extracted |
+| function_tt, codes (four parts) | at most 3 | 1.24 |  |  | ramp, extracted |
+| supply_shift, % of span, samples 1 and 2 | at most 3 | 1.53, 0.16 | 1.90, 0.43 | 1.44, 0.04 | supply, extracted |
+| startup, ns | at most 100 | 33.0 | 60.2 | 25.5 | startup, extracted |
+| supply_current, uA | at most 150 | 82.40 |  |  | idd, extracted |
+| sndr, dB | at least 56 | 68.23 | 67.59 | 65.95 | model |
+| model_agreement, % of span | at most 1 | 0.045 | 0.292 | 0.089 | dc, model against extracted |
+| sndr_stretch, dB, samples 1 and 2 (stretch) | at least 62 | 67.14, 68.19 |  |  | model |
+| hd2_stretch, dBc, samples 1 and 2 (stretch) | at most -70 | -73.2, -94.7 |  |  | model |
+| logic_bench and logic_compared, words | 0 and at least 4096 | 0, 10908 |  |  | rtl |
+| logic_reset, bits | 0 | 0 |  |  | reset |
+| flow slack, setup and hold, slow corner, ns | at least 0 | 2.96, 0.68 |  |  | flow, routed |
+| flow slack, setup and hold, fast corner, ns | at least 0 | 6.82, 0.21 |  |  | flow, routed |
+| flow_violations | 0 | 0 |  |  | flow, routed |
+| ring_lock, % (core configuration) | at least 90 | 98.71 | 100.10 | 101.19 | ring_lock, extracted |
+| tap_coupling, fF (core configuration) | at most 0.002 | 0 |  |  | coupling, extracted |
+| phase_steps, codes (project row) | at most 3 | 2.44 | 2.40 | 2.48 | steps, extracted |
+| phase-step reach, codes (printed beside the bound) |  | 1.11 | 1.87 | 1.69 | steps, extracted |
+| gain_supply, %, samples 1 and 2 (stretch) | within +-10 | -4.27, -3.99 | -2.58, -2.26 | -6.76, -6.52 | supply, extracted |
+| hd3, dBc (stretch) | at most -65 | -71.77 | -70.28 | -69.07 | model |
+| ring_noise, uVrms, estimate from .noise (stretch) | at most 40 | 33.57 | 24.61 | 38.57 | model |
+| noise_ceiling, dB (stretch) | at least 68 | 68.76 | 70.08 | 67.94 | model |
 
-HD3 sets the SNDR (-59.1 dBc at ff_hot). The first drawn design gave
-53.6 dB at ff_hot, because M1 came within its saturation voltage there;
-`doc/failures/sndr_curvature.rst` records the cause and the two steps that
-fixed it. The function figure at ss_cold (2.93 codes against 3) has the
-least margin: the SAFF events of a ring are unevenly spaced, so the
-phase-step bound, the largest departure of one clock's code that the
-spacing allows at any input, is 3.14 codes at tt and 3.32 at ss_cold
-(`doc/failures/phase_steps.rst`). The phase_steps row holds that bound to
-the function limit and is open. The revision of the core that evens the
-ring edges, keeps M1 saturated with stronger degeneration and flattens the
-gain against supply has had five recorded attempts on the schematic
-(`doc/failures/core_revision.rst`). The fifth attempt's candidate is in
-`cells/revision`, and `make revision` runs its schematic against the
-revision's targets, each row at its own corners (runs/revision.toml; run on
-the devices of commit 8ab2429 in a scratch worktree before that commit). It
-meets every target on its schematic: the phase-step bound (2.39, 2.50 and
-2.35 codes at tt, ss_cold and ff_hot), the taps' rise over fall (0.81 to
-1.24), M1's margin (0.140 V at ff_hot), gm R_deg, HD3 (-68.1 dBc at
-ss_cold), the ring phase-noise share (38.1 uVrms at ff_hot), the gain
-against supply (-4.3 to -7.8 %), the SNDR on both mismatch samples (63.9 dB
-at ff_hot), the span (120.2 codes at ss_cold), the supply current (85.3 uA
-at tt) and the start-up row (52.2 ns at ss_cold). The phase-step bound and
-the edges are met by less than 1 %, and at the released ratio of extracted
-to schematic span the span at ss_cold would keep about 99 codes against its
-floor of 100. The candidate is not drawn or extracted, which decide every
-target, so the released core stays in the
-sign-off; the stretch rows gain_supply, hd3 and ring_noise above give the
-released core's figures against its targets. With the model fault planted the model gave 55.1,
-46.3 and 47.0 dB at tt, ss_cold and ff_hot in the run of commit 1271d53.
+The goals of the core revision are printed as stretch rows and gate
+nothing. The next table gives them with their targets. The taps' rise over
+fall is a means to the phase-step bound, which decides. The operating
+points of M1 come from the schematic core in the gm_op deck, because the
+extraction is capacitance only and Magic names the extracted devices
+itself.
+
+| Goal | Target | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| steps_goal, phase-step bound, codes | at most 2.5 | 2.44 | 2.40 | 2.48 | steps, extracted |
+| edges_low and edges_high, rise over fall of the taps | 0.8 to 1.25 | 1.17 to 1.36 | 0.91 to 1.16 | 1.21 to 1.35 | steps, extracted |
+| m1_margin, M1 Vsd - Vdsat at vin = 0.175 V, V | at least 0.1 | 0.333 | 0.307 | 0.140 | gm_op, schematic |
+| gm_rdeg, gm R_deg at the common mode | at least 2 | 2.57 | 2.68 | 2.37 | gm_op, schematic |
+| span_goal, code span, codes | at least 100 |  | 102.75 |  | dc, extracted |
+| idd_goal, supply current, uA | at most 90 | 82.40 |  |  | idd, extracted |
+
+Two goals are missed: the noise ceiling at ff_hot (67.94 dB against
+68) and the taps' largest rise over fall (1.36 at tt against 1.25, and
+1.24 on the schematic); the phase-step bound, which the edges
+serve, meets its goal of 2.5 codes at every corner. Linearity was bought with two margins against the locked limits: the
+transconductor noise rose to 21.94, 21.43, 23.07 uVrms a side at tt, ss_cold and ff_hot
+(17.18, 16.85 and 18.72 before, limit 30), and the span at ss_cold fell to
+102.75 codes (110.18 before, limit 80). The first code of each dc job,
+read 4 clocks after en, departs from the mean of the job's later codes by
+at most 1.16, 1.74, 1.00 codes at tt, ss_cold and ff_hot, against 1.58, 1.74, 1.74 for the
+later codes themselves, so the slower mirror of the revised core (a 200
+kOhm level shift into the diode's gate) has settled by then. With the model
+fault planted (one letter of the R_deg interleave mistyped, side A seven
+segments and side B five) the model gave 44.6, 47.6, 40.2 dB at tt, ss_cold and ff_hot.
 The core passes DRC in the kit's KLayout deck and in Magic, LVS in netgen
-and capacitance-only extraction (14789 um², 912 fF of wiring). Offset
-before any trim (20 samples at tt, `make offset`), the span change from
-1.62 V to 1.98 V (`make gain`) and the error budget against the model are
-in the datasheet.
+and capacitance-only extraction (19787 um², 1090 fF of wiring). Offset
+before any trim (`make offset`), the span change from 1.62 V to 1.98 V
+(`make gain`), the mismatch and crossings runs were recorded on the
+released core and are not yet repeated on the revised one (datasheet,
+section 12).
 
 ## 3 Use
 
@@ -226,8 +235,35 @@ and the folder of the job that ran, and counts no CPU in the bench that
 copied it. `make test` runs pytest beside the sign-off, its one ngspice job
 (the design-point operating point) through the same gate.
 
-The figures below come from the clean-clone CI run of commit be4059a
-(`.ci/run`, 8 cores). CPU seconds per simulated clock are each corner's dc
+The revised core (section 2) was signed off in the clean-clone CI run of
+commit 36f08f2, which took 84.1 minutes of wall time and 640 CPU minutes,
+607 of them ngspice's, with the sampled count of ngspice processes above
+the 8 cores for 0.2 minutes (1005 samples). Its dc level jobs took 32.70,
+17.16 and 37.07 CPU seconds per simulated clock at tt, ss_cold and ff_hot,
+and the benches' minutes in both configurations now come from that run.
+The next table gives each bench's cost in it.
+
+| Bench (configuration) | Runs | ngspice jobs | Copied jobs | CPU minutes | Longest job, CPU minutes | Slowest run, wall minutes | Minutes |
+|---|---|---|---|---|---|---|---|
+| dc (islark) | 3 | 60 | 30 | 346.3 | 16.0 | 71.8 | 108 |
+| supply (islark) | 6 | 34 | 0 | 68.9 | 2.9 | 77.8 | 117 |
+| model (islark) | 5 | 50 | 0 | 44.7 | 2.6 | 65.7 | 99 |
+| ring_lock (vco_core) | 3 | 3 | 0 | 43.5 | 15.2 | 57.2 | 86 |
+| ramp (islark) | 1 | 4 | 0 | 38.1 | 9.8 | 58.3 | 88 |
+| steps (islark) | 3 | 6 | 0 | 16.6 | 3.4 | 18.3 | 28 |
+| startup (islark) | 3 | 3 | 0 | 7.3 | 3.3 | 55.5 | 84 |
+| gm_noise (islark) | 3 | 3 | 0 | 6.9 | 2.7 | 51.3 | 81 |
+| startup (vco_core) | 3 | 3 | 0 | 6.9 | 3.2 | 58.0 | 88 |
+| idd (islark) | 1 | 1 | 0 | 0.9 | 0.9 | 1.1 | 99 |
+| gm_op (islark) | 3 | 3 | 0 | 0.2 | 0.1 | 0.2 | 99 |
+
+idd and gm_op ran early in that run; idd waited up to 66.0 minutes in the
+runs before it, and gm_op's short jobs can wait for the kept slot as the
+model bench's did, so both keep 99 minutes, as gm_noise keeps 81.
+
+The figures below, of the released core before the revision, come from the
+clean-clone CI run of commit be4059a (`.ci/run`, 8 cores), which closed the
+sign-off cost step; the Minutes column gives the minutes of that step. CPU seconds per simulated clock are each corner's dc
 level jobs' CPU time over their 239 simulated clocks.
 
 | Corner | CPU seconds per simulated clock |
@@ -266,7 +302,7 @@ start of the run, so its minutes are 1.5 times its slowest run's wall time
 in this run or in the run of commit 40a4643, whichever was slower, rounded
 up. gm_noise keeps 81 minutes: its jobs rank with the startup deck's in the
 queue, and the startup bench waited up to 56.2 minutes. ring_lock used 70 %
-of the 84 minutes that it had in this run, and now has 92. The plain decks
+of the 84 minutes that it had in this run, and had 92 after it. The plain decks
 and supply levels, the cheapest long jobs, wait behind every dc and ramp
 job, and the characterisations behind the other short jobs in the kept
 slot.
