@@ -152,7 +152,7 @@ ngspice 45, Verilator 5.046, Icarus Verilog, Magic, netgen and KLayout on
 PATH, the sky130A kit under `PDK_ROOT`, and OpenROAD-flow-scripts under
 `FLOW_HOME` with yosys, openroad and sta on PATH. `make test` ends with
 signoff's verdict for each configuration. Only a last line of SIGNOFF PASS
-is signed off. While rows stand in `signoff/pending`, the verdict is
+is signed off. While sign-off rows stand in `signoff/pending`, the verdict is
 SIGNOFF OPEN.
 
 Any bench runs alone at one corner with `make BENCH CORNER=ss_cold`, where
