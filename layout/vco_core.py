@@ -319,8 +319,6 @@ STAGE_PITCH  = 2.4
 STAGE_START  = 2.4                     # the NAND's enable NMOS sits inside it
 RING_RIGHT   = 21.05                   # room for tap 3 to stretch past the last stage
 STAGE_ORDER  = [0, 6, 1, 5, 2, 4, 3]   # folded, so no tap spans more than two stages
-IN_X         = 2.675                   # input contact, right of the output riser
-OUT_X        = 2.3                     # switch NMOS drain and output riser
 EN_X         = 1.265
 
 # devices of a stage, w and l in um
@@ -329,6 +327,13 @@ MNS = (4.5, 1.3)                       # starving NMOS
 MP = (3.0, 0.15)                       # switch PMOS
 MN = (1.5, 0.6)                        # switch NMOS
 RSN = 14.5
+
+# The switch PMOS source shares the starving PMOS drain's column, and both
+# switches share one gate; the output riser stands on the switch NMOS drain,
+# and the input contact one riser-and-via spacing to its right.
+GATE_X       = 2 * COLUMN + MPS[1] + MP[1] / 2
+OUT_X        = GATE_X + MN[1] / 2 + COLUMN / 2
+IN_X         = OUT_X + 0.375
 
 # Tap wires share three tracks. Every wire is stretched to the length of the
 # longest span, so each tap carries the same wiring.
@@ -358,14 +363,13 @@ TRUNK_P_X  = TRUNK["vctl_p"] - RING_X
 
 def stage_x(position):
     start = STAGE_START + position * STAGE_PITCH
-    gate = start + 2 * COLUMN + MPS[1] + MP[1] / 2
+    gate = start + GATE_X
     return {
         "start": start,
         "a":     start + COLUMN / 2,                   # starving sources
-        "bp":    start + 1.5 * COLUMN + MPS[1],        # starving PMOS drain, switch PMOS source
         "bn":    start + 1.5 * COLUMN + MNS[1],        # starving NMOS drain
         "gate":  gate,                                 # switch gates, one poly strip
-        "sp":    gate - MP[1] / 2 - COLUMN / 2,
+        "sp":    gate - MP[1] / 2 - COLUMN / 2,        # switch PMOS source, starving PMOS drain
         "sn":    gate - MN[1] / 2 - COLUMN / 2,        # switch NMOS source
         "dp":    gate + MP[1] / 2 + COLUMN / 2,        # switch PMOS drain
         "in":    start + IN_X,                         # input contact
