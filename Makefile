@@ -69,7 +69,7 @@ record-dc: setup layout
 # Tests
 # ----------------------------------------------------------------------------
 
-pytest: setup
+pytest: setup layout
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run whole, side by side, and every ngspice job of their

@@ -298,11 +298,6 @@ layout, is shown below (``make layout-png``).
 No row of the sign-off stands open after the run named in section 5. The
 items below are printed or worth watching.
 
-- The span equation of the error budget (``python3 -m islark.budget``)
-  gives 130.3 codes at tt for the revised core against the dc bench's
-  110.25, 18 % over the 15 % that its test allows. The test stays in as a
-  listed miss in signoff/pending until the equation covers the level shift.
-
 - The recorded runs ``make offset``, ``make gain``, ``make mismatch`` and
   ``make crossings`` were made on the released core and are not yet
   repeated on the revised core (sections 5 and 6).

@@ -1,6 +1,8 @@
-Islark design point at tt: transconductor bias and ring centre count
+Islark design point at tt: transconductor bias at the common mode
 * ----------------------------------------------------------------------------
-* design_point.sp -- inputs of the span equation, from the analog top
+* design_point.sp -- the transconductor's inputs of the span equation, from
+* the analog top on its schematics; the extraction adds only capacitance, so
+* the operating point is the drawn core's too
 * ----------------------------------------------------------------------------
 
 .lib PDK_LIB tt
@@ -32,11 +34,5 @@ echo "v_r = $&v_r"
 echo "current = $&current"
 echo "gm = $&gm"
 echo "centre_share = $&centre_share"
-save xdut.tapa0
-tran 1n 1.2u
-meas tran f_first when v(xdut.tapa0)=0.9 fall=5
-meas tran f_last when v(xdut.tapa0)=0.9 fall=35
-let centre_count = 14*(30/(f_last - f_first))/2.56e6
-echo "centre_count = $&centre_count"
 .endc
 .end
