@@ -46,17 +46,11 @@ dc          whole circuit        the +250 mV level alone (ring A at its slowest)
 
 ``make crossings`` runs ``signoff sim runs/crossings.toml startup gm_noise
 saff dc`` at the four crossings, three jobs at a time. The run recorded here
-is that command at commit c86bd3e, with the drawn core extracted after the
-transconductor change of the SNDR curvature failure note (M1 5/4, R_deg
-46 um, mirror degeneration 3 um), the startup bench that starts from a
-supply ramp, the gm_noise bench with weights from the ring replica, and KLU
-on the dc level. The recorded gain run loaded the machine during its first
-seven minutes. The run was cut off by a restart of the machine before the
-dc level at ff_passives_high ended; that level alone was rerun on the same
-commit with ``signoff sim runs/crossings.toml dc --corner ff_passives_high``
-while a mismatch run and scratch runs loaded the machine. The dc level took
-8.5, 15.6 and 17.6 CPU minutes at ss_passives_low, ff_low_supply and
-ss_high_supply, and 27.5 at ff_passives_high under that heavier load.
+is that command at commit f0f9f99, on the revised core drawn and extracted.
+It ran beside the recorded gain, offset and mismatch runs, every ngspice job
+through the one gate, and took 53.9 minutes of wall time and 102 CPU
+minutes. The dc level took 13.2, 20.8, 20.8 and 24.5 CPU minutes at
+ss_passives_low, ff_low_supply, ss_high_supply and ff_passives_high.
 
 3 Results
 =========
@@ -65,28 +59,28 @@ Every figure of the run is given in the next table. The limits of
 startup, gm_noise and dc are the specification's (rows startup,
 gm_noise_plus and gm_noise_minus, function_corners). The SAFF limits are
 the targets of the SAFF datasheet, section 3. A mean code has no limit of
-its own, and is 74.075 codes at tt (dc bench, in the sign-off run of the
-same commit).
+its own, and is 55.125 codes at tt (dc bench, in the sign-off run of
+commit 36f08f2, the same circuit).
 
 ==========  ==================  ===========================  ========  =========  ====
 Bench       Crossing            Figure                       Value     Limit      Met
 ==========  ==================  ===========================  ========  =========  ====
-startup     ss_high_supply      t_osc (ns)                   34.1      100        yes
-startup     ss_high_supply      bias settling, ramp (ns)     1011.1
-startup     ss_high_supply      bias settling, pd (ns)       314.4
-startup     ff_low_supply       t_osc (ns)                   33.2      100        yes
-startup     ff_low_supply       bias settling, ramp (ns)     1036.4
-startup     ff_low_supply       bias settling, pd (ns)       309.0
-startup     ss_passives_low     t_osc (ns)                   77.2      100        yes
-startup     ss_passives_low     bias settling, ramp (ns)     1096.7
-startup     ss_passives_low     bias settling, pd (ns)       315.1
-startup     ff_passives_high    t_osc (ns)                   23.8      100        yes
-startup     ff_passives_high    bias settling, ramp (ns)     1024.8
-startup     ff_passives_high    bias settling, pd (ns)       282.4
-gm_noise    ss_high_supply      each side (uVrms)            17.75     30         yes
-gm_noise    ff_low_supply       each side (uVrms)            17.25     30         yes
-gm_noise    ss_passives_low     each side (uVrms)            15.59     30         yes
-gm_noise    ff_passives_high    each side (uVrms)            19.82     30         yes
+startup     ss_high_supply      t_osc (ns)                   34.7      100        yes
+startup     ss_high_supply      bias settling, ramp (ns)     1194.1
+startup     ss_high_supply      bias settling, pd (ns)       392.5
+startup     ff_low_supply       t_osc (ns)                   31.1      100        yes
+startup     ff_low_supply       bias settling, ramp (ns)     1136.8
+startup     ff_low_supply       bias settling, pd (ns)       607.0
+startup     ss_passives_low     t_osc (ns)                   52.4      100        yes
+startup     ss_passives_low     bias settling, ramp (ns)     1158.7
+startup     ss_passives_low     bias settling, pd (ns)       554.3
+startup     ff_passives_high    t_osc (ns)                   29.3      100        yes
+startup     ff_passives_high    bias settling, ramp (ns)     999.0
+startup     ff_passives_high    bias settling, pd (ns)       562.9
+gm_noise    ss_high_supply      each side (uVrms)            22.21     30         yes
+gm_noise    ff_low_supply       each side (uVrms)            22.52     30         yes
+gm_noise    ss_passives_low     each side (uVrms)            16.64     30         yes
+gm_noise    ff_passives_high    each side (uVrms)            60.16     30         no
 saff        ss_high_supply      clk-to-q, large input (ns)   0.426     2          yes
 saff        ss_high_supply      clk-to-q, 1 mV (ns)          1.082     5          yes
 saff        ss_high_supply      q held through precharge     yes       yes        yes
@@ -103,40 +97,39 @@ saff        ff_passives_high    clk-to-q, large input (ns)   0.273     2        
 saff        ff_passives_high    clk-to-q, 1 mV (ns)          0.518     5          yes
 saff        ff_passives_high    q held through precharge     yes       yes        yes
 saff        ff_passives_high    kickback (% of swing)        0.31      2          yes
-dc          ss_high_supply      mean code at +250 mV         69.98
-dc          ss_high_supply      largest departure (codes)    1.98      3          yes
-dc          ff_low_supply       mean code at +250 mV         75.95
-dc          ff_low_supply       largest departure (codes)    2.05      3          yes
-dc          ss_passives_low     mean code at +250 mV         63.40
-dc          ss_passives_low     largest departure (codes)    1.60      3          yes
-dc          ff_passives_high    mean code at +250 mV         71.53
-dc          ff_passives_high    largest departure (codes)    1.53      3          yes
+dc          ss_high_supply      mean code at +250 mV         49.78
+dc          ss_high_supply      largest departure (codes)    1.23      3          yes
+dc          ff_low_supply       mean code at +250 mV         60.03
+dc          ff_low_supply       largest departure (codes)    1.03      3          yes
+dc          ss_passives_low     mean code at +250 mV         61.40
+dc          ss_passives_low     largest departure (codes)    0.60      3          yes
+dc          ff_passives_high    mean code at +250 mV         42.03
+dc          ff_passives_high    largest departure (codes)    1.03      3          yes
 ==========  ==================  ===========================  ========  =========  ====
 
-Every block works and meets its limits at every crossing, so no case is
-listed as a failure. The ring weights of the gm_noise bench were 0.72 to
-0.76 for the NMOS starving current and 0.11 to 0.18 for the PMOS one. The
-SAFF has no resistor or capacitor of the kit, so ss_passives_low repeats its
-ss_cold figures exactly, and the SAFF figures repeat those of the earlier
-run below, since the SAFF did not change.
+The transconductor noise at ff_passives_high misses the specification's
+limit by a factor of two. The NMOS mirror diode falls into triode there,
+because the level shift's drop grows with the resistors while the diode's
+threshold falls with the devices (mirror triode failure note). The same
+case gives the lowest mean code at +250 mV, 42.03 against 49.78 to 61.40
+at the other crossings. The miss is listed in signoff/pending and is not
+yet mended. The SAFF has no resistor or capacitor of the kit and did not
+change, so its figures repeat those of the run on the released core.
 
 4 Remarks
 =========
 
-The slowest start-up is at ss_passives_low (77.2 ns against the 100 ns
-limit), faster than at ss_cold (84.3 ns in the sign-off run of the same
-commit). The dc level holds its codes within 2.05 codes of their mean
-at every crossing. That is no bound: the uneven spacing of the SAFF events
-(uneven event spacing failure note) allows departures above 3 codes at tt
-and ss_cold where the rings' advances line up. A mean code is half a span only where the two levels are
+The slowest start-up is at ss_passives_low (52.4 ns against the 100 ns
+limit). The dc level holds its codes within 1.23 codes of their mean at
+every crossing. A mean code is half a span only where the two levels are
 symmetric, and the -250 mV level was not run here, so these runs give no
 span.
 
-The same command at commit 7635fdf, on the first drawn core (M1 10/4,
-R_deg 88 um, mirror degeneration 10 um), also met every limit: t_osc at
-most 62.6 ns (ss_passives_low), noise at most 21.12 uVrms
-(ff_passives_high) and largest departure at most 2.10 codes
-(ss_passives_low). An earlier run on the schematics of commit c20d7ee,
-with R_deg at 102 um and the startup bench that started from the
-operating point, also met every limit (t_osc at most 54.8 ns, noise at
-most 19.41 uVrms, largest departure at most 2.08 codes).
+On the released core, the same command at commit c86bd3e met every limit:
+t_osc at most 77.2 ns (ss_passives_low), noise at most 19.82 uVrms
+(ff_passives_high) and largest departure at most 2.05 codes
+(ff_low_supply). At commit 7635fdf, on the first drawn core, it also met
+every limit (t_osc at most 62.6 ns, noise at most 21.12 uVrms, largest
+departure at most 2.10 codes), and so did an earlier run on the schematics
+of commit c20d7ee (t_osc at most 54.8 ns, noise at most 19.41 uVrms,
+largest departure at most 2.08 codes).

@@ -148,11 +148,11 @@ that and the two steps that fixed it. The released core before the
 revision bounded the phase steps at 3.32 codes at ss_cold (uneven event
 spacing failure note, core revision failure note).
 
-``make mismatch`` was recorded on the released core (commit c86bd3e, dc
-bench at tt, two fixed-seed samples of the extracted core): spans of
-147.40 and 147.575 codes against 148.15 nominal, largest departures of 2.35
-and 2.30 codes, and model agreement within 0.17 % of span. It is not yet
-repeated on the revised core (section 12).
+``make mismatch`` on the revised core (commit f0f9f99, dc bench at tt, two
+fixed-seed samples of the extracted core) gave spans of 110.775 and 111.95
+codes against 110.25 nominal (+0.48 and +1.54 %), largest departures of
+1.475 and 1.50 codes, and model agreement within 0.11 % of span (mismatch
+note, section 4).
 
 The mean codes of the five DC levels, from the transistors and from the
 model characterised at the same corner, are given in the next table.
@@ -171,19 +171,28 @@ ff_hot     model        -56.350            -0.025             56.300
 6 Offset and gain against supply
 ================================
 
-Offset is reported before any trim and gates nothing. On the released core
+Offset is reported before any trim and gates nothing. On the revised core
 the supply bench's zero-input level alone (``make offset``, recorded run on
-commit c86bd3e, extracted core, reltol 1e-4) gave the zero-input code below
-on 20 fixed-seed mismatch samples at tt. A code was 3.40 mV at the input.
-The run is not yet repeated on the revised core (section 12).
+commit f0f9f99, extracted core, reltol 1e-4) gave the zero-input code below
+on 20 fixed-seed mismatch samples at tt. A code is 4.535 mV at the input
+(500 mV over the nominal span of 110.25 codes).
 
-===============================  ===========  ===========
-Figure                           codes        mV
-===============================  ===========  ===========
-Mean over 20 samples             -1.96        -6.65
-Standard deviation               2.94         10.0
-Smallest and largest sample      -7.50, 2.29  -25.5, 7.78
-===============================  ===========  ===========
+===============================  ============  ============
+Figure                           codes         mV
+===============================  ============  ============
+Mean over 20 samples             0.34          1.54
+Standard deviation               2.45          11.1
+Smallest and largest sample      -5.21, 6.69   -23.6, 30.3
+===============================  ============  ============
+
+The run took 8.0 minutes of wall time and 39.1 CPU minutes alone on the
+machine, about 2 CPU minutes a sample. Its first attempt, started beside
+the recorded mismatch run, failed: 7 of the 20 samples waited at the gate
+behind the mismatch run's level jobs past the bench's 30 minutes, and the
+13 that ended gave the same codes as the repeat. On the released core
+(commit c86bd3e) the same run gave a mean of -1.96 codes (-6.65 mV), a
+standard deviation of 2.94 codes (10.0 mV) and samples from -25.5 to
+7.78 mV, at 3.40 mV a code.
 
 On the revised core the gain_supply stretch row, the change of the code at
 +250 mV less the code at zero input from 1.62 V to 1.98 V at each corner's
@@ -199,6 +208,12 @@ tt         -4.27                 -3.99
 ss_cold    -2.58                 -2.26
 ff_hot     -6.76                 -6.52
 =========  ====================  ====================
+
+``make gain`` on the revised core (commit f0f9f99, nominal, the span at
+1.62 V and at 1.98 V at each corner's process and temperature) gave
+-4.05, -2.99 and -6.26 % at tt, ss_cold and ff_hot, with spans of 111.23
+and 106.73, 102.49 and 99.42, and 119.94 and 112.42 codes. It took 28.6
+minutes of wall time and 30.2 CPU minutes beside the other recorded runs.
 
 7 Noise
 =======
@@ -298,9 +313,11 @@ layout, is shown below (``make layout-png``).
 No row of the sign-off stands open after the run named in section 5. The
 items below are printed or worth watching.
 
-- The recorded runs ``make offset``, ``make gain``, ``make mismatch`` and
-  ``make crossings`` were made on the released core and are not yet
-  repeated on the revised core (sections 5 and 6).
+- ``make crossings`` on the revised core gave 60.16 uVrms of transconductor
+  noise at fast devices, 1.98 V, 70 °C and high resistors, against the
+  specification's 30. The mirror's NMOS diode falls into triode there
+  (mirror triode failure note). The case is listed in signoff/pending and
+  not yet mended; every other crossing met every limit.
 - Two goals of the core revision are missed: the noise ceiling at ff_hot,
   67.94 dB against 68, and the taps' largest rise over fall, 1.36 at tt
   against 1.25. The phase-step bound that the edges serve is at most 2.48

@@ -387,7 +387,8 @@ The runs outside sign-off are listed below with the note that records each.
      - the zero-input code on 20 fixed-seed samples at tt; the span at
        1.62 V and 1.98 V at each corner
      - datasheet, section 6
-   * - ``make revision``
+   * - ``make revision`` (up to commit f8c32ee, removed when the
+       revised core replaced the released one)
      - the core revision candidate's schematic at every corner: M1's
        operating points, gm noise, supply current (at tt), start-up, the
        span at both supply ends, the model and the phase steps, against
@@ -410,16 +411,17 @@ with its worst figure on the extracted core.
      - Worst figure and run
    * - Zero-input offset (before trim, gates nothing)
      - R_deg, M1, the mirrors and the starving pairs of each side
-     - -25.5 mV, the lowest of 20 samples at tt, ``make offset`` on commit
-       c86bd3e (datasheet, section 6)
+     - 30.3 mV, the largest of 20 samples at tt, ``make offset`` on commit
+       f0f9f99 (datasheet, section 6)
    * - supply_shift
      - the same, through unequal rise of the two rings with the supply
-     - 1.19 % of span, tt sample 2, supply bench of the CI run of c86bd3e
+     - 1.90 % of span, ss_cold sample 1, supply bench of the CI run of
+       36f08f2
    * - code_span and function under mismatch
      - unequal gains and stage delays of the two sides
-     - span -0.51 % of nominal, largest departure 2.35 codes, ``make
-       mismatch`` at tt on commit c86bd3e (mismatch note)
+     - span +1.54 % of nominal, largest departure 1.50 codes, ``make
+       mismatch`` at tt on commit f0f9f99 (mismatch note)
    * - ring_lock
      - layout symmetry of the two rings, which moves the equal-frequency
        input
-     - 98.96 %, tt, ring_lock bench of the CI run of c86bd3e
+     - 98.71 %, tt, ring_lock bench of the CI run of 36f08f2

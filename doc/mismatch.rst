@@ -87,13 +87,33 @@ not the same draws as the schematic's.
 ===================
 
 ``make mismatch`` ran the dc bench at tt, nominal and on the two fixed-seed
-samples, at commit c86bd3e: the drawn core extracted after the
-transconductor change of the SNDR curvature failure note (M1 5/4, R_deg
-46 um), five levels from -250 mV to +250 mV over 40 clocks each as two jobs
-of 20, and KLU on the levels. A sample must hold its span within 2 % of the
-nominal span and its largest departure of one clock's code from its level's
-mean at or under 2.5 codes; the bound was set when the bench held only the
-two full-scale levels.
+samples, at commit f0f9f99: the revised core drawn and extracted, five
+levels from -250 mV to +250 mV over 40 clocks each as two jobs of 20, and
+KLU on the levels. A sample must hold its span within 2 % of the nominal
+span and its largest departure of one clock's code from its level's mean at
+or under 2.5 codes; the bound was set when the bench held only the two
+full-scale levels. The run took 79.5 minutes of wall time and 358.5 CPU
+minutes beside the recorded crossings, gain and offset runs, every ngspice
+job through the one gate.
+
+==========  ==========  ==============  ==================  ===========  ======
+Run         Span        Span against    Largest departure   Offset       Met
+            (codes)     nominal (%)     (codes)             (mV)
+==========  ==========  ==============  ==================  ===========  ======
+nominal     110.25                      1.60                0.000
+sample 1    110.775     +0.48           1.475               20.37        yes
+sample 2    111.95      +1.54           1.50                2.46         yes
+==========  ==========  ==============  ==================  ===========  ======
+
+Both samples meet both bounds. The model, characterised on each sample,
+agreed with its transistor means within 0.09 % of span (sample 1) and
+0.11 % (sample 2), against 0.05 % nominal. The nominal figures repeat those
+of the sign-off run of commit 36f08f2, the same circuit, exactly. The
+revised core bounds one clock's departure at 2.44 codes at tt (phase-step
+bound, datasheet section 5), under the 2.5 of the sample bound.
+
+The same command at commit c86bd3e, on the released core before the
+revision, gave the figures below.
 
 ==========  ==========  ==============  ==================  ===========  ======
 Run         Span        Span against    Largest departure   Offset       Met

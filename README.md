@@ -126,11 +126,15 @@ kOhm level shift into the diode's gate) has settled by then. With the model
 fault planted (one letter of the R_deg interleave mistyped, side A seven
 segments and side B five) the model gave 44.6, 47.6, 40.2 dB at tt, ss_cold and ff_hot.
 The core passes DRC in the kit's KLayout deck and in Magic, LVS in netgen
-and capacitance-only extraction (19787 um², 1090 fF of wiring). Offset
-before any trim (`make offset`), the span change from 1.62 V to 1.98 V
-(`make gain`), the mismatch and crossings runs were recorded on the
-released core and are not yet repeated on the revised one (datasheet,
-section 12).
+and capacitance-only extraction (19787 um², 1090 fF of wiring). The recorded runs on the revised core (commit f0f9f99) gave an offset
+before any trim of 0.34 codes mean and 2.45 codes standard deviation over
+20 samples at tt (`make offset`, 11.1 mV), a span change from 1.62 V to
+1.98 V of -4.05, -2.99 and -6.26 % (`make gain`), spans within +1.54 % of
+nominal and largest departures of at most 1.50 codes on both mismatch
+samples (`make mismatch`), and every limit met at the four crossings but
+one: the transconductor noise at fast devices with high resistors,
+60.16 uVrms against 30, where the mirror's diode falls into triode
+(`make crossings`, mirror triode failure note, listed in signoff/pending).
 
 ## 3 Use
 
