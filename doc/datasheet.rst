@@ -86,8 +86,10 @@ counters of a ring only share an origin when the ring starts from rest.
 =============
 
 The figures in this section come from the whole sign-off run of commit
-36f08f2 on a clean clone (``.ci/run``, 84.1 minutes on 8 cores), which
-ended SIGNOFF PASS on both configurations, unless a row names another run.
+cb8ef34 on a clean clone (``.ci/run``, 74.6 minutes on 8 cores), which
+ended SIGNOFF PASS on both configurations and repeated every figure of the
+first run of the same circuit (commit 36f08f2, 84.1 minutes), unless a row
+names another run.
 The core is the revised core, drawn and extracted; the released core that
 it replaced, and its figures, are compared in the README, section 2.
 Transistor figures are on the extracted core with the other blocks from
@@ -313,6 +315,10 @@ layout, is shown below (``make layout-png``).
 No row of the sign-off stands open after the run named in section 5. The
 items below are printed or worth watching.
 
+- The bias cell takes only 0.40 uA of the host's 1 uA reference at
+  ss_cold, because its reference switch leaves the host's sink no
+  compliance there (reference switch failure note). Every row is met with
+  the starved bias, and the case is listed in signoff/pending.
 - ``make crossings`` on the revised core gave 60.16 uVrms of transconductor
   noise at fast devices, 1.98 V, 70 °C and high resistors, against the
   specification's 30. The mirror's NMOS diode falls into triode there

@@ -38,15 +38,19 @@ with vinp - vinn.
 
 ## 2 Results
 
-The CI run on a clean clone of commit 36f08f2 (`.ci/run`, which runs `make
+The CI run on a clean clone of commit cb8ef34 (`.ci/run`, which runs `make
 test`), with the locked limits beside it so that signoff compared the lock,
 ended SIGNOFF PASS on `signoff/vco_core.toml` and on `signoff/islark.toml`,
-in 84.1 minutes on 8 cores. Every gating row of the specification and
+in 74.6 minutes on 8 cores, with every figure of the first run of the same
+circuit (commit 36f08f2, 84.1 minutes). Every gating row of the specification and
 the project's phase_steps row are met at every corner, and every planted
 fault is caught. tt is 1.8 V and 27 °C, ss_cold 1.62 V and 0 °C, ff_hot
 1.98 V and 70 °C. Every transistor figure comes from the extracted core;
 signoff prints "met on the schematic" for the rows of signoff/islark.toml,
-because the bias cell and the SAFFs in those benches are schematic.
+because the bias cell and the SAFFs in those benches are schematic. At
+ss_cold the bias cell passes only 0.40 uA of the host's 1 uA reference, so
+the ss_cold figures are those of a starved bias (reference switch failure
+note, listed in signoff/pending).
 
 The core is the revised core of the core revision (Islark architecture,
 section 8.1; `doc/failures/core_revision.rst`), drawn by
@@ -239,29 +243,35 @@ and the folder of the job that ran, and counts no CPU in the bench that
 copied it. `make test` runs pytest beside the sign-off, its one ngspice job
 (the design-point operating point) through the same gate.
 
-The revised core (section 2) was signed off in the clean-clone CI run of
-commit 36f08f2, which took 84.1 minutes of wall time and 640 CPU minutes,
-607 of them ngspice's, with the sampled count of ngspice processes above
-the 8 cores for 0.2 minutes (1005 samples). Its dc level jobs took 32.70,
-17.16 and 37.07 CPU seconds per simulated clock at tt, ss_cold and ff_hot,
-and the benches' minutes in both configurations now come from that run.
-The next table gives each bench's cost in it.
+The last clean-clone CI run, of commit cb8ef34 (the revised core of
+section 2, signed off first in the run of commit 36f08f2 with the same
+circuit and every figure the same), took 74.6 minutes of wall time and
+534 CPU minutes (user and system time of `.ci/run`). The gate sampled the
+count of ngspice processes above the 8 cores for 0.2 minutes (891
+samples). Simulations of other work on the machine went through the same
+gate during the run, about 53 CPU minutes of them, so the run shared its
+cores. Its dc level jobs took 24.78, 14.84 and 31.51 CPU seconds per
+simulated clock at tt, ss_cold and ff_hot, against 32.70, 17.16 and 37.07
+in the run of 36f08f2, which took 84.1 minutes and 640 CPU minutes. Each
+bench's minutes are 1.5 times its slowest wall time, queue included, in
+the slower of the two runs. The next table gives each bench's cost in the
+run of cb8ef34.
 
 | Bench (configuration) | Runs | ngspice jobs | Copied jobs | CPU minutes | Longest job, CPU minutes | Slowest run, wall minutes | Minutes |
 |---|---|---|---|---|---|---|---|
-| dc (islark) | 3 | 60 | 30 | 346.3 | 16.0 | 71.8 | 108 |
-| supply (islark) | 6 | 34 | 0 | 68.9 | 2.9 | 77.8 | 117 |
-| model (islark) | 5 | 50 | 0 | 44.7 | 2.6 | 65.7 | 99 |
-| ring_lock (vco_core) | 3 | 3 | 0 | 43.5 | 15.2 | 57.2 | 86 |
-| ramp (islark) | 1 | 4 | 0 | 38.1 | 9.8 | 58.3 | 88 |
-| steps (islark) | 3 | 6 | 0 | 16.6 | 3.4 | 18.3 | 28 |
-| startup (islark) | 3 | 3 | 0 | 7.3 | 3.3 | 55.5 | 84 |
-| gm_noise (islark) | 3 | 3 | 0 | 6.9 | 2.7 | 51.3 | 81 |
-| startup (vco_core) | 3 | 3 | 0 | 6.9 | 3.2 | 58.0 | 88 |
-| idd (islark) | 1 | 1 | 0 | 0.9 | 0.9 | 1.1 | 99 |
+| dc (islark) | 3 | 60 | 30 | 283.3 | 13.9 | 68.2 | 108 |
+| supply (islark) | 6 | 34 | 0 | 58.6 | 2.3 | 67.1 | 117 |
+| ring_lock (vco_core) | 3 | 3 | 0 | 37.1 | 12.7 | 48.8 | 86 |
+| ramp (islark) | 1 | 4 | 0 | 35.4 | 9.0 | 48.1 | 88 |
+| model (islark) | 5 | 50 | 0 | 34.9 | 2.1 | 68.6 | 103 |
+| steps (islark) | 3 | 6 | 0 | 14.6 | 3.0 | 19.2 | 29 |
+| gm_noise (islark) | 3 | 3 | 0 | 6.3 | 2.2 | 48.8 | 81 |
+| startup (islark) | 3 | 3 | 0 | 6.2 | 2.6 | 46.5 | 84 |
+| startup (vco_core) | 3 | 3 | 0 | 5.9 | 2.4 | 50.0 | 88 |
+| idd (islark) | 1 | 1 | 0 | 0.8 | 0.8 | 1.3 | 99 |
 | gm_op (islark) | 3 | 3 | 0 | 0.2 | 0.1 | 0.2 | 99 |
 
-idd and gm_op ran early in that run; idd waited up to 66.0 minutes in the
+idd and gm_op ran early in both runs; idd waited up to 66.0 minutes in the
 runs before it, and gm_op's short jobs can wait for the kept slot as the
 model bench's did, so both keep 99 minutes, as gm_noise keeps 81.
 
