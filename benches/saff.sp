@@ -9,9 +9,10 @@ SAFF testbench: clk-to-q, hold, supply current and kickback
 * Parameters
 * ----------------------------------------------------------------------------
 
-* The taps cross at an inverter's switching point, which stays at least
-* 0.68 V below the supply over the kit's skewed corners, so the upper end of
-* the crossing range follows vdd.
+* The 1 mV test points lie either side of an inverter's switching point,
+* which stays at least 0.68 V below the supply over the kit's skewed corners,
+* so the upper one follows vdd. They characterise the cell: the converter's
+* SAFF inputs meet only where two taps cross (SAFF datasheet, section 1).
 .param period     = 390.625n
 .param start      = 100n
 .param tap_period = {period/13.5}
@@ -63,7 +64,7 @@ Vkickn  tap_n        inn_ring 0
 Xring   vdda_ring    0        clk inp_ring inn_ring q_ring qb_ring saff
 
 * ----------------------------------------------------------------------------
-* 1 mV input at both ends of the crossing range
+* 1 mV input at the two test points
 * ----------------------------------------------------------------------------
 
 * The sign flips 50 ns before each rising edge, while the comparator is reset.

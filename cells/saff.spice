@@ -8,9 +8,11 @@
 Xclock_n       clkb     clk      vssa     vssa sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, four small gates
 Xclock_p       clkb     clk      vdda     vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, reset edge is untimed
 
-* PMOS input pair. The taps cross between 0.6 V and 1.1 V but never within
-* 0.68 V of vdda, and at ss_cold the LVT PMOS carries several times the
-* current of the LVT NMOS at 0.6 V of gate drive.
+* PMOS input pair. SAFF k's inputs meet only where taps k and k+1 cross,
+* near a quarter and near two thirds of vdda. The LVT PMOS has its most gate
+* drive at the lower crossing and its least at the upper one, where a small
+* input resolves later (SAFF datasheet, section 4). At ss_cold it carries
+* several times the current of the LVT NMOS at 0.6 V of gate drive.
 * The sources sit on vdda and the clock switches the drains, so the channel
 * under a tap does not form or collapse at each decision. This keeps the
 * kickback near 0.3 % of the tap swing, against over 2 % with a tail switch.

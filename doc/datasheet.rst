@@ -77,10 +77,18 @@ Clock                       2.56 MHz               1 ns edges through 100 Ohm
 Reference                   1 uA                   sunk at iref through a kit NMOS mirror
 ==========================  =====================  ==============================================
 
-The bias must be settled before en rises: it settles within 320 ns of pd
-falling and within 1.1 us of the supply ramp (section 8). rst_n must be released while en is low: the datapath
-flags no code until it has seen en low after reset, because the two tap-0
-counters of a ring only share an origin when the ring starts from rest.
+The bias must be settled before en rises: it settles within 610 ns of pd
+falling and within 1.2 us of the start of a 1 us supply ramp, and en must
+rise no earlier. These are the longest settling times of the startup bench
+at the three corners (section 8) and at the four crossings of the supply,
+temperature and process ranges, 607.0 ns after pd at ff devices, 1.62 V
+and 70 °C and 1194.1 ns after the ramp start at ss devices, 1.98 V and
+0 °C (``make crossings`` at commit f0f9f99, note on the crossings of the
+process corners, section 3).
+
+rst_n must be released while en is low: the datapath flags no code until
+it has seen en low after reset, because the two tap-0 counters of a ring
+only share an origin when the ring starts from rest.
 
 5 Performance
 =============
@@ -289,8 +297,11 @@ clk is timed at 2.56 MHz and the ring clocks clk_a and clk_b at 115.2 MHz,
 1.25 times 1.6 times the ff_hot centre count of the first circuit; the
 characterisation of this run measured at most 282.2 transitions per clock
 (51.6 MHz) at ff_hot and 275 mV. The SAFF inputs carry input delays
-from the SAFF clk-to-q at ss_cold (2.583 ns) and ff_hot (0.273 ns). The
-slacks are in section 5.
+of 2.583 ns and 0.273 ns, the SAFF's clk-to-q at its test points: 1 mV at
+common modes of 0.6 V and 0.94 V at ss_cold, and the taps at the rails at
+ff_hot. A small input where two taps cross near two thirds of vdda
+resolves later, within the half period before the falling edge that
+registers it (SAFF datasheet, section 4). The slacks are in section 5.
 
 11 Curves
 =========

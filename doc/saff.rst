@@ -11,19 +11,20 @@ SAFF, StrongARM sense flip-flop
 ========
 
 The SAFF samples two neighbouring ring taps at the rising edge of the
-2.56 MHz clock. Output q is 1 when inp is above inn at the edge, and the
-SR latch holds q and qb through the low half of the clock, while the
-comparator is reset. Fourteen SAFFs sample the two rings of the converter.
-The cell contains 24 transistors from the kit and no other device.
+2.56 MHz clock. Output q is 1 when inp is above inn at the edge, except
+that at fast devices and the high supply, inputs held near mid-supply a
+few tens of millivolts apart are decided the wrong way; the converter's
+taps never present such inputs. The SR latch holds q and qb through the
+low half of the clock, while the comparator is reset. Fourteen SAFFs
+sample the two rings of the converter. The cell contains 24 transistors from the kit and no other device.
 
-The comparator is a StrongARM latch with a PMOS input pair. The taps cross
-near the switching point of an inverter, between 0.6 V and 1.1 V. A sweep
-of a kit inverter, run once outside the repository, kept its switching point
-at least 0.69 V below the supply over the tt, ss, ff, sf and fs models,
-0 to 70 °C and 1.62 to 1.98 V. The
-low-threshold PMOS (pfet_01v8_lvt) therefore keeps more gate drive at the
-worst end of the range than an NMOS pair, and it carries several times the
-current of the low-threshold NMOS at equal gate drive at ss_cold.
+The comparator is a StrongARM latch with a PMOS input pair. SAFF k
+compares tap k with tap k+1, and its inputs meet only where those two taps
+cross, near a quarter and near two thirds of vdda; elsewhere they lie far
+apart. The low-threshold PMOS (pfet_01v8_lvt) has its most gate drive at
+the lower crossing and its least at the upper one (section 4), and it
+carries several times the current of the low-threshold NMOS at equal gate
+drive at ss_cold.
 
 The sources of the input pair are tied to vdda, and two clocked PMOS
 switches connect the drains to the regenerative latch. The channel under
@@ -63,22 +64,32 @@ The figures below were measured with the testbench saff, run as
 for fourteen SAFFs, with edges of 0.11 ns to 0.16 ns at tt. Each output
 drives the D pin of a dfxtp_1.
 
-==============================  =======  =======  =======  =======
-Figure                          tt       ss_cold  ff_hot   Target
-==============================  =======  =======  =======  =======
-clk-to-q, large input (ns)      0.394    0.656    0.273    < 2
-clk-to-q, 1 mV input (ns)       1.056    2.583    0.518    < 5
-q held through precharge        yes      yes      yes      yes
-Supply current (uA)             0.064    0.053    0.159    < 0.4
-Kickback (% of swing)           0.24     0.18     0.31     < 2
-==============================  =======  =======  =======  =======
+==============================  ==========  ==========  ==========  =======
+Figure                          tt          ss_cold     ff_hot      Target
+==============================  ==========  ==========  ==========  =======
+1 mV common modes (V)           0.6, 1.1    0.6, 0.94   0.6, 1.1
+clk-to-q, taps at rails (ns)    0.394       0.656       0.273       < 2
+clk-to-q, 1 mV input (ns)       1.056       2.583       0.518       < 5
+q held through precharge        yes         yes         yes         yes
+Supply current (uA)             0.064       0.053       0.159       < 0.4
+Kickback (% of swing)           0.24        0.18        0.31        < 2
+==============================  ==========  ==========  ==========  =======
 
-The large-input figure is the later of q rising and q falling, with the
-taps at the rails and driven through 5 kOhm onto 40 fF with 4 ns ramps at
-the ring's centre frequency. The 1 mV figure is the latest of q rising and
-falling with inp and inn 1 mV apart, at a common mode of 0.6 V and at the
-lower of 1.1 V and vdd - 0.68 V. Because the 1 mV split is smaller than the
-default tolerance on a 1.8 V node, the testbench sets reltol to 1e-5.
+The figure with the taps at the rails is the later of q rising and q
+falling, with the taps driven between the rails through 5 kOhm onto 40 fF
+with 4 ns ramps at the ring's centre frequency; at each edge one input is
+at vdda and the other at vssa, a common mode of half the supply. The 1 mV
+figure is the latest of q rising and falling with inp and inn 1 mV apart,
+at a common mode of 0.6 V and at the lower of 1.1 V and vdd - 0.68 V, the
+two common modes of the table. They were placed either side of a kit
+inverter's switching point, which a sweep run once outside the repository kept at least 0.69 V
+below the supply over the tt, ss, ff, sf and fs models, 0 to 70 °C and
+1.62 to 1.98 V. They are not where the converter's SAFF inputs meet
+(section 1), so the 1 mV figures and their target hold at these test
+points only. The testbench runs no 1 mV input at the upper crossing of two
+taps, where a decision resolves later and may exceed the 5 ns target
+(section 4). Because the 1 mV split is smaller than the default tolerance
+on a 1.8 V node, the testbench sets reltol to 1e-5.
 
 The supply current is that of one SAFF whose decision changes at every
 clock, which is the largest switching activity. The charge drawn by the
@@ -90,9 +101,12 @@ taken as a share of 40 fF times vdd.
 =======================
 
 The SAFF bits are registered by the datapath on the falling clk edge, half a
-period after sampling. The input delay of the datapath ports qa and qb after
-the rising clk edge is 2.583 ns at most (testbench saff, ss_cold, 1 mV
-input) and 0.273 ns at least (testbench saff, ff_hot, large input). A tap
-crossing closer to the sampling instant than 1 mV resolves later than the
-maximum figure, and the half period before the falling edge leaves about
-190 ns for it to settle.
+period after sampling. The datapath constraints give the ports qa and qb an
+input delay after the rising clk edge of 2.583 ns for the latest arrival
+and 0.273 ns for the earliest. These are figures of section 3 at their
+test points: 1 mV at ss_cold, the later of its two common modes of 0.6 V
+and 0.94 V, and the taps at the rails at ff_hot. They are not bounds. A
+small input where two taps cross near two thirds of vdda, where the PMOS
+pair has the least gate drive, resolves later than 2.583 ns, and so does
+any input under 1 mV at the edge; the half period before the falling edge
+leaves about 190 ns for such a decision to settle, which covers it.

@@ -69,26 +69,28 @@ state, in which vbpc sits at vdda and both cascodes are off.
 4 Results
 =========
 
-The figures below come from ``signoff sim signoff/islark.toml startup
---corner CORNER``, which simulates the extracted vco_core with the bias cell,
-the SAFFs and the kit buffers from their schematics, and from the same
-command with ``--schematic``. The limit on t_osc is the specification's
-100 ns. CPU is the time of the whole run of three cases.
+The figures below come from the startup bench of signoff/islark.toml
+(``signoff sim signoff/islark.toml startup --corner CORNER``) in the
+clean-clone CI run of commit cb8ef34, the run that the datasheet names in
+its section 5. It simulates the extracted vco_core with the bias cell, the
+SAFFs and the kit buffers from their schematics. The limit on t_osc is the
+specification's 100 ns. The three corners took 6.2 CPU minutes together
+(README, section 4).
 
-=======  ==========  ==============  =================  ==========  ======
-Corner   Core        bias_settle_ns  bias_settle_pd_ns  t_osc_ns    CPU s
-=======  ==========  ==============  =================  ==========  ======
-tt       extracted   1020.7          310.1              31.9        143
-ss_cold  extracted   1096.9          311.9              70.8        95
-ff_hot   extracted   1024.2          282.5              21.3        184
-tt       schematic   1017.3          273.4              28.1        125
-ss_cold  schematic   1069.4          283.0              62.4        70
-ff_hot   schematic   1019.3          243.8              18.8        171
-=======  ==========  ==============  =================  ==========  ======
+=======  ==============  =================  ==========
+Corner   bias_settle_ns  bias_settle_pd_ns  t_osc_ns
+=======  ==============  =================  ==========
+tt       1187.1          495.5              33.0
+ss_cold  1157.8          547.4              60.2
+ff_hot   999.2           557.9              25.5
+=======  ==============  =================  ==========
 
-The bias follows the supply ramp and settles within 100 ns of its end at
-every corner, 1.4 us before en. The slowest start is ring A at +250 mV and
-ss_cold.
+The bias follows the supply ramp and settles at most 187.1 ns after its
+end (tt), 1.31 us before en. Released from pd, it settles at most 557.9 ns
+after pd falls (ff_hot), 0.94 us before en. The slowest start is at
+ss_cold. The testbench raises en only after the bias has settled, 2.5 us
+after the ramp starts and 1.5 us after pd falls; it does not raise en at
+the earliest instant that the datasheet allows (datasheet, section 4).
 
 5 Planted fault
 ===============

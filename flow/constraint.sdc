@@ -31,8 +31,11 @@ set_input_transition 0.15 [all_inputs]
 # Inputs
 # -----------------------------------------------------------------------------
 
-# SAFF clk-to-q after the rising clk edge, 1 mV input at ss_cold and large
-# input at ff_hot (SAFF datasheet, section 4)
+# SAFF clk-to-q after the rising clk edge at its test points: 1 mV at ss_cold
+# (the later of 0.6 V and 0.94 V common mode) for the latest arrival, taps at
+# the rails at ff_hot for the earliest. A small input where two taps cross
+# near two thirds of vdda resolves later; qa and qb are registered on the
+# falling edge, half a period on, which covers it (SAFF datasheet, section 4).
 set_input_delay -clock clk -max 2.583 [get_ports {qa[*] qb[*]}]
 set_input_delay -clock clk -min 0.273 [get_ports {qa[*] qb[*]}]
 
