@@ -297,11 +297,10 @@ clk is timed at 2.56 MHz and the ring clocks clk_a and clk_b at 115.2 MHz,
 1.25 times 1.6 times the ff_hot centre count of the first circuit; the
 characterisation of this run measured at most 282.2 transitions per clock
 (51.6 MHz) at ff_hot and 275 mV. The SAFF inputs carry input delays
-of 2.583 ns and 0.273 ns, the SAFF's clk-to-q at its test points: 1 mV at
-common modes of 0.6 V and 0.94 V at ss_cold, and the taps at the rails at
-ff_hot. A small input where two taps cross near two thirds of vdda
-resolves later, within the half period before the falling edge that
-registers it (SAFF datasheet, section 4). The slacks are in section 5.
+of 2.583 ns and 0.273 ns, the SAFF's clk-to-q at its test points, which a
+small input at the upper crossing of two taps can exceed within the half
+period before the falling edge that registers it (SAFF datasheet,
+section 4). The slacks are in section 5.
 
 11 Curves
 =========

@@ -74,8 +74,7 @@ The figures below come from the startup bench of signoff/islark.toml
 clean-clone CI run of commit cb8ef34, the run that the datasheet names in
 its section 5. It simulates the extracted vco_core with the bias cell, the
 SAFFs and the kit buffers from their schematics. The limit on t_osc is the
-specification's 100 ns. The three corners took 6.2 CPU minutes together
-(README, section 4).
+specification's 100 ns.
 
 =======  ==============  =================  ==========
 Corner   bias_settle_ns  bias_settle_pd_ns  t_osc_ns
@@ -88,9 +87,9 @@ ff_hot   999.2           557.9              25.5
 The bias follows the supply ramp and settles at most 187.1 ns after its
 end (tt), 1.31 us before en. Released from pd, it settles at most 557.9 ns
 after pd falls (ff_hot), 0.94 us before en. The slowest start is at
-ss_cold. The testbench raises en only after the bias has settled, 2.5 us
-after the ramp starts and 1.5 us after pd falls; it does not raise en at
-the earliest instant that the datasheet allows (datasheet, section 4).
+ss_cold. The testbench raises en only after the bias has settled
+(section 3); it does not raise en at the earliest instant that the
+datasheet allows (datasheet, section 4).
 
 5 Planted fault
 ===============
