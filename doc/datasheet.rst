@@ -298,7 +298,7 @@ clk is timed at 2.56 MHz and the ring clocks clk_a and clk_b at 115.2 MHz,
 characterisation of this run measured at most 282.2 transitions per clock
 (51.6 MHz) at ff_hot and 275 mV. The SAFF inputs carry input delays
 of 2.583 ns and 0.273 ns, the SAFF's clk-to-q at its test points, which a
-small input at the upper crossing of two taps can exceed within the half
+small input at the upper crossing of two taps can exceed, within the half
 period before the falling edge that registers it (SAFF datasheet,
 section 4). The slacks are in section 5.
 

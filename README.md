@@ -42,7 +42,10 @@ The CI run on a clean clone of commit cb8ef34 (`.ci/run`, which runs `make
 test`), with the locked limits beside it so that signoff compared the lock,
 ended SIGNOFF PASS on `signoff/vco_core.toml` and on `signoff/islark.toml`,
 in 74.6 minutes on 8 cores, with every figure of the first run of the same
-circuit (commit 36f08f2, 84.1 minutes). Every gating row of the specification and
+circuit (commit 36f08f2, 84.1 minutes). The last clean-clone run, of
+commit 505e547, changed documents and comments only and repeated every
+figure, but took 104.0 minutes, over the simulation budget (section 4).
+Every gating row of the specification and
 the project's phase_steps row are met at every corner, and every planted
 fault is caught. tt is 1.8 V and 27 °C, ss_cold 1.62 V and 0 °C, ff_hot
 1.98 V and 70 °C. Every transistor figure comes from the extracted core;
@@ -243,7 +246,41 @@ and the folder of the job that ran, and counts no CPU in the bench that
 copied it. `make test` runs pytest beside the sign-off, its one ngspice job
 (the design-point operating point) through the same gate.
 
-The last clean-clone CI run, of commit cb8ef34 (the revised core of
+The last clean-clone CI run, of commit 505e547 (`.ci/run` on a fresh
+clone beside a copy of the shared folder, so that signoff compared the
+lock), ended SIGNOFF PASS on both configurations and repeated every figure
+of the run of cb8ef34 in the datasheet's section 5 table, with documents
+and comments changed only. It took 104.0 minutes of wall time and 781 CPU
+minutes (user and system time of `.ci/run`), over the 90 minutes of the
+architecture's simulation budget (section 8.4), and the miss is listed in
+signoff/pending. The machine ran nothing else. The gate sampled the count
+of ngspice processes above the 8 cores for 0.1 minutes (1243 samples, at
+most 9 processes). Its dc level jobs took 31.92, 28.53 and 41.55 CPU
+seconds per simulated clock at tt, ss_cold and ff_hot, against 24.78,
+14.84 and 31.51 in the run of cb8ef34 below: the same jobs, with the same
+codes, took a third more CPU time at tt and ff_hot and nearly twice as
+much at ss_cold, and no cause was found (CI CPU variance failure note). A
+run of the same commit earlier that day, on a clone without the shared
+folder beside it, took 89.8 minutes and 677 CPU minutes. The bench minutes
+were not changed after these runs; the supply bench came closest to its
+limit, with 97.0 of its 117 minutes. The next table gives each bench's
+cost in the run of 505e547.
+
+| Bench (configuration) | Runs | ngspice jobs | Copied jobs | CPU minutes | Longest job, CPU minutes | Slowest run, wall minutes | Minutes |
+|---|---|---|---|---|---|---|---|
+| dc (islark) | 3 | 60 | 30 | 406.3 | 17.7 | 85.5 | 108 |
+| supply (islark) | 6 | 34 | 0 | 110.5 | 5.2 | 97.0 | 117 |
+| model (islark) | 5 | 50 | 0 | 52.0 | 3.4 | 71.3 | 103 |
+| ramp (islark) | 1 | 4 | 0 | 51.7 | 14.0 | 65.4 | 88 |
+| ring_lock (vco_core) | 3 | 3 | 0 | 43.0 | 14.5 | 58.9 | 86 |
+| steps (islark) | 3 | 6 | 0 | 18.4 | 4.2 | 17.2 | 29 |
+| startup (vco_core) | 3 | 3 | 0 | 10.4 | 4.5 | 62.7 | 88 |
+| startup (islark) | 3 | 3 | 0 | 9.1 | 3.6 | 60.3 | 84 |
+| gm_noise (islark) | 3 | 3 | 0 | 6.8 | 2.5 | 3.1 | 81 |
+| idd (islark) | 1 | 1 | 0 | 1.4 | 1.4 | 74.2 | 99 |
+| gm_op (islark) | 3 | 3 | 0 | 0.2 | 0.1 | 0.2 | 99 |
+
+The clean-clone CI run before it, of commit cb8ef34 (the revised core of
 section 2, signed off first in the run of commit 36f08f2 with the same
 circuit and every figure the same), took 74.6 minutes of wall time and
 534 CPU minutes (user and system time of `.ci/run`). The gate sampled the
@@ -321,8 +358,8 @@ and supply levels, the cheapest long jobs, wait behind every dc and ramp
 job, and the characterisations behind the other short jobs in the kept
 slot.
 
-The run is within the 90 minutes of the architecture's simulation budget
-(section 8.4), by 6.8 minutes. The run of commit 40a4643, with the same
+That run was within the 90 minutes of the architecture's simulation
+budget (section 8.4), by 6.8 minutes. The run of commit 40a4643, with the same
 jobs, took 86.1 minutes, but its flow bench failed at once
 (`doc/failures/parallel_make_flow.rst`). The last run before the shared
 characterisations, of an earlier state of these sources not kept in
