@@ -77,14 +77,16 @@ Clock                       2.56 MHz               1 ns edges through 100 Ohm
 Reference                   1 uA                   sunk at iref through a kit NMOS mirror
 ==========================  =====================  ==============================================
 
-The bias must be settled before en rises: it settles within 610 ns of pd
-falling and within 1.2 us of the start of a 1 us supply ramp, and en must
-rise no earlier. These are the longest settling times of the startup bench
-at the three corners (section 8) and at the four crossings of the supply,
-temperature and process ranges, 607.0 ns after pd at ff devices, 1.62 V
-and 70 °C and 1194.1 ns after the ramp start at ss devices, 1.98 V and
-0 °C (``make crossings`` at commit f0f9f99, note on the crossings of the
-process corners, section 3).
+en must rise no earlier than 1.5 us after pd falls and no earlier than
+2.5 us after the start of a 1 us supply ramp, the sequence of the startup
+bench (start-up and ring-lock note, section 3). With it both rings start
+within 60.2 ns of en at the three corners (section 5) and within 52.4 ns at
+the four crossings of the supply, temperature and process ranges (``make
+crossings`` at commit f0f9f99, note on the crossings of the process
+corners, section 3). vbp and vbpc settle sooner (section 8), but the
+transconductors' mirrors, whose outputs set the rings' control voltages,
+settle after them: with en raised as soon as vbp and vbpc have settled, the
+rings can take longer than 100 ns to start.
 
 rst_n must be released while en is low: the datapath flags no code until
 it has seen en low after reset, because the two tap-0 counters of a ring
@@ -261,10 +263,10 @@ ff_hot     45.96         6.07e-11    -41.9 dBc/Hz      -71.9 dBc/Hz
 ================
 
 The analog supply current at 1.8 V and 27 °C, converting, is 82.40 uA
-(idd bench, extracted core, tt). With pd high it falls to 1666 nA. The bias
-settles 1187.1, 1157.8 and 999.2 ns after the supply ramp starts and 495.5,
-547.4 and 557.9 ns after pd falls, at tt, ss_cold and ff_hot (startup
-bench).
+(idd bench, extracted core, tt). With pd high it falls to 1666 nA. vbp and
+vbpc settle 1187.1, 1157.8 and 999.2 ns after the supply ramp starts and
+495.5, 547.4 and 557.9 ns after pd falls, at tt, ss_cold and ff_hot
+(startup bench); section 4 gives the earliest en.
 
 9 Error budget and the model
 ============================

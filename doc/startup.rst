@@ -87,9 +87,11 @@ ff_hot   999.2           557.9              25.5
 The bias follows the supply ramp and settles at most 187.1 ns after its
 end (tt), 1.31 us before en. Released from pd, it settles at most 557.9 ns
 after pd falls (ff_hot), 0.94 us before en. The slowest start is at
-ss_cold. The testbench raises en only after the bias has settled
-(section 3); it does not raise en at the earliest instant that the
-datasheet allows (datasheet, section 4).
+ss_cold. The testbench raises en at the earliest time that the
+datasheet allows (datasheet, section 4), 1.5 us after pd falls and 2.5 us
+after the ramp starts; the settling figures above are those of vbp and vbpc
+alone, which settle before the transconductors' mirrors and so do not set
+that time.
 
 5 Planted fault
 ===============
