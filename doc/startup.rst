@@ -90,8 +90,7 @@ after pd falls (ff_hot), 0.94 us before en. The slowest start is at
 ss_cold. The testbench raises en at the earliest time that the
 datasheet allows (datasheet, section 4), 1.5 us after pd falls and 2.5 us
 after the ramp starts; the settling figures above are those of vbp and vbpc
-alone, which settle before the transconductors' mirrors and so do not set
-that time.
+alone, and do not set that time.
 
 5 Planted fault
 ===============
