@@ -7,7 +7,8 @@ minutes against the 90 minutes of the architecture's simulation budget
 minutes with the same decks, and both ended SIGNOFF PASS with the same
 figures in every row. Between them only documents and comments changed.
 An earlier run of 505e547 on the same day took 89.8 minutes and 677 CPU
-minutes.
+minutes. The run of commit 953744d, documents changed only, took 107.0
+minutes and 803 CPU minutes with the same figures again.
 
 Cause
 -----
@@ -26,11 +27,18 @@ the machine, and ngspice stayed at one job per core (at most 9 processes
 for 0.1 minutes). Contention on the host beneath the 8 cores, or for cache
 and memory between the running jobs, would fit, but neither was measured.
 
+The run of 953744d does not bear out the time in the run. Its dc level
+jobs took 37.64, 22.74 and 47.26 CPU seconds per simulated clock, and
+1.49 to 2.08 ms per Newton iteration at every corner: the ss_cold ones,
+admitted 68 to 78 minutes into the run, cost no more per iteration than
+the ff_hot ones admitted in its first 22 minutes (1.66 to 1.94 ms). Its
+range reaches above the 1.45 to 1.76 ms of the early jobs of 505e547.
+
 Fix
 ---
 
-None yet. Every bench ended within its minutes; the supply bench came
-closest, with 97.0 of its 117. The miss is listed in signoff/pending as
-budget:ci_wall_minutes, and the sign-off's cost, first in the order of the
-work beyond the specification (Islark architecture, section 8), is where a
-cut belongs.
+None yet. Every bench ended within its minutes in both runs; the supply
+bench came closest, with 97.0 and 97.4 of its 117. The miss is listed in
+signoff/pending as budget:ci_wall_minutes, and the sign-off's cost, first
+in the order of the work beyond the specification (Islark architecture,
+section 8), is where a cut belongs.

@@ -43,8 +43,8 @@ test`), with the locked limits beside it so that signoff compared the lock,
 ended SIGNOFF PASS on `signoff/vco_core.toml` and on `signoff/islark.toml`,
 in 74.6 minutes on 8 cores, with every figure of the first run of the same
 circuit (commit 36f08f2, 84.1 minutes). The last clean-clone run, of
-commit 505e547, changed documents and comments only and repeated every
-figure, but took 104.0 minutes, over the simulation budget (section 4).
+commit 953744d, changed documents only and repeated every figure, but
+took 107.0 minutes, over the simulation budget (section 4).
 Every gating row of the specification and
 the project's phase_steps row are met at every corner, and every planted
 fault is caught. tt is 1.8 V and 27 °C, ss_cold 1.62 V and 0 °C, ff_hot
@@ -246,38 +246,39 @@ and the folder of the job that ran, and counts no CPU in the bench that
 copied it. `make test` runs pytest beside the sign-off, its one ngspice job
 (the design-point operating point) through the same gate.
 
-The last clean-clone CI run, of commit 505e547 (`.ci/run` on a fresh
+The last clean-clone CI run, of commit 953744d (`.ci/run` on a fresh
 clone beside a copy of the shared folder, so that signoff compared the
 lock), ended SIGNOFF PASS on both configurations and repeated every figure
 of the run of cb8ef34 in the datasheet's section 5 table, with documents
-and comments changed only. It took 104.0 minutes of wall time and 781 CPU
-minutes (user and system time of `.ci/run`), over the 90 minutes of the
-architecture's simulation budget (section 8.4), and the miss is listed in
+changed only. It took 107.0 minutes of wall time and 803 CPU minutes (user
+and system time of `.ci/run`), over the 90 minutes of the architecture's
+simulation budget (section 8.4), and the miss is listed in
 signoff/pending. The machine ran nothing else. The gate sampled the count
-of ngspice processes above the 8 cores for 0.1 minutes (1243 samples, at
-most 9 processes). Its dc level jobs took 31.92, 28.53 and 41.55 CPU
+of ngspice processes above the 8 cores for 0.1 minutes (1280 samples, at
+most 9 processes). Its dc level jobs took 37.64, 22.74 and 47.26 CPU
 seconds per simulated clock at tt, ss_cold and ff_hot, against 24.78,
 14.84 and 31.51 in the run of cb8ef34 below: the same jobs, with the same
-codes, took a third more CPU time at tt and ff_hot and nearly twice as
-much at ss_cold, and no cause was found (CI CPU variance failure note). A
-run of the same commit earlier that day, on a clone without the shared
-folder beside it, took 89.8 minutes and 677 CPU minutes. The bench minutes
-were not changed after these runs; the supply bench came closest to its
-limit, with 97.0 of its 117 minutes. The next table gives each bench's
-cost in the run of 505e547.
+codes, took half as much CPU time again, and no cause was found (CI CPU
+variance failure note). The run of commit 505e547 between them took 104.0
+minutes and 781 CPU minutes, with 31.92, 28.53 and 41.55 CPU seconds per
+simulated clock. The bench minutes were not changed after these runs; the
+supply bench came closest to its limit, with 97.4 of its 117 minutes. The
+next table gives each bench's cost in the run of 953744d; the dc bench
+reached three of the characterisation jobs first this time, and the model
+bench copied those from it.
 
 | Bench (configuration) | Runs | ngspice jobs | Copied jobs | CPU minutes | Longest job, CPU minutes | Slowest run, wall minutes | Minutes |
 |---|---|---|---|---|---|---|---|
-| dc (islark) | 3 | 60 | 30 | 406.3 | 17.7 | 85.5 | 108 |
-| supply (islark) | 6 | 34 | 0 | 110.5 | 5.2 | 97.0 | 117 |
-| model (islark) | 5 | 50 | 0 | 52.0 | 3.4 | 71.3 | 103 |
-| ramp (islark) | 1 | 4 | 0 | 51.7 | 14.0 | 65.4 | 88 |
-| ring_lock (vco_core) | 3 | 3 | 0 | 43.0 | 14.5 | 58.9 | 86 |
-| steps (islark) | 3 | 6 | 0 | 18.4 | 4.2 | 17.2 | 29 |
-| startup (vco_core) | 3 | 3 | 0 | 10.4 | 4.5 | 62.7 | 88 |
-| startup (islark) | 3 | 3 | 0 | 9.1 | 3.6 | 60.3 | 84 |
-| gm_noise (islark) | 3 | 3 | 0 | 6.8 | 2.5 | 3.1 | 81 |
-| idd (islark) | 1 | 1 | 0 | 1.4 | 1.4 | 74.2 | 99 |
+| dc (islark) | 3 | 60 | 27 | 431.4 | 21.0 | 88.9 | 108 |
+| supply (islark) | 6 | 34 | 0 | 90.7 | 3.7 | 97.4 | 117 |
+| ramp (islark) | 1 | 4 | 0 | 50.8 | 13.5 | 70.5 | 88 |
+| model (islark) | 5 | 50 | 3 | 50.0 | 3.0 | 78.2 | 103 |
+| ring_lock (vco_core) | 3 | 3 | 0 | 46.9 | 16.0 | 67.7 | 86 |
+| steps (islark) | 3 | 6 | 0 | 21.2 | 4.9 | 23.2 | 29 |
+| startup (vco_core) | 3 | 3 | 0 | 9.9 | 4.3 | 72.0 | 88 |
+| startup (islark) | 3 | 3 | 0 | 9.5 | 3.8 | 69.5 | 84 |
+| gm_noise (islark) | 3 | 3 | 0 | 8.6 | 3.2 | 65.6 | 81 |
+| idd (islark) | 1 | 1 | 0 | 1.1 | 1.1 | 1.3 | 99 |
 | gm_op (islark) | 3 | 3 | 0 | 0.2 | 0.1 | 0.2 | 99 |
 
 The clean-clone CI run before it, of commit cb8ef34 (the revised core of
